@@ -1,0 +1,52 @@
+# ============================================================================
+# Makefile   Welstep netlists, logic, tests and sign-off
+# ============================================================================
+
+BUILD    := build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := welstep_unit welstep_shift welstep_ref welstep_driver welstep_testpath welstep_comp
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+SYMBOLS  := $(wildcard xschem/*.sym)
+CONFIG   := signoff/welstep.toml
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists sim check test signoff pending clean
+.DELETE_ON_ERROR:
+
+all: netlists ctrl
+
+# -------------------------------------------------------------- netlists ---
+# xschem can exit 0 without writing a netlist, so each one is checked.
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch $(SYMBOLS) | $(HOME)/.xschem
+	mkdir -p $(@D)
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(@D) $*.sch
+	grep -q '^\.subckt $* ' $@
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+include mk/ctrl.mk
+
+# ------------------------------------------------------------- simulation ---
+sim: all
+	signoff sim $(CONFIG) function --corner tt
+
+# ------------------------------------------------------------------ tests ---
+test: all $(BUILD)/ctrl/welstep_ctrl_tb.vvp
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+check: test pending signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,71 @@
+Welstep whole circuit, codes loaded at the port in normal mode
+
+* ============================================================================
+* function.spice   Codes 0, 128 and 255 through CODE and LOAD
+* ============================================================================
+
+.include $ROOT/spice/welstep.spice
+
+* -------------------------------------------------------------- simulator ---
+* The kit's flip-flops capture on the wrong edge, with no error, unless the
+* truncation and charge tolerances are tightened.
+.option trtol=1 chgtol=1e-17
+
+* --------------------------------------------------------------- supplies ---
+vdda  vdda  0  {vdd}
+vddl  vddl  0  {vddl}
+
+* -------------------------------------------------------------- reference ---
+* Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
+bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
+
+* ------------------------------------------------------------------ logic ---
+* 500 kHz clock and 2 ns edges, each input through 1 kOhm. Code 0 is
+* loaded at 1 us, 128 at 5 us and 255 at 9 us.
+.param edge = 2n
+vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
+vrst   rsts   0  pwl(0 0  0.5u 0  {0.5u+edge} {vddl})
+vmsb   msbs   0  pwl(0 0  4.5u 0  {4.5u+edge} {vddl})
+vrest  rests  0  pwl(0 0  8.5u 0  {8.5u+edge} {vddl})
+vload  loads  0  pulse(0 {vddl} 1u {edge} {edge} 1u 4u)
+rclk   clks   clk    1k
+rrst   rsts   rst_n  1k
+rc7    msbs   code7  1k
+rc6    rests  code6  1k
+rc5    rests  code5  1k
+rc4    rests  code4  1k
+rc3    rests  code3  1k
+rc2    rests  code2  1k
+rc1    rests  code1  1k
+rc0    rests  code0  1k
+rload  loads  load   1k
+rtest  test   0      1k
+rstart start  0      1k
+rtrim3 trim3  0      1k
+rtrim2 trim2  0      1k
+rtrim1 trim1  0      1k
+rtrim0 trim0  0      1k
+vthr   vthr   0      1.0
+ratb   atb    0      10meg
+csdo   sdo    0      1p
+cdone  done   0      1p
+
+* ------------------------------------------------------------------- load ---
+vout  iout  0  1.0
+
+* -------------------------------------------------------------------- dut ---
+xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
++     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
+
+.control
+  save i(vout)
+  tran 10n 13u
+  meas tran i_zero avg i(vout) from=3.5u  to=4u
+  meas tran i_mid  avg i(vout) from=7.5u  to=8u
+  meas tran i_full avg i(vout) from=12.5u to=13u
+  let zero_ua = i_zero * 1e6
+  let mid_ua = i_mid * 1e6
+  let fullscale_ua = i_full * 1e6
+  print zero_ua mid_ua fullscale_ua
+.endc
+.end

@@ -1,0 +1,88 @@
+Welstep test mode, trip-code search against VTHR
+
+* ============================================================================
+* trip.spice   Calibration codes on ATB, then the search
+* ============================================================================
+
+.include $ROOT/spice/welstep.spice
+
+* -------------------------------------------------------------- simulator ---
+* The kit's flip-flops capture on the wrong edge, with no error, unless the
+* truncation and charge tolerances are tightened.
+.option trtol=1 chgtol=1e-17
+
+* --------------------------------------------------------------- supplies ---
+vdda  vdda  0  {vdd}
+vddl  vddl  0  {vddl}
+
+* -------------------------------------------------------------- reference ---
+* Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
+bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
+
+* ------------------------------------------------------------------ logic ---
+* Test mode throughout. Code 48 is loaded at 0.5 us and read on ATB at
+* 7 us, code 208 at 7.5 us and read at 14 us. START rises at 14.5 us and
+* stays high for 6 us, so the search must ignore it after its first edge.
+.param edge = 2n
+vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
+vrst   rsts   0  pwl(0 0  0.2u 0  {0.2u+edge} {vddl})
+vtest  tests  0  {vddl}
+vc7    c7s    0  pwl(0 0  7.2u 0  {7.2u+edge} {vddl})
+vc6    c6s    0  pwl(0 0  7.2u 0  {7.2u+edge} {vddl})
+vc5    c5s    0  pwl(0 {vddl}  7.2u {vddl}  {7.2u+edge} 0)
+vc4    c4s    0  pwl(0 {vddl})
+vload  loads  0  pwl(0 0  0.5u 0  {0.5u+edge} {vddl}  1.5u {vddl}  {1.5u+edge} 0
++                    7.5u 0  {7.5u+edge} {vddl}  8.5u {vddl}  {8.5u+edge} 0)
+vstart starts 0  pwl(0 0  14.5u 0  {14.5u+edge} {vddl}  20.5u {vddl}  {20.5u+edge} 0)
+rclk   clks   clk    1k
+rrst   rsts   rst_n  1k
+rtest  tests  test   1k
+rc7    c7s    code7  1k
+rc6    c6s    code6  1k
+rc5    c5s    code5  1k
+rc4    c4s    code4  1k
+rc3    code3  0      1k
+rc2    code2  0      1k
+rc1    code1  0      1k
+rc0    code0  0      1k
+rload  loads  load   1k
+rstart starts start  1k
+rtrim3 trim3  0      1k
+rtrim2 trim2  0      1k
+rtrim1 trim1  0      1k
+rtrim0 trim0  0      1k
+csdo   sdo    0      1p
+cdone  done   0      1p
+
+* ----------------------------------------------------------------- tester ---
+* Threshold through 1 kOhm. ATB carries 100 pF of bus and cable and a
+* 10 MOhm meter, and IOUT only its 20 pF.
+vthrs  thrs   0      {vthr}
+rthr   thrs   vthr   1k
+catb   atb    0      100p
+ratb   atb    0      10meg
+ciout  iout   0      20p
+
+* -------------------------------------------------------------------- dut ---
+xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
++     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
+
+.control
+  set wr_singlescale
+  set wr_vecnames
+  save v(clk) v(sdo) v(done) v(atb) v(vthr) v(vddl)
+  tran 20n 53u
+  meas tran volts_low  find v(atb)  at=7u
+  meas tran volts_high find v(atb)  at=14u
+  meas tran threshold  avg  v(vthr) from=16u to=53u
+  meas tran supply     find v(vddl) at=1u
+  echo "code_low = 48" > calib.txt
+  echo "volts_low = $&volts_low" >> calib.txt
+  echo "code_high = 208" >> calib.txt
+  echo "volts_high = $&volts_high" >> calib.txt
+  echo "threshold = $&threshold" >> calib.txt
+  echo "logic_supply = $&supply" >> calib.txt
+  linearize v(clk) v(sdo) v(done)
+  wrdata trip_wave.txt v(clk) v(sdo) v(done)
+.endc
+.end

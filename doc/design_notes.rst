@@ -1,0 +1,46 @@
+=====================
+Welstep design notes
+=====================
+
+Each entry is a failure met while the first circuit was brought up, with its
+cause and the fix that is now in the sources.
+
+1. Full-scale current at the edge of its limit
+==============================================
+
+The function bench first gave 252.53 uA at tt, against a lower limit of
+252.45 uA. The reference diode then held nine units, a fixed fraction of 0.65
+unit (W = 0.975 um) and, at trim code 0, the three narrow trim branches of
+0.35 unit in all. The fractional devices do not carry their W/L share of the
+current, so the diode acted as about ten units and one tenth, and every unit
+carried 1% too little. The fixed fraction was narrowed to W = 0.825 um, sized
+so that trim code 0 gives 255 uA at tt. The trim bench then read -0.18% to
++0.12% before trim on four samples at tt.
+
+2. DNL bench too slow for CI
+============================
+
+The first DNL deck swept all 256 codes as operating points. At tt it took
+5.7 CPU minutes for each mismatch sample, so the 24 runs of the dnl row would
+have cost over two hours of CPU. The deck now measures code 0 and each of the
+twelve groups alone, 13 points, and the post builds every code by
+superposition. This holds because the output is held at 1.0 V and the dump at
+VSS, so no group's current depends on another group's switch state. On the
+same 8 samples at tt the two decks gave the same DNL and INL to four decimal
+places. The full sweep is kept as benches/dnl_sweep.spice.
+
+3. Bench net named le
+=====================
+
+The settling deck wrote no waveform, and its post stopped with no table.
+ngspice reads le in v(le) as the comparison operator, so wrdata failed on a
+syntax error. The bench net that drives the le port is now named lenable.
+
+4. Trim sweep written outside its run folder
+============================================
+
+The trim command ran ngspice from the project root, so wrdata put trim.txt
+there and the post found no table in its run folder. It also listed only
+welstep_ref as its cell, so the netlist that signoff supplied lacked the
+array. The command now runs ngspice inside its run folder and lists every
+analog block.

@@ -1,0 +1,111 @@
+// ===========================================================================
+// welstep_ctrl.sv   Code decoder, load timing and trip-code search
+// ===========================================================================
+
+`timescale 1ns / 1ps
+
+module welstep_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        test,
+  input  logic        start,
+  input  logic        load,
+  input  logic [7:0]  code,
+  input  logic        comp,
+  output logic [11:0] d,
+  output logic        le,
+  output logic        sdo,
+  output logic        done,
+  output logic        atb_en
+);
+
+  logic       clear_n;
+  logic       clk_n;
+  logic       start_meta;
+  logic       start_sync;
+  logic       start_last;
+  logic       start_rise;
+  logic       busy;
+  logic       pulse_en;
+  logic [3:0] step;
+  logic [2:0] position;
+  logic [7:0] trial;
+  logic [7:0] sar;
+  logic [7:0] sar_next;
+  logic [7:0] shown;
+  logic       keep;
+
+  // TEST low clears the search at once, so a stopped clock cannot hold it
+  assign clear_n = rst_n & test;
+
+  // ---------------------------------------------------------- start sync ---
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      start_meta <= 1'b0;
+      start_sync <= 1'b0;
+      start_last <= 1'b0;
+    end else begin
+      start_meta <= start;
+      start_sync <= start_meta;
+      start_last <= start_sync;
+    end
+
+  assign start_rise = start_sync & ~start_last;
+
+  // -------------------------------------------------------- search steps ---
+  // Steps 0 to 7 decide bits 7 to 0, steps 8 to 15 shift the result out
+  assign position = ~step[2:0];
+  assign trial    = 8'b1 << position;
+  assign keep     = comp;
+  assign sar_next = (sar & ~trial) | (keep ? trial : 8'b0) | (trial >> 1);
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
+      busy <= 1'b0;
+      done <= 1'b0;
+      step <= 4'd0;
+      sar  <= 8'd0;
+    end else if (!busy) begin
+      if (start_rise) begin
+        busy <= 1'b1;
+        done <= 1'b0;
+        step <= 4'd0;
+        sar  <= 8'h80;
+      end
+    end else begin
+      step <= step + 4'd1;
+      if (!step[3])
+        sar <= sar_next;
+      if (step == 4'd15) begin
+        busy <= 1'b0;
+        done <= 1'b1;
+      end
+    end
+
+  // ------------------------------------------------------------ le pulse ---
+  // The enable is taken on the falling edge and gates the next high phase,
+  // so le rises with the trial bit and falls half a period later without a
+  // glitch. Nine pulses run, the last one loading the final code.
+  assign clk_n = ~clk;
+
+  always_ff @(posedge clk_n or negedge clear_n)
+    if (!clear_n)
+      pulse_en <= 1'b0;
+    else
+      pulse_en <= busy ? ~step[3] : start_rise;
+
+  assign le = busy ? (clk & pulse_en) : load;
+
+  // ------------------------------------------------------------- decoder ---
+  assign shown = busy ? sar : code;
+
+  assign d[4:0] = shown[4:0];
+
+  for (genvar segment = 0; segment < 7; segment++)
+    assign d[5 + segment] = shown[7:5] > 3'(segment);
+
+  // ------------------------------------------------------------- outputs ---
+  assign sdo    = busy & step[3] & sar[position];
+  assign atb_en = test & ~busy;
+
+endmodule

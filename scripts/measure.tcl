@@ -1,0 +1,322 @@
+# ============================================================================
+# measure.tcl   Figures from Welstep simulation output
+# ============================================================================
+
+namespace eval welstep {}
+
+# ------------------------------------------------------------------ input ---
+# Reads a table that ngspice wrote with wrdata, wr_singlescale and
+# wr_vecnames. Returns a dict of column name to list of values. Lines that
+# start with # are notes.
+proc welstep::read_table {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set channel [open $path r]
+    set lines [lsearch -all -inline -not -regexp [split [string trim [read $channel]] \n] {^\s*#}]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "$path holds no data rows"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0 || [string is double -strict [lindex $names 0]]} {
+        error "$path has no header of vector names"
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path line $row has [llength $values] values for [llength $names] columns"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+proc welstep::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name (columns: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# -------------------------------------------------------------- linearity ---
+# Currents of codes 0 to N-1 in order. The LSB is the endpoint step, so
+# INL is taken after an endpoint fit.
+proc welstep::linearity {currents} {
+    set count [llength $currents]
+    if {$count < 3} {
+        error "linearity needs at least three codes, got $count"
+    }
+    foreach current $currents {
+        if {![string is double -strict $current]} {
+            error "current '$current' is not a number"
+        }
+    }
+    set first [lindex $currents 0]
+    set last  [lindex $currents end]
+    set lsb [expr {double($last - $first) / ($count - 1)}]
+    if {$lsb == 0.0} {
+        error "the output does not move from the first code to the last"
+    }
+
+    set worst_dnl 0.0
+    set worst_dnl_code 1
+    set worst_inl 0.0
+    set worst_inl_code 0
+    for {set code 0} {$code < $count} {incr code} {
+        set current [lindex $currents $code]
+        set inl [expr {($current - $first) / $lsb - $code}]
+        if {abs($inl) > abs($worst_inl)} {
+            set worst_inl $inl
+            set worst_inl_code $code
+        }
+        if {$code == 0} {
+            continue
+        }
+        set dnl [expr {($current - [lindex $currents $code-1]) / $lsb - 1.0}]
+        if {abs($dnl) > abs($worst_dnl)} {
+            set worst_dnl $dnl
+            set worst_dnl_code $code
+        }
+    }
+    return [dict create lsb $lsb \
+        dnl [expr {abs($worst_dnl)}] dnl_signed $worst_dnl dnl_code $worst_dnl_code \
+        inl [expr {abs($worst_inl)}] inl_signed $worst_inl inl_code $worst_inl_code]
+}
+
+# Builds the output current of every code from code 0 and the twelve groups
+# turned on alone: B0 to B4 (1 to 16 units), then segments T1 to T7.
+proc welstep::superpose {zero groups} {
+    if {[llength $groups] != 12} {
+        error "superposition needs 12 group currents, got [llength $groups]"
+    }
+    foreach value [list $zero {*}$groups] {
+        if {![string is double -strict $value]} {
+            error "group current '$value' is not a number"
+        }
+    }
+    set steps [lmap current $groups {expr {$current - $zero}}]
+    set currents {}
+    for {set code 0} {$code < 256} {incr code} {
+        set current $zero
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($code >> $bit) & 1} {
+                set current [expr {$current + [lindex $steps $bit]}]
+            }
+        }
+        for {set segment 0} {$segment < ($code >> 5)} {incr segment} {
+            set current [expr {$current + [lindex $steps [expr {5 + $segment}]]}]
+        }
+        lappend currents $current
+    }
+    return $currents
+}
+
+# ------------------------------------------------------------ trip search ---
+# The search keeps a bit while the sensed voltage is below the threshold,
+# so it returns the largest whole code whose voltage lies below it. The
+# voltage at a code is interpolated between two calibration codes.
+proc welstep::predict_trip {threshold code_low volts_low code_high volts_high {top 255}} {
+    foreach value [list $threshold $code_low $volts_low $code_high $volts_high] {
+        if {![string is double -strict $value]} {
+            error "trip prediction input '$value' is not a number"
+        }
+    }
+    if {$code_high <= $code_low} {
+        error "calibration codes must rise: $code_low then $code_high"
+    }
+    set slope [expr {double($volts_high - $volts_low) / ($code_high - $code_low)}]
+    if {$slope <= 0.0} {
+        error "sensed voltage falls from code $code_low to $code_high"
+    }
+    set crossing [expr {$code_low + ($threshold - $volts_low) / $slope}]
+    set code [expr {int(ceil($crossing)) - 1}]
+    if {$code < 0} {
+        return 0
+    }
+    if {$code > $top} {
+        return $top
+    }
+    return $code
+}
+
+# ----------------------------------------------------------- serial data ---
+# Samples a logic waveform at the given times, against half the supply.
+proc welstep::sample {times values at level} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "waveform has [llength $times] times and [llength $values] values"
+    }
+    set index 0
+    set bits {}
+    foreach moment $at {
+        if {$moment < [lindex $times 0] || $moment > [lindex $times end]} {
+            error "sample time $moment lies outside the waveform"
+        }
+        while {[lindex $times $index+1] < $moment} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($moment - $t0) / ($t1 - $t0)}]
+        lappend bits [expr {$value > $level ? 1 : 0}]
+    }
+    return $bits
+}
+
+# Times at which a waveform crosses a level in one direction.
+proc welstep::crossings {times values level direction} {
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach moment [lrange $times 1 end] value [lrange $values 1 end] {
+        set rising [expr {$previous < $level && $value >= $level}]
+        set falling [expr {$previous > $level && $value <= $level}]
+        if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+            lappend found [expr {$previous_time + ($level - $previous) * ($moment - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $moment
+        set previous $value
+    }
+    return $found
+}
+
+proc welstep::bits_to_code {bits} {
+    set code 0
+    foreach bit $bits {
+        set code [expr {2 * $code + $bit}]
+    }
+    return $code
+}
+
+# Reads the code shifted out on SDO. The eight bits fill the eight clock
+# periods before DONE rises, MSB first, and are read at the falling edges.
+proc welstep::decode_sdo {times clock sdo done level} {
+    set done_rises [welstep::crossings $times $done $level rise]
+    if {[llength $done_rises] == 0} {
+        error "DONE never rises"
+    }
+    set done_time [lindex $done_rises 0]
+    set falls {}
+    foreach moment [welstep::crossings $times $clock $level fall] {
+        if {$moment < $done_time} {
+            lappend falls $moment
+        }
+    }
+    if {[llength $falls] < 8} {
+        error "only [llength $falls] clock periods before DONE rises"
+    }
+    return [welstep::bits_to_code [welstep::sample $times $sdo [lrange $falls end-7 end] $level]]
+}
+
+# ---------------------------------------------------------------- figures ---
+# Reads 'name = number' lines that a deck wrote.
+proc welstep::read_figures {path} {
+    if {![file readable $path]} {
+        error "no figures at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set figures [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "$path line $row is not 'name = number': $line"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc welstep::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name (figures: [dict keys $figures])"
+    }
+    return [dict get $figures $name]
+}
+
+# -------------------------------------------------------------- settling ---
+# Time from a step until the output stays within a tolerance of its final
+# value. The final value is the mean over the last tenth of the window.
+proc welstep::settling_time {times values step_time end_time tolerance} {
+    if {$end_time <= $step_time} {
+        error "settling window ends at $end_time, before its step at $step_time"
+    }
+    if {$step_time < [lindex $times 0] || $end_time > [lindex $times end]} {
+        error "settling window $step_time to $end_time lies outside the waveform"
+    }
+    set tail_start [expr {$end_time - 0.1 * ($end_time - $step_time)}]
+    set sum 0.0
+    set count 0
+    foreach moment $times value $values {
+        if {$moment >= $tail_start && $moment <= $end_time} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no points in the last tenth of the settling window"
+    }
+    set final [expr {$sum / $count}]
+
+    set last_outside $step_time
+    foreach moment $times value $values {
+        if {$moment < $step_time || $moment > $end_time} {
+            continue
+        }
+        if {abs($value - $final) > $tolerance} {
+            set last_outside $moment
+        }
+    }
+    return [dict create time [expr {$last_outside - $step_time}] final $final]
+}
+
+# ------------------------------------------------------------------- trim ---
+# Bisection over the two's complement trim codes -8 to 7, whose current
+# rises with the code. It finds the largest code at or below the target,
+# then takes whichever neighbour lies nearer. Currents are indexed from -8.
+proc welstep::bisect_trim {currents target} {
+    if {[llength $currents] != 16} {
+        error "trim needs 16 currents, got [llength $currents]"
+    }
+    foreach current $currents {
+        if {![string is double -strict $current]} {
+            error "trim current '$current' is not a number"
+        }
+    }
+    set offset 0
+    set probes {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$offset | (1 << $bit)}]
+        lappend probes [expr {$trial - 8}]
+        if {[lindex $currents $trial] <= $target} {
+            set offset $trial
+        }
+    }
+    if {[lindex $currents $offset] > $target} {
+        set best $offset
+    } elseif {$offset < 15 && abs([lindex $currents $offset+1] - $target) < abs([lindex $currents $offset] - $target)} {
+        set best [expr {$offset + 1}]
+    } else {
+        set best $offset
+    }
+    return [dict create code [expr {$best - 8}] current [lindex $currents $best] probes $probes]
+}

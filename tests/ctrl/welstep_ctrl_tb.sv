@@ -1,0 +1,293 @@
+// ===========================================================================
+// welstep_ctrl_tb.sv   Self-checking testbench of welstep_ctrl
+// ===========================================================================
+
+`timescale 1ns / 1ps
+
+module welstep_ctrl_tb;
+
+  localparam time PERIOD     = 2000;
+  localparam time COMP_DELAY = 300;
+
+  logic        clk   = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        test  = 1'b0;
+  logic        start = 1'b0;
+  logic        load  = 1'b0;
+  logic [7:0]  code  = 8'd0;
+  logic        comp  = 1'b0;
+  logic [11:0] d;
+  logic        le;
+  logic        sdo;
+  logic        done;
+  logic        atb_en;
+
+  welstep_ctrl dut (.*);
+
+  // --------------------------------------------------------------- clock ---
+  logic running = 1'b1;
+
+  always begin
+    #(PERIOD / 2);
+    if (running)
+      clk = ~clk;
+  end
+
+  // ---------------------------------------------------- drivers and comp ---
+  // The drivers are transparent while le is high. The comparator sees the
+  // code they hold and is high while it lies below the threshold.
+  logic [11:0] driver;
+  logic [11:0] held;
+  int          threshold = 0;
+  int          le_pulses = 0;
+
+  always @* if (le) driver = d;
+
+  always @(negedge le) begin
+    held = d;
+    le_pulses++;
+  end
+
+  function automatic int value_of(logic [11:0] word);
+    return word[4:0] + 32 * $countones(word[11:5]);
+  endfunction
+
+  function automatic logic [11:0] decoded(logic [7:0] value);
+    logic [6:0] segments;
+    for (int segment = 0; segment < 7; segment++)
+      segments[segment] = value[7:5] > segment;
+    return {segments, value[4:0]};
+  endfunction
+
+  always @(driver, threshold)
+    comp <= #(COMP_DELAY) (value_of(driver) < threshold);
+
+  // --------------------------------------------------------- sdo capture ---
+  // The tester samples SDO at the falling edge; the eight samples before
+  // DONE rises carry the result, MSB first.
+  logic [7:0] sdo_history = 8'd0;
+  logic [7:0] reported;
+
+  always @(negedge clk)
+    sdo_history <= {sdo_history[6:0], sdo};
+
+  always @(posedge done)
+    reported = sdo_history;
+
+  // ------------------------------------------------------------ checking ---
+  int passed   = 0;
+  int failed   = 0;
+  int unknowns = 0;
+  logic watching = 1'b0;
+
+  task automatic check(input logic condition, input string what);
+    if (condition === 1'b1) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL at %0d ns: %s", $time, what);
+    end
+  endtask
+
+  // Icarus reports any concatenation as unknown, so the outputs are
+  // copied into one vector before the test
+  function automatic logic outputs_known();
+    logic [15:0] outputs;
+    outputs = {d, le, sdo, done, atb_en};
+    return !$isunknown(outputs);
+  endfunction
+
+  always @(clk, d, le, sdo, done, atb_en)
+    if (watching && !outputs_known())
+      unknowns++;
+
+  // ----------------------------------------------------------- sequences ---
+  task automatic pulse_load(input logic [7:0] value);
+    code = value;
+    #(500);
+    load = 1'b1;
+    #(500);
+    check(d == decoded(value), $sformatf("d follows code %0d while loading", value));
+    check(le === 1'b1, $sformatf("le follows load for code %0d", value));
+    load = 1'b0;
+    #(500);
+    check(held == decoded(value), $sformatf("drivers hold code %0d", value));
+    check(value_of(driver) == value, $sformatf("held value %0d", value));
+  endtask
+
+  // Runs one search from a START edge and checks the code shifted out
+  task automatic search(input int trip, input int hold_periods, input int expected);
+    int waited;
+    threshold = trip;
+    le_pulses = 0;
+    waited    = 0;
+    #(PERIOD / 4);
+    start = 1'b1;
+
+    while (atb_en && waited < 6) begin
+      @(posedge clk);
+      #(PERIOD / 4);
+      waited++;
+      if (waited == hold_periods)
+        start = 1'b0;
+    end
+    check(!atb_en && !done, $sformatf("search for threshold %0d accepted", trip));
+
+    while (!done && waited < 30) begin
+      @(posedge clk);
+      #(PERIOD / 4);
+      waited++;
+      if (waited == hold_periods)
+        start = 1'b0;
+      check(done || !atb_en, "atb_en low during the search");
+    end
+    check(done === 1'b1, $sformatf("done rises for threshold %0d", trip));
+    check(reported == expected,
+          $sformatf("threshold %0d gives %0d, expected %0d", trip, reported, expected));
+    check(value_of(held) == reported,
+          $sformatf("held code %0d equals the reported code %0d", value_of(held), reported));
+    check(le_pulses == 9, $sformatf("nine le pulses, counted %0d", le_pulses));
+    check(d == decoded(code), "d returns to CODE after DONE");
+    check(atb_en === 1'b1, "atb_en back after DONE");
+
+    while (waited < hold_periods) begin
+      @(posedge clk);
+      #(PERIOD / 4);
+      waited++;
+    end
+    start = 1'b0;
+    #(3 * PERIOD);
+  endtask
+
+  // ----------------------------------------------------------------- run ---
+  initial begin
+    // Reset with every input known
+    test  = 1'b1;
+    start = 1'b1;
+    load  = 1'b0;
+    code  = 8'd200;
+    #(3 * PERIOD);
+    watching = 1'b1;
+    check(outputs_known(), "outputs known in reset");
+    check(d == decoded(8'd200) && !done && !sdo && atb_en, "reset state");
+    start = 1'b0;
+    rst_n = 1'b1;
+    #(3 * PERIOD);
+    check(outputs_known(), "outputs known after reset");
+    test  = 1'b0;
+
+    // Normal mode, every code
+    for (int value = 0; value < 256; value++)
+      pulse_load(value);
+    check(atb_en === 1'b0 && done === 1'b0, "atb_en and done low in normal mode");
+
+    // Test mode loads before a search
+    test = 1'b1;
+    #(PERIOD);
+    pulse_load(8'd48);
+    pulse_load(8'd208);
+    check(atb_en === 1'b1, "atb_en high in test mode");
+
+    // Whole searches, largest code below the threshold
+    search(58, 1, 57);
+    search(129, 1, 128);
+    search(32, 1, 31);
+    search(207, 1, 206);
+    search(1, 1, 0);
+    search(0, 1, 0);
+    search(256, 1, 255);
+    check(done === 1'b1, "done stays high after the search");
+
+    // START held over the whole search and beyond
+    search(100, 30, 99);
+    check(done === 1'b1 && le_pulses == 9, "START held high runs one search only");
+
+    // LOAD raised during a search
+    fork
+      search(150, 1, 149);
+      begin
+        #(6 * PERIOD);
+        code = 8'd3;
+        load = 1'b1;
+        #(3 * PERIOD);
+        load = 1'b0;
+      end
+    join
+    pulse_load(8'd77);
+
+    // TEST dropped in the middle of a search
+    threshold = 90;
+    code      = 8'd12;
+    le_pulses = 0;
+    start     = 1'b1;
+    wait (le_pulses == 4);
+    @(posedge clk);
+    #(PERIOD / 4);
+    check(le === 1'b1, "le high before TEST falls");
+    test = 1'b0;
+    #(1);
+    check(d == decoded(8'd12), "d returns to CODE when TEST falls");
+    check(le === 1'b0 && !done && !sdo && !atb_en, "search cleared when TEST falls");
+    start = 1'b0;
+    #(4 * PERIOD);
+    check(le_pulses == 5, "no le pulse after TEST falls");
+    pulse_load(8'd201);
+    pulse_load(8'd5);
+
+    // Stopped clock, then TEST low
+    test = 1'b1;
+    #(PERIOD);
+    threshold = 90;
+    le_pulses = 0;
+    start     = 1'b1;
+    wait (le_pulses == 3);
+    #(PERIOD / 4);
+    running = 1'b0;
+    #(10 * PERIOD);
+    test = 1'b0;
+    #(1);
+    check(d == decoded(8'd5), "stopped clock: d returns to CODE");
+    pulse_load(8'd66);
+    start   = 1'b0;
+    running = 1'b1;
+
+    // Search again after the clear
+    test = 1'b1;
+    #(2 * PERIOD);
+    search(90, 1, 89);
+
+    // RST_N low during a search
+    threshold = 140;
+    code      = 8'd9;
+    le_pulses = 0;
+    start     = 1'b1;
+    wait (le_pulses == 3);
+    #(PERIOD / 3);
+    rst_n = 1'b0;
+    #(1);
+    check(d == decoded(8'd9) && !done && !sdo && atb_en, "RST_N clears the search");
+    check(outputs_known(), "outputs known after RST_N mid-search");
+    start = 1'b0;
+    #(PERIOD);
+    rst_n = 1'b1;
+    #(2 * PERIOD);
+    search(140, 1, 139);
+
+    watching = 1'b0;
+    check(unknowns == 0, $sformatf("no unknown output after reset, %0d seen", unknowns));
+
+    $display("ctrl_tb: %0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1);
+    $finish(0);
+  end
+
+  // --------------------------------------------------------------- limit ---
+  initial begin
+    #(5_000_000);
+    $display("FAIL: time limit reached");
+    $display("ctrl_tb: %0d passed, %0d failed", passed, failed + 1);
+    $fatal(1);
+  end
+
+endmodule

@@ -1,0 +1,327 @@
+# ============================================================================
+# measure.test   Cases for the measurement procedures
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+proc ramp {count {offset 0.0}} {
+    set values {}
+    for {set code 0} {$code < $count} {incr code} {
+        lappend values [expr {$offset + $code * 1e-6}]
+    }
+    return $values
+}
+
+proc add_error {values code amount} {
+    lset values $code [expr {[lindex $values $code] + $amount}]
+    return $values
+}
+
+proc near {a b {tolerance 1e-3}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# ------------------------------------------------------------------ table ---
+test table-1 {columns come back by name} -body {
+    set table [welstep::read_table [file join $cases table_ok.txt]]
+    list [welstep::column $table v-sweep] [welstep::column $table i(vout)]
+} -result {{0.00000000e+00 1.00000000e+00 2.00000000e+00} {1.00000000e-08 1.01000000e-06 2.01000000e-06}}
+
+test table-2 {a missing file fails} -body {
+    welstep::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {no table at *}
+
+test table-3 {a value that is no number fails} -body {
+    welstep::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test table-4 {a short row fails} -body {
+    welstep::read_table [file join $cases table_short_row.txt]
+} -returnCodes error -match glob -result {*has 1 values for 2 columns}
+
+test table-5 {a table with no header fails} -body {
+    welstep::read_table [file join $cases table_no_header.txt]
+} -returnCodes error -match glob -result {*no header*}
+
+test table-6 {an absent column fails} -body {
+    welstep::column [welstep::read_table [file join $cases table_ok.txt]] i(vdd)
+} -returnCodes error -match glob -result {no column i(vdd)*}
+
+test figures-1 {figures come back by name} -body {
+    set figures [welstep::read_figures [file join $cases figures_ok.txt]]
+    list [welstep::figure $figures code_low] [welstep::figure $figures volts_low]
+} -result {48 0.3872}
+
+test figures-2 {a garbled figure fails} -body {
+    welstep::read_figures [file join $cases figures_garbled.txt]
+} -returnCodes error -match glob -result {*is not 'name = number'*}
+
+test figures-3 {an absent figure fails} -body {
+    welstep::figure [welstep::read_figures [file join $cases figures_ok.txt]] threshold
+} -returnCodes error -match glob -result {no figure threshold*}
+
+# -------------------------------------------------------------- linearity ---
+test linearity-1 {an ideal ramp has no error} -body {
+    set result [welstep::linearity [ramp 256 2e-8]]
+    list [near [dict get $result dnl] 0 1e-9] [near [dict get $result inl] 0 1e-9] \
+        [near [dict get $result lsb] 1e-6 1e-15]
+} -result {1 1 1}
+
+test linearity-2 {a half-LSB step at the major carry} -body {
+    set currents [ramp 256]
+    for {set code 32} {$code < 256} {incr code} {
+        set currents [add_error $currents $code 0.5e-6]
+    }
+    set result [welstep::linearity $currents]
+    # LSB = 255.5 uA / 255, DNL at 32 = 1.5 / (255.5 / 255) - 1
+    list [near [dict get $result dnl_signed] [expr {1.5 * 255 / 255.5 - 1}] 1e-9] \
+        [dict get $result dnl_code]
+} -result {1 32}
+
+test linearity-3 {the larger error wins when it comes second and negative} -body {
+    set currents [add_error [add_error [ramp 256] 10 0.3e-6] 200 -0.4e-6]
+    set result [welstep::linearity $currents]
+    list [format %.3f [dict get $result inl_signed]] [dict get $result inl_code] \
+        [format %.3f [dict get $result dnl_signed]] [dict get $result dnl_code]
+} -result {-0.400 200 -0.400 200}
+
+test linearity-4 {the larger error wins when it comes first} -body {
+    set currents [add_error [add_error [ramp 256] 10 -0.4e-6] 200 0.3e-6]
+    set result [welstep::linearity $currents]
+    list [format %.3f [dict get $result inl_signed]] [dict get $result inl_code] \
+        [format %.3f [dict get $result dnl_signed]] [dict get $result dnl_code]
+} -result {-0.400 10 -0.400 10}
+
+test linearity-5 {a bow gives INL after the endpoint fit} -body {
+    set currents {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend currents [expr {$code * 1e-6 + 2e-6 * $code * (255 - $code) / (127.5 * 127.5)}]
+    }
+    set result [welstep::linearity $currents]
+    # Peak of the bow is 2 LSB at the middle of the range
+    near [dict get $result inl] 2.0 2e-4
+} -result 1
+
+test linearity-6 {a current that is no number fails} -body {
+    welstep::linearity [lreplace [ramp 256] 7 7 abc]
+} -returnCodes error -match glob -result {*is not a number}
+
+test linearity-7 {a flat output fails} -body {
+    welstep::linearity [lrepeat 256 1e-6]
+} -returnCodes error -match glob -result {*does not move*}
+
+test linearity-8 {too few codes fail} -body {
+    welstep::linearity {1e-6 2e-6}
+} -returnCodes error -match glob -result {*at least three codes*}
+
+# ---------------------------------------------------------- superposition ---
+proc ideal_groups {} {
+    lmap units {1 2 4 8 16 32 32 32 32 32 32 32} {expr {1e-8 + $units * 1e-6}}
+}
+
+test superpose-1 {ideal groups give an ideal ramp} -body {
+    set currents [welstep::superpose 1e-8 [ideal_groups]]
+    list [llength $currents] [format %.4f [expr {[lindex $currents 37] * 1e6}]] \
+        [format %.4f [expr {[lindex $currents 255] * 1e6}]]
+} -result {256 37.0100 255.0100}
+
+test superpose-2 {a heavy segment shows at its own carry} -body {
+    set groups [ideal_groups]
+    # T4 carries half a unit too much, so code 128 steps 1.5 units
+    lset groups 8 [expr {[lindex $groups 8] + 0.5e-6}]
+    set result [welstep::linearity [welstep::superpose 1e-8 $groups]]
+    list [dict get $result dnl_code] [format %.4f [dict get $result dnl_signed]]
+} -result {128 0.4971}
+
+test superpose-3 {a light B4 shows at code 16 and at every odd carry} -body {
+    set groups [ideal_groups]
+    lset groups 4 [expr {[lindex $groups 4] - 0.3e-6}]
+    set currents [welstep::superpose 1e-8 $groups]
+    format %.2f [expr {([lindex $currents 16] - [lindex $currents 15]) * 1e6}]
+} -result 0.70
+
+test superpose-4 {eleven groups or a garbled current fail} -body {
+    list [catch {welstep::superpose 1e-8 [lrange [ideal_groups] 1 end]}] \
+        [catch {welstep::superpose 1e-8 [lreplace [ideal_groups] 2 2 x]}]
+} -result {1 1}
+
+# ------------------------------------------------------------------- trip ---
+# Sensed voltage of code/128 V, so code 64 sits exactly at 0.5 V
+test trip-1 {a threshold just above a code keeps that code} -body {
+    welstep::predict_trip 0.50001 48 [expr {48 / 128.0}] 208 [expr {208 / 128.0}]
+} -result 64
+
+test trip-2 {a threshold exactly on a code drops it} -body {
+    welstep::predict_trip 0.5 48 [expr {48 / 128.0}] 208 [expr {208 / 128.0}]
+} -result 63
+
+test trip-3 {a threshold just below a code drops it} -body {
+    welstep::predict_trip 0.49999 48 [expr {48 / 128.0}] 208 [expr {208 / 128.0}]
+} -result 63
+
+test trip-4 {a steeper slope moves the prediction down} -body {
+    # 7.28 mV per code and 0.364 V at code 50: 0.5 V falls at code 68.68
+    welstep::predict_trip 0.5 48 [expr {0.364 - 2 * 0.00728}] 208 [expr {0.364 + 158 * 0.00728}]
+} -result 68
+
+test trip-5 {swapped calibration codes fail} -body {
+    welstep::predict_trip 0.5 208 1.6 48 0.4
+} -returnCodes error -match glob -result {calibration codes must rise*}
+
+test trip-6 {a falling sensed voltage fails} -body {
+    welstep::predict_trip 0.5 48 1.6 208 0.4
+} -returnCodes error -match glob -result {*falls*}
+
+test trip-7 {a garbled voltage fails} -body {
+    welstep::predict_trip 0.5 48 0.4x 208 1.6
+} -returnCodes error -match glob -result {*is not a number}
+
+test trip-8 {thresholds outside the range clamp to the ends} -body {
+    list [welstep::predict_trip -0.1 48 0.375 208 1.625] [welstep::predict_trip 3.0 48 0.375 208 1.625]
+} -result {0 255}
+
+# ---------------------------------------------------------------- samples ---
+test sample-1 {levels are read between points} -body {
+    welstep::sample {0 1 2 3} {0 1.2 1.2 0} {0.25 0.75 2.9} 0.6
+} -result {0 1 0}
+
+test sample-2 {a time outside the waveform fails} -body {
+    welstep::sample {0 1 2} {0 1 0} {2.5} 0.5
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test sample-3 {rising and falling crossings are told apart} -body {
+    set times {0 1 2 3 4}
+    set values {0 1 0 1 0}
+    list [welstep::crossings $times $values 0.5 rise] [welstep::crossings $times $values 0.5 fall]
+} -result {{0.5 2.5} {1.5 3.5}}
+
+test sample-4 {bits are read MSB first} -body {
+    list [welstep::bits_to_code {1 0 0 0 0 0 0 0}] [welstep::bits_to_code {0 0 0 0 0 0 0 1}] \
+        [welstep::bits_to_code {0 1 1 1 1 1 0 0}]
+} -result {128 1 124}
+
+# ----------------------------------------------------------- serial output ---
+source [file join $cases serial_wave.tcl]
+
+proc decode_wave {code done_rises} {
+    set table [dict create]
+    foreach line [lrange [split [serial_wave $code $done_rises] \n] 2 end] {
+        foreach name {time clock sdo done} value [regexp -all -inline {\S+} $line] {
+            dict lappend table $name $value
+        }
+    }
+    welstep::decode_sdo [dict get $table time] [dict get $table clock] \
+        [dict get $table sdo] [dict get $table done] 0.6
+}
+
+test serial-1 {a code comes back MSB first} -body {
+    list [decode_wave 0xB4 1] [decode_wave 0x01 1] [decode_wave 0x80 1]
+} -result {180 1 128}
+
+test serial-2 {a missing DONE fails} -body {
+    decode_wave 0xB4 0
+} -returnCodes error -result {DONE never rises}
+
+# ------------------------------------------------------------- trip post ---
+set post [file join $here .. benches trip_post.tcl]
+
+test post-1 {the trip post reads a run folder} -body {
+    set ::env(SIGNOFF_DIR) [file join $cases trip_run]
+    exec tclsh $post
+} -result "trip_code = 165\npredicted_code = 165\nerror_codes = 0"
+
+test post-2 {garbled figures stop the trip post} -body {
+    set ::env(SIGNOFF_DIR) [file join $cases trip_garbled]
+    exec tclsh $post
+} -returnCodes error -match glob -result {*is not 'name = number'*}
+
+test post-3 {a run folder without its waveform stops the trip post} -body {
+    set ::env(SIGNOFF_DIR) [file join $cases trip_no_wave]
+    exec tclsh $post
+} -returnCodes error -match glob -result {*no table at*}
+
+# --------------------------------------------------------------- settling ---
+proc exponential {tau sign} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set moment [expr {$index * 1e-9}]
+        lappend times $moment
+        lappend values [expr {$moment < 1e-6 ? 0.0 : 1.0 + $sign * exp(-($moment - 1e-6) / $tau)}]
+    }
+    list $times $values
+}
+
+test settling-1 {an exponential settles after ln(1/tolerance) time constants} -body {
+    lassign [exponential 100e-9 -1] times values
+    set result [welstep::settling_time $times $values 1e-6 4e-6 1e-3]
+    # 100 ns times ln(1000) is 690.8 ns, on a 1 ns grid
+    expr {abs([dict get $result time] - 690.8e-9) < 1.5e-9}
+} -result 1
+
+test settling-2 {an overshoot from above settles alike} -body {
+    lassign [exponential 50e-9 1] times values
+    set result [welstep::settling_time $times $values 1e-6 4e-6 1e-3]
+    expr {abs([dict get $result time] - 345.4e-9) < 1.5e-9}
+} -result 1
+
+test settling-3 {the final value is the tail mean} -body {
+    lassign [exponential 100e-9 -1] times values
+    format %.4f [dict get [welstep::settling_time $times $values 1e-6 4e-6 1e-3] final]
+} -result 1.0000
+
+test settling-4 {a window outside the waveform fails} -body {
+    lassign [exponential 100e-9 -1] times values
+    welstep::settling_time $times $values 1e-6 5e-6 1e-3
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test settling-5 {a window that ends before its step fails} -body {
+    lassign [exponential 100e-9 -1] times values
+    welstep::settling_time $times $values 2e-6 1e-6 1e-3
+} -returnCodes error -match glob -result {*before its step*}
+
+# ------------------------------------------------------------------- trim ---
+# 0.5% of full scale a step, with an untrimmed error given in percent
+proc trim_currents {error_pct} {
+    set currents {}
+    for {set code -8} {$code <= 7} {incr code} {
+        lappend currents [expr {255e-6 * (1 + $error_pct / 100.0 + 0.005 * $code)}]
+    }
+    return $currents
+}
+
+test trim-1 {a low array is trimmed up} -body {
+    set search [welstep::bisect_trim [trim_currents -1.6] 255e-6]
+    list [dict get $search code] [format %.3f [expr {([dict get $search current] / 255e-6 - 1) * 100}]]
+} -result {3 -0.100}
+
+test trim-2 {a high array is trimmed down} -body {
+    set search [welstep::bisect_trim [trim_currents 1.6] 255e-6]
+    list [dict get $search code] [format %.3f [expr {([dict get $search current] / 255e-6 - 1) * 100}]]
+} -result {-3 0.100}
+
+test trim-3 {the nearer neighbour is taken from above and from below} -body {
+    list [dict get [welstep::bisect_trim [trim_currents 0.4] 255e-6] code] \
+        [dict get [welstep::bisect_trim [trim_currents 0.1] 255e-6] code]
+} -result {-1 0}
+
+test trim-4 {the search probes four codes, MSB first} -body {
+    dict get [welstep::bisect_trim [trim_currents 0.0] 255e-6] probes
+} -result {0 4 2 1}
+
+test trim-5 {an error beyond the range stops at the end code} -body {
+    list [dict get [welstep::bisect_trim [trim_currents -9.0] 255e-6] code] \
+        [dict get [welstep::bisect_trim [trim_currents 9.0] 255e-6] code]
+} -result {7 -8}
+
+test trim-6 {a short or garbled sweep fails} -body {
+    list [catch {welstep::bisect_trim [lrange [trim_currents 0] 1 end] 255e-6}] \
+        [catch {welstep::bisect_trim [lreplace [trim_currents 0] 3 3 x] 255e-6}]
+} -result {1 1}
+
+cleanupTests
