@@ -61,5 +61,6 @@ ccomp comp 0 5f
   let delta_24_lsb = (i_max24 - i_min24) / lsb
   let fullscale_ua = i_mid * 1e6
   print delta_lsb delta_24_lsb fullscale_ua
+  rusage time
 .endc
 .end

@@ -70,5 +70,6 @@ ccomp comp 0 5f
   set wr_vecnames
   dc vgroup 0 12 1
   wrdata groups.txt i(vout)
+  rusage time
 .endc
 .end

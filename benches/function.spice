@@ -7,9 +7,10 @@ Welstep whole circuit, codes loaded at the port in normal mode
 .include $ROOT/spice/welstep.spice
 
 * -------------------------------------------------------------- simulator ---
-* The kit's flip-flops capture on the wrong edge, with no error, unless the
-* truncation and charge tolerances are tightened.
-.option trtol=1 chgtol=1e-17
+* With the default charge tolerance the kit's flip-flops pass data straight
+* through on one clock edge, with no error message. A tighter tolerance
+* keeps them edge-triggered.
+.option chgtol=1e-16
 
 * --------------------------------------------------------------- supplies ---
 vdda  vdda  0  {vdd}
@@ -20,9 +21,9 @@ vddl  vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
 * ------------------------------------------------------------------ logic ---
-* 500 kHz clock and 2 ns edges, each input through 1 kOhm. Code 0 is
+* 500 kHz clock and 10 ns edges, each input through 1 kOhm. Code 0 is
 * loaded at 1 us, 128 at 5 us and 255 at 9 us.
-.param edge = 2n
+.param edge = 10n
 vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
 vrst   rsts   0  pwl(0 0  0.5u 0  {0.5u+edge} {vddl})
 vmsb   msbs   0  pwl(0 0  4.5u 0  {4.5u+edge} {vddl})
@@ -67,5 +68,6 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
   let mid_ua = i_mid * 1e6
   let fullscale_ua = i_full * 1e6
   print zero_ua mid_ua fullscale_ua
+  rusage time
 .endc
 .end

@@ -62,5 +62,6 @@ ccomp comp 0 5f
   save v(iout) v(lenable)
   tran 5n 24u
   wrdata settling.txt v(iout) v(lenable)
+  rusage time
 .endc
 .end

@@ -7,9 +7,10 @@ Welstep supply current in test mode with the clock running
 .include $ROOT/spice/welstep.spice
 
 * -------------------------------------------------------------- simulator ---
-* The kit's flip-flops capture on the wrong edge, with no error, unless the
-* truncation and charge tolerances are tightened.
-.option trtol=1 chgtol=1e-17
+* With the default charge tolerance the kit's flip-flops pass data straight
+* through on one clock edge, with no error message. A tighter tolerance
+* keeps them edge-triggered.
+.option chgtol=1e-16
 
 * --------------------------------------------------------------- supplies ---
 vdda  vdda  0  {vdd}
@@ -20,19 +21,20 @@ vddl  vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
 * ------------------------------------------------------------------ logic ---
-* Code 255 is loaded at 1 us and read at 4 us. The search starts from
-* 4.5 us and the supplies are averaged over eight periods of it. TEST
-* falls at 27 us, in the middle of the search, and rises again at 29 us.
-* Code 100 loaded at 30 us must then reach the output.
-.param edge = 2n
+* Code 255 is loaded at 0.5 us and read on ATB at 8 us. START rises at
+* 8.5 us, the search runs from 13 us, and the supplies are averaged over
+* 15 to 23 us. TEST falls at 24 us, in the middle of the search, and rises
+* again at 26 us. Code 100, loaded at 27 us, must then reach the output.
+* Inputs through 1 kOhm with 10 ns edges
+.param edge = 10n
 vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
-vrst   rsts   0  pwl(0 0  0.5u 0  {0.5u+edge} {vddl})
-vtest  tests  0  pwl(0 {vddl}  27u {vddl}  {27u+edge} 0  29u 0  {29u+edge} {vddl})
-vhigh  highs  0  pwl(0 {vddl}  29.5u {vddl}  {29.5u+edge} 0)
+vrst   rsts   0  pwl(0 0  0.2u 0  {0.2u+edge} {vddl})
+vtest  tests  0  pwl(0 {vddl}  24u {vddl}  {24u+edge} 0  26u 0  {26u+edge} {vddl})
+vhigh  highs  0  pwl(0 {vddl}  26.5u {vddl}  {26.5u+edge} 0)
 vmid   mids   0  {vddl}
-vload  loads  0  pwl(0 0  1u 0  {1u+edge} {vddl}  2u {vddl}  {2u+edge} 0
-+                    30u 0  {30u+edge} {vddl}  31u {vddl}  {31u+edge} 0)
-vstart starts 0  pwl(0 0  4.5u 0  {4.5u+edge} {vddl}  6.5u {vddl}  {6.5u+edge} 0)
+vload  loads  0  pwl(0 0  0.5u 0  {0.5u+edge} {vddl}  1.5u {vddl}  {1.5u+edge} 0
++                    27u 0  {27u+edge} {vddl}  28u {vddl}  {28u+edge} 0)
+vstart starts 0  pwl(0 0  8.5u 0  {8.5u+edge} {vddl}  10.5u {vddl}  {10.5u+edge} 0)
 rclk   clks   clk    1k
 rrst   rsts   rst_n  1k
 rtest  tests  test   1k
@@ -65,14 +67,15 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
 
 .control
   save i(vdda) i(vddl) v(atb)
-  tran 20n 40u
-  meas tran analog_avg avg i(vdda) from=10u to=26u
-  meas tran logic_avg  avg i(vddl) from=10u to=26u
-  meas tran volts_full find v(atb) at=4u
-  meas tran volts_reload find v(atb) at=39u
+  tran 20n 35u
+  meas tran analog_avg avg i(vdda) from=15u to=23u
+  meas tran logic_avg  avg i(vddl) from=15u to=23u
+  meas tran volts_full find v(atb) at=8u
+  meas tran volts_reload find v(atb) at=35u
   let extra_ua = -(analog_avg + logic_avg) * 1e6 - 255
   let logic_ua = -logic_avg * 1e6
   let reload_code = 255 * volts_reload / volts_full
   print extra_ua logic_ua reload_code
+  rusage time
 .endc
 .end

@@ -52,6 +52,7 @@ ccomp  comp  0  5f
   set wr_vecnames
   dc vtrim 0 15 1
   wrdata trim.txt i(vout)
+  rusage time
 .endc
 .end"
 close $deck

@@ -7,9 +7,10 @@ Welstep test mode, trip-code search against VTHR
 .include $ROOT/spice/welstep.spice
 
 * -------------------------------------------------------------- simulator ---
-* The kit's flip-flops capture on the wrong edge, with no error, unless the
-* truncation and charge tolerances are tightened.
-.option trtol=1 chgtol=1e-17
+* With the default charge tolerance the kit's flip-flops pass data straight
+* through on one clock edge, with no error message. A tighter tolerance
+* keeps them edge-triggered.
+.option chgtol=1e-16
 
 * --------------------------------------------------------------- supplies ---
 vdda  vdda  0  {vdd}
@@ -23,7 +24,8 @@ bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 * Test mode throughout. Code 48 is loaded at 0.5 us and read on ATB at
 * 7 us, code 208 at 7.5 us and read at 14 us. START rises at 14.5 us and
 * stays high for 6 us, so the search must ignore it after its first edge.
-.param edge = 2n
+* Inputs through 1 kOhm with 10 ns edges
+.param edge = 10n
 vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
 vrst   rsts   0  pwl(0 0  0.2u 0  {0.2u+edge} {vddl})
 vtest  tests  0  {vddl}
@@ -84,5 +86,6 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
   echo "logic_supply = $&supply" >> calib.txt
   linearize v(clk) v(sdo) v(done)
   wrdata trip_wave.txt v(clk) v(sdo) v(done)
+  rusage time
 .endc
 .end

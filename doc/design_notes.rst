@@ -27,7 +27,7 @@ twelve groups alone, 13 points, and the post builds every code by
 superposition. This holds because the output is held at 1.0 V and the dump at
 VSS, so no group's current depends on another group's switch state. On the
 same 8 samples at tt the two decks gave the same DNL and INL to four decimal
-places. The full sweep is kept as benches/dnl_sweep.spice.
+places.
 
 3. Bench net named le
 =====================
@@ -44,3 +44,36 @@ there and the post found no table in its run folder. It also listed only
 welstep_ref as its cell, so the netlist that signoff supplied lacked the
 array. The command now runs ngspice inside its run folder and lists every
 analog block.
+
+5. Flip-flops that pass data through on one edge
+================================================
+
+The first whole-circuit search runs stopped with 'timestep too small' at
+the clock node or at IREF, near the start of the search. A chain of three
+sg13g2_dfrbpq_1 behind an sg13g2_buf_4, clocked at 500 kHz, showed the cause
+in isolation. With ngspice's default charge tolerance the second flip-flop
+changed on the same clock edge as the first, with no error message. The
+chain shifted one stage an edge with chgtol=1e-16, with trtol=1, or with
+both. In the whole logic trtol=1 alone again stopped at a clock edge, and
+trtol=1 with chgtol=1e-17 ran the logic correctly but took twice the CPU time
+of chgtol=1e-16 and ran the trip bench past its 30-minute limit. The
+whole-circuit decks now set chgtol=1e-16, and the sign-off options use the
+KLU solver and a 1 TOhm shunt on every node.
+
+6. Clock pin loaded beyond the Liberty limit
+=============================================
+
+The first synthesised netlist drove 19 flip-flop clock pins straight from
+CLK, against a fanout limit of 8. With 10 ns edges through 1 kOhm, the START
+synchroniser shot through in ngspice and the search never started. The
+synthesis script now buffers each clock net with sg13g2_buf_4.
+
+7. Time step collapse at a clock edge
+=====================================
+
+With chgtol=1e-16, one of the four trip runs at tt (VTHR = 1.5 V, second
+mismatch sample) still stopped with 'timestep too small' at the clock node,
+31.1 us into the run. The same run stopped at the same time with itl4=100
+added. With the clock and logic inputs given 10 ns edges in place of 2 ns it
+ran through. A tester's edges at 500 kHz are of that order, so the
+whole-circuit decks now use 10 ns edges.

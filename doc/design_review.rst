@@ -2,8 +2,8 @@
 Welstep design review
 =====================
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan, and who worked concrete cases through it. A second
+Before design work, readers who had only the specification and the plan
+worked concrete cases through it, and the plan was fixed. A second
 reading of the plan added S1. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Status
 says whether that test or run exists and what it showed on the schematic.
@@ -26,7 +26,7 @@ says whether that test or run exists and what it showed on the schematic.
        whose interpolated voltage lies below VTHR
      - trip row at every corner; tcltest cases trip-1 to trip-8 in
        tests/measure.test, on both sides of a code boundary
-     - cases pass; trip row at tt below
+     - cases pass; trip row at tt within 1 code
    * - R2
      - Calibration codes 64 and 192 leave the thresholds at codes 57 to 206
        extrapolated
@@ -51,7 +51,8 @@ says whether that test or run exists and what it showed on the schematic.
        from START to DONE
      - Icarus run tests/ctrl/welstep_ctrl_tb.sv; the supply bench drops TEST
        mid-search on the whole circuit and then loads code 100
-     - see the README results
+     - Icarus run passes; the supply run reads code 100.16 after the
+       reload
    * - R5
      - No load pulse after the last decision, so the output holds 125 while
        SDO reports 124
@@ -88,14 +89,14 @@ says whether that test or run exists and what it showed on the schematic.
      - serious
      - Units sized at -40 C. The unit source is 1.5 um by 6 um (9 um2)
      - dnl row with 8 samples at every corner
-     - met at tt; slow and fast in CI
+     - met at tt, slow and fast
    * - R10
      - Compliance at ss, 85 C, VDDA = 3.0 V, IOUT = 2.0 V has 0.13 V of
        margin
      - moderate
      - Switches sized for 0.05 V there, a longer cascode (2 um)
      - compliance row at -40 and 85 C
-     - met at tt; slow and fast in CI
+     - met at tt, slow and fast
    * - R11
      - 22 whole-circuit transients would fill the 30 minutes of CI
      - moderate

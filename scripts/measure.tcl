@@ -45,11 +45,23 @@ proc welstep::read_table {path} {
     return $table
 }
 
-proc welstep::column {table name} {
-    if {![dict exists $table $name]} {
-        error "no column $name (columns: [dict keys $table])"
+proc welstep::entry {kind entries name} {
+    if {![dict exists $entries $name]} {
+        error "no $kind $name (${kind}s: [dict keys $entries])"
     }
-    return [dict get $table $name]
+    return [dict get $entries $name]
+}
+
+proc welstep::column {table name} {
+    welstep::entry column $table $name
+}
+
+proc welstep::require_numbers {values what} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what '$value' is not a number"
+        }
+    }
 }
 
 # -------------------------------------------------------------- linearity ---
@@ -60,11 +72,7 @@ proc welstep::linearity {currents} {
     if {$count < 3} {
         error "linearity needs at least three codes, got $count"
     }
-    foreach current $currents {
-        if {![string is double -strict $current]} {
-            error "current '$current' is not a number"
-        }
-    }
+    welstep::require_numbers $currents current
     set first [lindex $currents 0]
     set last  [lindex $currents end]
     set lsb [expr {double($last - $first) / ($count - 1)}]
@@ -103,11 +111,7 @@ proc welstep::superpose {zero groups} {
     if {[llength $groups] != 12} {
         error "superposition needs 12 group currents, got [llength $groups]"
     }
-    foreach value [list $zero {*}$groups] {
-        if {![string is double -strict $value]} {
-            error "group current '$value' is not a number"
-        }
-    }
+    welstep::require_numbers [list $zero {*}$groups] "group current"
     set steps [lmap current $groups {expr {$current - $zero}}]
     set currents {}
     for {set code 0} {$code < 256} {incr code} {
@@ -130,11 +134,8 @@ proc welstep::superpose {zero groups} {
 # so it returns the largest whole code whose voltage lies below it. The
 # voltage at a code is interpolated between two calibration codes.
 proc welstep::predict_trip {threshold code_low volts_low code_high volts_high {top 255}} {
-    foreach value [list $threshold $code_low $volts_low $code_high $volts_high] {
-        if {![string is double -strict $value]} {
-            error "trip prediction input '$value' is not a number"
-        }
-    }
+    welstep::require_numbers [list $threshold $code_low $volts_low $code_high $volts_high] \
+        "trip prediction input"
     if {$code_high <= $code_low} {
         error "calibration codes must rise: $code_low then $code_high"
     }
@@ -247,10 +248,7 @@ proc welstep::read_figures {path} {
 }
 
 proc welstep::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name (figures: [dict keys $figures])"
-    }
-    return [dict get $figures $name]
+    welstep::entry figure $figures $name
 }
 
 # -------------------------------------------------------------- settling ---
@@ -297,11 +295,7 @@ proc welstep::bisect_trim {currents target} {
     if {[llength $currents] != 16} {
         error "trim needs 16 currents, got [llength $currents]"
     }
-    foreach current $currents {
-        if {![string is double -strict $current]} {
-            error "trim current '$current' is not a number"
-        }
-    }
+    welstep::require_numbers $currents "trim current"
     set offset 0
     set probes {}
     for {set bit 3} {$bit >= 0} {incr bit -1} {
