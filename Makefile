@@ -11,7 +11,7 @@ CONFIG   := signoff/welstep.toml
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists sim check test signoff pending clean
+.PHONY: all netlists sim blocks check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists ctrl
@@ -34,6 +34,13 @@ include mk/ctrl.mk
 # ------------------------------------------------------------- simulation ---
 sim: all
 	signoff sim $(CONFIG) function --corner tt
+
+# Block benches at one corner, outside sign-off: make blocks CORNER=slow
+CORNER ?= tt
+blocks: netlists
+	for deck in benches/blocks/*.spice; do \
+	    tclsh scripts/run_block.tcl $$deck $(CORNER) || exit 1; \
+	done
 
 # ------------------------------------------------------------------ tests ---
 test: all $(BUILD)/ctrl/welstep_ctrl_tb.vvp

@@ -8,9 +8,10 @@ Welstep test mode, trip-code search against VTHR
 
 * -------------------------------------------------------------- simulator ---
 * With the default charge tolerance the kit's flip-flops pass data straight
-* through on one clock edge, with no error message. A tighter tolerance
-* keeps them edge-triggered.
-.option chgtol=1e-16
+* through on one clock edge, with no error message. A tighter charge
+* tolerance keeps them edge-triggered, and the tighter truncation tolerance
+* keeps the time step from collapsing at the slow corner's clock edges.
+.option chgtol=1e-16 trtol=3
 
 * --------------------------------------------------------------- supplies ---
 vdda  vdda  0  {vdd}

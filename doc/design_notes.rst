@@ -73,7 +73,13 @@ synthesis script now buffers each clock net with sg13g2_buf_4.
 
 With chgtol=1e-16, one of the four trip runs at tt (VTHR = 1.5 V, second
 mismatch sample) still stopped with 'timestep too small' at the clock node,
-31.1 us into the run. The same run stopped at the same time with itl4=100
+31.1 us into the run, and the same run stopped at the same time with itl4=100
 added. With the clock and logic inputs given 10 ns edges in place of 2 ns it
-ran through. A tester's edges at 500 kHz are of that order, so the
-whole-circuit decks now use 10 ns edges.
+ran through, and a tester's edges at 500 kHz are of that order. At the slow
+corner all four trip runs then stopped a few nanoseconds after a falling
+clock edge (2.0, 4.0 and 10.0 us), at the clock node or at IREF. Runs of the
+first 4.5 us of one of them stopped the same way with Gear integration, with
+reltol=1e-3, with the sparse solver in place of KLU, with 20 ns edges and with
+chgtol=1e-17. They ran through with trtol=3 or trtol=1 added, and trtol=3 was
+the fastest. The three-flop chain at the slow corner also shifted correctly
+with it. The whole-circuit decks now set chgtol=1e-16 and trtol=3.

@@ -6,7 +6,7 @@ Level shifter fight ratio, delay, swing and idle current
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
-.include ../../build/xschem/welstep_driver.spice
+.include $ROOT/build/xschem/welstep_driver.spice
 
 .option num_threads=1 method=gear reltol=1e-4
 

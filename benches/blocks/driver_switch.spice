@@ -7,7 +7,7 @@ Driver steering a 32 uA group at output levels of 0.2, 1.0 and 2.0 V
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/xschem/welstep_driver.spice
+.include $ROOT/build/xschem/welstep_driver.spice
 
 .option num_threads=1 method=gear reltol=1e-4
 

@@ -7,7 +7,7 @@ Test path leakage from the output with the path open
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
-.include ../../build/xschem/welstep_testpath.spice
+.include $ROOT/build/xschem/welstep_testpath.spice
 
 .option num_threads=1 method=gear reltol=1e-4
 

@@ -8,7 +8,7 @@ Test path sense voltage, drop and settling with the test bus open and closed
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../build/xschem/welstep_testpath.spice
+.include $ROOT/build/xschem/welstep_testpath.spice
 
 .option num_threads=1 method=gear reltol=1e-4
 

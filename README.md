@@ -96,7 +96,8 @@ second sample) with 2 ns logic edges stopped on a collapsed time step. The
 decks now use 10 ns edges, and that run is recorded by the next `make check`.
 
 The blocks' own figures at five corners, from the block benches in
-benches/blocks, are in doc/blocks.
+benches/blocks, are in doc/blocks. They were run with plain ngspice and the
+same models, supplies and temperatures that `make blocks` supplies.
 
 ## 4. Build and check
 
@@ -109,6 +110,7 @@ unmet row and every part not built yet.
 |---|---|
 | `make` | Netlists the xschem leaf cells and synthesises welstep_ctrl to sg13g2_stdcell and to SPICE |
 | `make sim` | Runs the whole circuit at tt (the function bench) and prints its figures |
+| `make blocks CORNER=tt` | Runs the block benches of benches/blocks at one corner (tt, slow, fast, cross, sshot or ffhot), outside sign-off |
 | `make check` | Runs the tcltest cases and the logic testbench, prints signoff/pending and runs `signoff run signoff/welstep.toml` |
 
 The tools are the machine's ngspice, xschem, Yosys, Icarus Verilog and Tcl, and
