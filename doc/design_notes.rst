@@ -83,3 +83,17 @@ reltol=1e-3, with the sparse solver in place of KLU, with 20 ns edges and with
 chgtol=1e-17. They ran through with trtol=3 or trtol=1 added, and trtol=3 was
 the fastest. The three-flop chain at the slow corner also shifted correctly
 with it. The whole-circuit decks now set chgtol=1e-16 and trtol=3.
+
+8. Trip runs at the slow corner still stop
+==========================================
+
+With chgtol=1e-16 and trtol=3 the whole clean-clone run still lost all four
+trip runs at the slow corner, at 0.2, 4.0, 16.0 and 20.5 us, a few
+nanoseconds after a clock or reset edge, at the clock node or at IREF. The
+failure is deterministic: the same deck stops at the same time again, with
+one thread or several. It is also fragile, since small changes to a deck move
+the stopping point. Runs of one of these decks with 5 pF on IREF stopped
+later (10.0 us). A run with 5 pF on IREF and trtol=1 was ended by its
+25-minute limit without stopping, and how far it had got was not recorded.
+The cause is not found, so the trip row stands in signoff/pending with the
+figures of the other corners.

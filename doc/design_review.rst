@@ -26,7 +26,7 @@ says whether that test or run exists and what it showed on the schematic.
        whose interpolated voltage lies below VTHR
      - trip row at every corner; tcltest cases trip-1 to trip-8 in
        tests/measure.test, on both sides of a code boundary
-     - cases pass; trip row at tt within 1 code
+     - cases pass; trip row within 1 code at tt and 2 codes at fast
    * - R2
      - Calibration codes 64 and 192 leave the thresholds at codes 57 to 206
        extrapolated
@@ -82,8 +82,9 @@ says whether that test or run exists and what it showed on the schematic.
        single tail device with 0.15 V or less
      - trip row at VTHR 1.5 V at the slow corner; benches/blocks/comp_dc.spice
        at common mode 1.6 V
-     - block bench met at five corners; trip row at the slow corner not yet
-       run
+     - block bench met at five corners; the trip row at the slow corner is
+       not measured, because ngspice stops there, and stands in the pending
+       list
    * - R9
      - A 2 um2 unit gives 0.64 to 0.73 LSB of 4-sigma DNL at -40 C
      - serious

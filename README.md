@@ -64,36 +64,43 @@ The pins of the top-level cell welstep are listed in the following table.
 
 ## 3. Results
 
-The figures below come from `signoff sim signoff/welstep.toml BENCH --corner
-CORNER`, one bench at one corner, on the schematic netlists with estimated
-wire loads. The dnl and trip benches run fixed-seed mismatch samples (8 and 2),
-and the worst sample is given. No layout is drawn yet, so no figure comes from
-an extracted layout, and the model is not built.
+The figures below come from the `signoff run signoff/welstep.toml` that
+`make check` ran on a clean clone. They are simulations of the schematic
+netlists with estimated wire loads. No layout is drawn yet, so no figure comes
+from an extracted layout, and the model is not built. The dnl and trip benches
+run fixed-seed mismatch samples (8 and 2), and the worst sample is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| DNL, untrimmed, 8 samples | 0.6 LSB | 0.118 | 0.131 | 0.107 |
+| DNL, untrimmed, 8 samples | 0.6 LSB | 0.117 | 0.131 | 0.107 |
 | INL, endpoint fit, 8 samples | 1.0 LSB | 0.110 | 0.122 | 0.103 |
-| DNL stretch | 0.35 LSB | met, as above | met | met |
+| DNL stretch | 0.35 LSB | met | met | met |
 | Code-255 current change, 0.2 to 2.0 V, VDDA = 3.0 V, worst of -40 and 85 C | 1 LSB | 0.009 | 0.009 | 0.009 |
-| The same to 2.4 V (stretch) | 1 LSB | 1.19 (missed) | 1.48 (missed) | 1.05 (missed) |
+| The same to 2.4 V (stretch) | 1 LSB | 1.19, missed | 1.48, missed | 1.05, missed |
 | Settling after 0 to 255 into 5 kOhm and 20 pF | 2000 ns | 644 | 643 | 649 |
-| Settling after 127 to 128 | 2000 ns | 2.5 | 2.8 | 2.5 |
+| Settling after 127 to 128 | 2000 ns | 2.4 | 2.8 | 2.5 |
 | Full-scale current, whole circuit, VDDL = 1.2 V | 252.45 to 257.55 uA | 254.94 | | |
-| Full-scale current, whole circuit, VDDL = 1.08 V, VDDA = 3.0 and 3.6 V | 247.35 to 262.65 uA | 254.93 to 254.95 | | |
-| Supply current beyond the array, test mode | 100 uA | 27.5 | | |
-| Trip code against prediction, 2 samples | 2 codes | 0 at VTHR = 0.5 V, 1 at 1.5 V | | |
-| Full-scale error before trim, 4 samples | reported | -0.18 to +0.12% | | |
-| Full-scale error after trim, 4 samples | reported | -0.18 to +0.01% | | |
+| Full-scale current, whole circuit, VDDL = 1.08 V, VDDA = 3.0 and 3.6 V | 247.35 to 262.65 uA | 254.93 to 254.95 | 253.78 to 253.80 | 255.76 to 255.78 |
+| Supply current beyond the array, test mode | 100 uA | 27.6 | | |
+| Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 0 and 1 | not measured | 2 and 1 |
+| Full-scale error before trim, 4 samples | reported | -0.17 to +0.13% | | |
+| Full-scale error after trim, 4 samples | reported | -0.17 to +0.02% | | |
 | Model against transistors | 0.3 LSB | not built | | |
 
-The trim step is 0.57% of full scale at tt, so the trimmed error can be up to
-0.29%. In the supply run TEST was dropped in the middle of a search and code
-100 was loaded after it rose again. The output then read 100.16 codes, against
-the goal of 99.5 to 100.5 in signoff/welstep.toml. Slow and fast corners of
-the whole-circuit benches run in `make check`. A trip run at tt (VTHR = 1.5 V,
-second sample) with 2 ns logic edges stopped on a collapsed time step. The
-decks now use 10 ns edges, and that run is recorded by the next `make check`.
+At the slow corner every trip run stopped with 'timestep too small' a few
+nanoseconds after a clock edge, so the trip row is not measured there and
+stands in signoff/pending. One fast run (VTHR = 1.5 V, first sample) passed
+the 60-minute limit while twelve runs shared the cores, and the limit is now
+90 minutes. At the fast corner and VTHR = 0.5 V both samples
+returned code 70 against a prediction of 68, exactly at the limit. The trim
+step is 0.57% to 0.58% of full scale at tt, so the trimmed error can be up to
+0.29%.
+
+In the supply run TEST was dropped in the middle of a search and code 100 was
+loaded after it rose again. The output then read 100.16 codes. This figure is
+printed but not gated, because signoff's goals take only row figures. The
+TEST-drop case of the Icarus testbench stands in, and the gap is listed in
+signoff/pending.
 
 The blocks' own figures at five corners, from the block benches in
 benches/blocks, are in doc/blocks. They were run with plain ngspice and the
@@ -117,23 +124,23 @@ The tools are the machine's ngspice, xschem, Yosys, Icarus Verilog and Tcl, and
 the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs the Debian packages that
 it uses and calls `make check`.
 
-Each bench's CPU time at tt was measured with one thread per ngspice run.
-The times of the whole-circuit benches are from runs with 2 ns logic edges.
+Each bench's CPU time at tt is ngspice's analysis time, one thread a run,
+from the same clean-clone run. Up to twelve runs shared the eight cores, so
+the whole-circuit times are longer than on an idle machine.
 
-| Bench | Circuit | Runs at tt | CPU time a run |
+| Bench | Circuit | Runs in all | Analysis time a run at tt |
 |---|---|---|---|
-| dnl | analog core, 13 operating points | 8 | 53 s |
-| compliance | analog core, DC sweep of IOUT | 2 | 89 s |
-| settling | analog core, 24 us transient | 1 | 137 s |
-| trim | analog core, 16 trim codes | 4 | 94 s |
-| function | whole circuit with the logic, 13 us | 3 | 190 s (before the tolerance change) |
-| supply | whole circuit with the logic, 35 us | 1 | about 12 min |
-| trip | whole circuit with the logic, 53 us | 4 | about 20 min |
+| dnl | analog core, 13 operating points | 24 | 26 to 40 s |
+| compliance | analog core, DC sweep of IOUT | 6 | 5 to 7 s |
+| settling | analog core, 24 us transient | 3 | 91 s |
+| trim | analog core, 16 trim codes | 4 | 59 to 64 s |
+| function | whole circuit with the logic, 13 us | 7 | 380 to 450 s |
+| supply | whole circuit with the logic, 35 us | 1 | 1240 s |
+| trip | whole circuit with the logic, 53 us | 12 | 1880 to 2570 s |
 
-A whole `signoff run` holds 12 trip runs, 7 function runs, 24 dnl runs, 12
-trim runs, 6 compliance runs, 3 settling runs and one supply run, so the trip
-bench dominates. It needs about 40 minutes on 8 cores, more than the plan's
-30 minutes, and would not fit 120 minutes on 2 cores.
+The trip bench dominates. The whole `make check` took 69 minutes of wall time
+and 358 minutes of CPU on 8 cores, against the plan's 30 minutes, and would
+not fit 120 minutes on 2 cores.
 
 ## 5. Files
 
