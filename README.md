@@ -76,7 +76,7 @@ run fixed-seed mismatch samples (8 and 2), and the worst sample is given.
 | INL, endpoint fit, 8 samples | 1.0 LSB | 0.110 | 0.122 | 0.103 |
 | DNL stretch | 0.35 LSB | met | met | met |
 | Code-255 current change, 0.2 to 2.0 V, VDDA = 3.0 V, worst of -40 and 85 C | 1 LSB | 0.009 | 0.009 | 0.009 |
-| The same to 2.4 V (stretch) | 1 LSB | 1.19, missed | 1.48, missed | 1.05, missed |
+| The same to 2.4 V (stretch) | 1 LSB | 1.23, missed | 1.48, missed | 1.05, missed |
 | Settling after 0 to 255 into 5 kOhm and 20 pF | 2000 ns | 644 | 643 | 649 |
 | Settling after 127 to 128 | 2000 ns | 2.4 | 2.8 | 2.5 |
 | Full-scale current, whole circuit, VDDL = 1.2 V | 252.45 to 257.55 uA | 254.94 | | |
