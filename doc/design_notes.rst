@@ -11,9 +11,10 @@ cause and the fix that is now in the sources.
 The function bench first gave 252.53 uA at tt, against a lower limit of
 252.45 uA. The reference diode then held nine units, a fixed fraction of 0.65
 unit (W = 0.975 um) and, at trim code 0, the three narrow trim branches of
-0.35 unit in all. The fractional devices do not carry their W/L share of the
-current, so the diode acted as about ten units and one tenth, and every unit
-carried 1% too little. The fixed fraction was narrowed to W = 0.825 um, sized
+0.35 unit in all. The diode acted as about ten units and one tenth, so every
+unit carried 1% too little, which points to the fractional devices carrying
+more than their W/L share of the current. This was inferred from the result
+and not simulated device by device. The fixed fraction was narrowed to W = 0.825 um, sized
 so that trim code 0 gives 255 uA at tt. The trim bench then read -0.18% to
 +0.12% before trim on four samples at tt.
 
@@ -49,10 +50,11 @@ analog block.
 ================================================
 
 The first whole-circuit search runs stopped with 'timestep too small' at
-the clock node or at IREF, near the start of the search. A chain of three
-sg13g2_dfrbpq_1 behind an sg13g2_buf_4, clocked at 500 kHz, showed the cause
-in isolation. With ngspice's default charge tolerance the second flip-flop
-changed on the same clock edge as the first, with no error message. The
+the clock node or at IREF, near the start of the search. While that was
+chased, a chain of three sg13g2_dfrbpq_1 behind an sg13g2_buf_4, clocked at
+500 kHz, showed a second and silent fault. With ngspice's default charge
+tolerance the second flip-flop changed on the same clock edge as the first,
+with no error message. The
 chain shifted one stage an edge with chgtol=1e-16, with trtol=1, or with
 both. In the whole logic trtol=1 alone again stopped at a clock edge, and
 trtol=1 with chgtol=1e-17 ran the logic correctly but took twice the CPU time

@@ -13,7 +13,8 @@ The array is segmented. The three MSBs are thermometer-decoded into seven
 segments of 32 units (T1 to T7) and the five LSBs drive binary groups of 1 to
 16 units (B0 to B4). The worst transition, 31 to 32, swaps 63 units instead of
 the 255 of a binary array. Every unit is its own cascoded sg13_hv PMOS source,
-sized at -40 C for a current sigma of about 0.7%.
+sized at -40 C. A plain ngspice run of 100 unit schematics with the kit's
+mismatch models at ss and -40 C gave a current sigma of 0.7%.
 
 The block diagram is shown below.
 
