@@ -1,7 +1,7 @@
 Welstep output settling into 5 kOhm and 20 pF
 
 * ============================================================================
-* settling.spice   Steps from 0 to 255 and from 127 to 128
+* settling.spice   Full-scale, major and 31-to-32 steps
 * ============================================================================
 
 .include $ROOT/spice/welstep.spice
@@ -15,23 +15,27 @@ vddl  vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
 * ----------------------------------------------------------------- inputs ---
-* Code 0, then 255 loaded at 6 us, 127 at 12 us and 128 at 18 us. Each
-* code is set up 3.5 us ahead of its le edge, through 1 kOhm with 2 ns
-* edges.
+* le rises every 4 us and loads 255 at 4 us, 127 at 8 us, 128 at 12 us, 31
+* at 16 us and 32 at 20 us. Each code is set up 1.5 us ahead of its le edge,
+* through 1 kOhm with 2 ns edges.
 .param edge = 2n
-vbin  bins  0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  14.5u {vddl}  {14.5u+edge} 0)
-vtlow tlows 0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl})
-vt4   t4s   0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  8.5u {vddl}  {8.5u+edge} 0  14.5u 0  {14.5u+edge} {vddl})
-vthi  this  0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  8.5u {vddl}  {8.5u+edge} 0)
-vle   les   0  pulse(0 {vddl} 0 {edge} {edge} 1u 6u)
+vbin  bins  0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  10.5u {vddl}  {10.5u+edge} 0
++                  14.5u 0  {14.5u+edge} {vddl}  18.5u {vddl}  {18.5u+edge} 0)
+vt1   t1s   0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  14.5u {vddl}  {14.5u+edge} 0
++                  18.5u 0  {18.5u+edge} {vddl})
+vt3   t3s   0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  14.5u {vddl}  {14.5u+edge} 0)
+vt4   t4s   0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  6.5u {vddl}  {6.5u+edge} 0
++                  10.5u 0  {10.5u+edge} {vddl}  14.5u {vddl}  {14.5u+edge} 0)
+vthi  this  0  pwl(0 0  2.5u 0  {2.5u+edge} {vddl}  6.5u {vddl}  {6.5u+edge} 0)
+vle   les   0  pulse(0 {vddl} 0 {edge} {edge} 1u 4u)
 rd0  bins  d0   1k
 rd1  bins  d1   1k
 rd2  bins  d2   1k
 rd3  bins  d3   1k
 rd4  bins  d4   1k
-rd5  tlows d5   1k
-rd6  tlows d6   1k
-rd7  tlows d7   1k
+rd5  t1s   d5   1k
+rd6  t3s   d6   1k
+rd7  t3s   d7   1k
 rd8  t4s   d8   1k
 rd9  this  d9   1k
 rd10 this  d10  1k

@@ -291,6 +291,40 @@ proc welstep::settling_time {times values step_time end_time tolerance} {
 # Bisection over the two's complement trim codes -8 to 7, whose current
 # rises with the code. It finds the largest code at or below the target,
 # then takes whichever neighbour lies nearer. Currents are indexed from -8.
+# Area between the output and the ideal first-order step of time constant
+# tau, from the step to the end of the window, in volt-seconds
+proc welstep::glitch_impulse {times values step_time end_time tau initial final} {
+    if {$end_time <= $step_time} {
+        error "glitch window ends at $end_time, before its step at $step_time"
+    }
+    if {$step_time < [lindex $times 0] || $end_time > [lindex $times end]} {
+        error "glitch window $step_time to $end_time lies outside the waveform"
+    }
+    if {![string is double -strict $tau] || $tau <= 0} {
+        error "time constant '$tau' is not a positive number"
+    }
+    welstep::require_numbers [list $initial $final] "glitch levels"
+
+    set area 0.0
+    set previous {}
+    foreach moment $times value $values {
+        if {$moment < $step_time || $moment > $end_time} {
+            continue
+        }
+        set ideal [expr {$final + ($initial - $final) * exp(-($moment - $step_time) / $tau)}]
+        set error [expr {$value - $ideal}]
+        if {$previous ne {}} {
+            lassign $previous last_moment last_error
+            set area [expr {$area + 0.5 * ($error + $last_error) * ($moment - $last_moment)}]
+        }
+        set previous [list $moment $error]
+    }
+    if {$previous eq {}} {
+        error "no points in the glitch window"
+    }
+    return $area
+}
+
 proc welstep::bisect_trim {currents target} {
     if {[llength $currents] != 16} {
         error "trim needs 16 currents, got [llength $currents]"

@@ -285,6 +285,59 @@ test settling-5 {a window that ends before its step fails} -body {
     welstep::settling_time $times $values 2e-6 1e-6 1e-3
 } -returnCodes error -match glob -result {*before its step*}
 
+# ----------------------------------------------------------------- glitch ---
+# An ideal 5 mV step of 100 ns time constant with a pulse of the given height
+# from 1.010 to 1.015 us, so 5 ns long
+proc glitch_wave {height} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 3000} {incr index} {
+        set moment [expr {$index * 1e-9}]
+        set value [expr {$moment < 1e-6 ? 0.0 : 5e-3 * (1 - exp(-($moment - 1e-6) / 100e-9))}]
+        if {$moment >= 1.0095e-6 && $moment < 1.0145e-6} {
+            set value [expr {$value + $height}]
+        }
+        lappend times $moment
+        lappend values $value
+    }
+    list $times $values
+}
+
+test glitch-1 {a 10 mV pulse of 5 ns gives 50 pV s} -body {
+    lassign [glitch_wave 10e-3] times values
+    set area [welstep::glitch_impulse $times $values 1e-6 3e-6 100e-9 0.0 5e-3]
+    expr {abs($area - 50e-12) < 2e-12}
+} -result 1
+
+test glitch-2 {a dip gives a negative area} -body {
+    lassign [glitch_wave -20e-3] times values
+    set area [welstep::glitch_impulse $times $values 1e-6 3e-6 100e-9 0.0 5e-3]
+    expr {abs($area + 100e-12) < 2e-12}
+} -result 1
+
+test glitch-3 {a clean step has no area} -body {
+    lassign [glitch_wave 0.0] times values
+    set area [welstep::glitch_impulse $times $values 1e-6 3e-6 100e-9 0.0 5e-3]
+    expr {abs($area) < 1e-13}
+} -result 1
+
+test glitch-4 {levels given the wrong way round leave the whole step} -body {
+    lassign [glitch_wave 0.0] times values
+    set area [welstep::glitch_impulse $times $values 1e-6 3e-6 100e-9 5e-3 0.0]
+    # 5 mV for 2 us, less twice the 500 pV s of the step itself
+    expr {abs($area - 9e-9) < 2e-12}
+} -result 1
+
+test glitch-5 {a window outside the waveform fails} -body {
+    lassign [glitch_wave 0.0] times values
+    welstep::glitch_impulse $times $values 1e-6 4e-6 100e-9 0.0 5e-3
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test glitch-6 {a time constant that is no number fails} -body {
+    lassign [glitch_wave 0.0] times values
+    welstep::glitch_impulse $times $values 1e-6 3e-6 abc 0.0 5e-3
+} -returnCodes error -match glob -result {*not a positive number}
+
 # ------------------------------------------------------------------- trim ---
 # 0.5% of full scale a step, with an untrimmed error given in percent
 proc trim_currents {error_pct} {
