@@ -15,6 +15,10 @@ set welstep::block_corners {
     cross  {ss res_wcs cap_wcs 3.6 1.08 -40}
     sshot  {ss res_wcs cap_wcs 3.0 1.08 85}
     ffhot  {ff res_bcs cap_bcs 3.0 1.08 85}
+    ttrwcs {tt res_wcs cap_typ 3.3 1.2  25}
+    ttrbcs {tt res_bcs cap_typ 3.3 1.2  25}
+    ffrwcs {ff res_wcs cap_typ 3.0 1.08 -40}
+    ssrbcs {ss res_bcs cap_typ 3.0 1.08 -40}
 }
 
 proc welstep::block_deck {body corner seed root} {
@@ -37,6 +41,15 @@ proc welstep::block_deck {body corner seed root} {
         ".option num_threads=1 seed=[expr {max($seed, 1)}]" \
         ".temp $temperature" \
         ".param vdd=$vdda vddl=$vddl"]
+    # A sign-off deck of the analog core gets the leaf netlists that signoff
+    # would supply
+    if {[string match {*$ROOT/spice/welstep.spice*} $body]} {
+        foreach leaf {xschem/welstep_unit xschem/welstep_ref xschem/welstep_driver
+                      xschem/welstep_testpath xschem/welstep_comp} {
+            lappend deck ".include $root/build/$leaf.spice"
+        }
+        lappend deck ".include $root/spice/welstep_array.spice"
+    }
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.lib\s} $line]} {
             continue

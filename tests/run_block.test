@@ -37,4 +37,17 @@ test block-4 {a garbled seed fails} -body {
     welstep::block_deck $body tt x1 /project
 } -returnCodes error -result {seed 'x1' is not a whole number}
 
+test block-5 {a resistor crossing keeps the transistor corner} -body {
+    lrange [split [welstep::block_deck $body ffrwcs 0 /project] \n] 1 7
+} -result {{.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ} {.option num_threads=1 seed=1} {.temp -40} {.param vdd=3.0 vddl=1.08}}
+
+test block-6 {a deck of the analog core gets the leaf netlists} -body {
+    set core "Title line\n.include \$ROOT/spice/welstep.spice\n.end"
+    lsearch -all -inline [split [welstep::block_deck $core tt 0 /project] \n] {.include*}
+} -result {{.include /project/build/xschem/welstep_unit.spice} {.include /project/build/xschem/welstep_ref.spice} {.include /project/build/xschem/welstep_driver.spice} {.include /project/build/xschem/welstep_testpath.spice} {.include /project/build/xschem/welstep_comp.spice} {.include /project/spice/welstep_array.spice} {.include /project/spice/welstep.spice}}
+
+test block-7 {a block deck gets no core netlists} -body {
+    lsearch -all -inline [split [welstep::block_deck $body tt 0 /project] \n] {.include*}
+} -result {{.include /project/build/cell.spice}}
+
 cleanupTests
