@@ -314,3 +314,100 @@ proc welstep::bisect_trim {currents target} {
     }
     return [dict create code [expr {$best - 8}] current [lindex $currents $best] probes $probes]
 }
+
+# ------------------------------------------------------------- comparator ---
+# Value of a waveform at one moment, by linear interpolation.
+proc welstep::value_at {times values moment} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "waveform has [llength $times] times and [llength $values] values"
+    }
+    if {$moment < [lindex $times 0] || $moment > [lindex $times end]} {
+        error "time $moment lies outside the waveform"
+    }
+    set index 0
+    while {$index < $count - 2 && [lindex $times $index+1] < $moment} {
+        incr index
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    expr {$v0 + ($v1 - $v0) * ($moment - $t0) / ($t1 - $t0)}
+}
+
+proc welstep::on_side {value level side} {
+    expr {$side eq "high" ? $value > $level : $value < $level}
+}
+
+# Time from a step until a logic output stays on its correct side (high or
+# low against the level) up to the end of the window. The output must be on
+# the other side when the step comes. An output still on the wrong side at
+# the end of the window gets the whole window, so it can never pass.
+proc welstep::decision_time {times values step_time end_time level side} {
+    if {$side ni {high low}} {
+        error "side must be high or low, not '$side'"
+    }
+    if {$end_time <= $step_time} {
+        error "decision window ends at $end_time, before its step at $step_time"
+    }
+    if {$step_time < [lindex $times 0] || $end_time > [lindex $times end]} {
+        error "decision window $step_time to $end_time lies outside the waveform"
+    }
+    welstep::require_numbers [list $level] level
+
+    set previous_time $step_time
+    set previous [welstep::value_at $times $values $step_time]
+    if {[welstep::on_side $previous $level $side]} {
+        error "output is already $side when the step comes at $step_time"
+    }
+    set transitions 0
+    set last_wrong $step_time
+    foreach moment $times value $values {
+        if {$moment <= $step_time} {
+            continue
+        }
+        if {$moment >= $end_time} {
+            set value [welstep::value_at $times $values $end_time]
+            set moment $end_time
+        }
+        set was_correct [welstep::on_side $previous $level $side]
+        set is_correct [welstep::on_side $value $level $side]
+        if {$was_correct != $is_correct} {
+            incr transitions
+            if {$is_correct} {
+                set last_wrong [expr {$previous_time + ($level - $previous) * ($moment - $previous_time) / ($value - $previous)}]
+            }
+        }
+        if {$moment >= $end_time} {
+            break
+        }
+        set previous_time $moment
+        set previous $value
+    }
+
+    set settled [welstep::on_side $value $level $side]
+    set time [expr {$settled ? $last_wrong - $step_time : $end_time - $step_time}]
+    return [dict create time $time transitions $transitions settled $settled]
+}
+
+# Input at the last output crossing in one direction within a window, the
+# static trip point of a slow ramp.
+proc welstep::trip_point {times input output level direction from to} {
+    if {$to <= $from} {
+        error "trip window ends at $to, before it starts at $from"
+    }
+    set found {}
+    foreach moment [welstep::crossings $times $output $level $direction] {
+        if {$moment >= $from && $moment <= $to} {
+            set found $moment
+        }
+    }
+    if {$found eq ""} {
+        error "output does not $direction through $level between $from and $to"
+    }
+    welstep::value_at $times $input $found
+}
