@@ -66,9 +66,9 @@ C {lab_pin.sym} 1180 500 0 0 {name=l33 lab=n1}
 C {lab_pin.sym} 1220 500 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1220 470 0 0 {name=l35 lab=n2}
 C {lab_pin.sym} 1220 530 0 0 {name=l36 lab=vss}
-T {Seven 4u fingers, 2.9 uA} 1260 55 0 0 0.2 0.2 {}
+T {Seven 4u fingers, 2.9 uA from MP8} 1260 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=MP4 l=1u w=28u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 100 0 0 {name=l37 lab=vbp}
+C {lab_pin.sym} 1180 100 0 0 {name=l37 lab=vbload}
 C {lab_pin.sym} 1220 100 0 0 {name=l38 lab=vdda}
 C {lab_pin.sym} 1220 130 0 0 {name=l39 lab=n2}
 C {lab_pin.sym} 1220 70 0 0 {name=l40 lab=vdda}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1780 300 0 0 {name=l49 lab=n3}
 C {lab_pin.sym} 1820 300 0 0 {name=l50 lab=vddl}
 C {lab_pin.sym} 1820 330 0 0 {name=l51 lab=out}
 C {lab_pin.sym} 1820 270 0 0 {name=l52 lab=vddl}
-T {Drives one cell input} 1860 455 0 0 0.2 0.2 {}
+T {Drives the seven logic inputs} 1860 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MN6 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 500 0 0 {name=l53 lab=n3}
 C {lab_pin.sym} 1820 500 0 0 {name=l54 lab=vss}
@@ -120,6 +120,26 @@ C {lab_pin.sym} 1180 750 0 0 {name=l69 lab=enb}
 C {lab_pin.sym} 1220 750 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1220 720 0 0 {name=l71 lab=n2}
 C {lab_pin.sym} 1220 780 0 0 {name=l72 lab=vss}
+T {-- second-stage bias --------} 2000 -100 0 0 0.3 0.3 {}
+T {Own bias, so n2 cannot kick the tail} 2160 -60 0 0 0.2 0.2 {}
+T {Quarter of MN0, 1.25 uA} 2160 355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 400 0 0 {name=MN10 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 400 0 0 {name=l73 lab=ibias}
+C {lab_pin.sym} 2120 400 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 2120 370 0 0 {name=l75 lab=vbload}
+C {lab_pin.sym} 2120 430 0 0 {name=l76 lab=vss}
+T {Matches MP0, three 4u fingers} 2160 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=MP8 l=1u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 100 0 0 {name=l77 lab=vbload}
+C {lab_pin.sym} 2120 100 0 0 {name=l78 lab=vdda}
+C {lab_pin.sym} 2120 130 0 0 {name=l79 lab=vbload}
+C {lab_pin.sym} 2120 70 0 0 {name=l80 lab=vdda}
+T {Pulls vbload to VDDA while disabled} 2160 -195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -150 0 0 {name=MP9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 -150 0 0 {name=l81 lab=en}
+C {lab_pin.sym} 2120 -150 0 0 {name=l82 lab=vdda}
+C {lab_pin.sym} 2120 -120 0 0 {name=l83 lab=vbload}
+C {lab_pin.sym} 2120 -180 0 0 {name=l84 lab=vdda}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=out}
