@@ -11,10 +11,17 @@ set steps {
     fall {9e-6 12e-6 low}
 }
 
+# Every figure is found before any is printed, so a bad table stops the post
 set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]
+set tags {05 15}
+foreach tag $tags {
+    set waves($tag) [welstep::read_table [file join $folder decision_cm$tag.txt]]
+}
+
+set lines {}
 set worst [dict create rise 0.0 fall 0.0]
-foreach tag {05 15} {
-    set wave [welstep::read_table [file join $folder decision_cm$tag.txt]]
+foreach tag $tags {
+    set wave $waves($tag)
     set times [welstep::column $wave time]
     set output [welstep::column $wave v(comp)]
     set level [expr {[lindex [welstep::column $wave v(vddl)] 0] / 2.0}]
@@ -23,10 +30,11 @@ foreach tag {05 15} {
         lassign $step from to side
         set result [welstep::decision_time $times $output $from $to $level $side]
         set time_ns [expr {[dict get $result time] * 1e9}]
-        puts [format "decide_%s_cm%s_ns = %.1f" $edge $tag $time_ns]
-        puts [format "toggles_%s_cm%s = %d" $edge $tag [dict get $result transitions]]
+        lappend lines [format "decide_%s_cm%s_ns = %.1f" $edge $tag $time_ns]
+        lappend lines [format "toggles_%s_cm%s = %d" $edge $tag [dict get $result transitions]]
         dict set worst $edge [expr {max([dict get $worst $edge], $time_ns)}]
     }
 }
+puts [join $lines \n]
 puts [format "decide_rise_ns = %.1f" [dict get $worst rise]]
 puts [format "decide_fall_ns = %.1f" [dict get $worst fall]]

@@ -8,10 +8,17 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set ramp_up   {5e-6 105e-6}
 set ramp_down {105e-6 205e-6}
 
+# Every figure is found before any is printed, so a bad table stops the post
 set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]
+set tags {05 15}
+foreach tag $tags {
+    set waves($tag) [welstep::read_table [file join $folder hysteresis_cm$tag.txt]]
+}
+
+set lines {}
 set worst ""
-foreach tag {05 15} {
-    set wave [welstep::read_table [file join $folder hysteresis_cm$tag.txt]]
+foreach tag $tags {
+    set wave $waves($tag)
     set times [welstep::column $wave time]
     set output [welstep::column $wave v(comp)]
     set input [lmap sense [welstep::column $wave v(sense)] threshold [welstep::column $wave v(vthr)] {
@@ -23,11 +30,12 @@ foreach tag {05 15} {
     set upper [welstep::trip_point $times $input $output $level fall {*}$ramp_up]
     set lower [welstep::trip_point $times $input $output $level rise {*}$ramp_down]
     set hysteresis [expr {($upper - $lower) * 1e3}]
-    puts [format "trip_up_cm%s_mv = %.4f" $tag [expr {$upper * 1e3}]]
-    puts [format "trip_down_cm%s_mv = %.4f" $tag [expr {$lower * 1e3}]]
-    puts [format "hysteresis_cm%s_mv = %.4f" $tag $hysteresis]
+    lappend lines [format "trip_up_cm%s_mv = %.4f" $tag [expr {$upper * 1e3}]]
+    lappend lines [format "trip_down_cm%s_mv = %.4f" $tag [expr {$lower * 1e3}]]
+    lappend lines [format "hysteresis_cm%s_mv = %.4f" $tag $hysteresis]
     if {$worst eq "" || $hysteresis > $worst} {
         set worst $hysteresis
     }
 }
+puts [join $lines \n]
 puts [format "hysteresis_mv = %.4f" $worst]
