@@ -56,15 +56,25 @@ xwire  out    0      cparasitic  c=3f
     reset
     tran 1n 4u
 
-* delay from the input crossing to out at half VDDL
+* delay from the input crossing to the last crossing of out at half VDDL
+* within the 1 us after the step. An output on the wrong side at the end of
+* the window is given the whole window.
     let vid  = v(inp) - v(inn)
     let half = v(vddl)[0] / 2
-    meas tran cross_rise when vid = 0 rise = 1
-    meas tran out_rise   when v(out) = $&half rise = 1 from = 0.9u
+    meas tran cross_rise when vid = 0 rise = 1 from = 0.9u
+    meas tran out_rise   when v(out) = $&half cross = last from = 1u to = 2u
+    meas tran end_rise   find v(out) at = 2u
     meas tran cross_fall when vid = 0 fall = 1 from = 2.5u
-    meas tran out_fall   when v(out) = $&half fall = 1 from = 2.5u
+    meas tran out_fall   when v(out) = $&half cross = last from = 3u to = 4u
+    meas tran end_fall   find v(out) at = 4u
     let rise_ns = (out_rise - cross_rise) * 1e9
     let fall_ns = (out_fall - cross_fall) * 1e9
+    if end_rise < half
+      let rise_ns = 1000
+    end
+    if end_fall > half
+      let fall_ns = 1000
+    end
     let const.delay_max_ns = max(const.delay_max_ns, max(rise_ns, fall_ns))
     echo "delay_rise_cm{$tag}_ns = $&rise_ns"
     echo "delay_fall_cm{$tag}_ns = $&fall_ns"
