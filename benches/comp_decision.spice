@@ -63,14 +63,14 @@ xl7  l7  comp  vddl  0  sg13g2_inv_1
     alter vthrs dc = $&cm
 
 * trip point from a DC sweep either way, SENSE at its source
-    let lo = cm - 20m
-    let hi = cm + 20m
-    dc vsense $&lo $&hi 10u
+    let lo = cm - 10m
+    let hi = cm + 10m
+    dc vsense $&lo $&hi 20u
     let half = v(vddl)[0] / 2
     meas dc trip_up when v(comp) = $&half fall = 1
-    let hi = $tag / 10 + 20m
-    let lo = $tag / 10 - 20m
-    dc vsense $&hi $&lo -10u
+    let hi = $tag / 10 + 10m
+    let lo = $tag / 10 - 10m
+    dc vsense $&hi $&lo -20u
     let half = v(vddl)[0] / 2
     meas dc trip_down when v(comp) = $&half rise = 1
     let trip = (trip_down + dc1.trip_up) / 2
@@ -85,7 +85,7 @@ xl7  l7  comp  vddl  0  sg13g2_inv_1
     let over_hi = trip + 2m
     alter vsense dc = $&above
     alter @vsense[pwl] = [ 0 $&above 3u $&above 3.01u $&over_lo 6u $&over_lo 6.01u $&below 9u $&below 9.01u $&over_hi ]
-    tran 2n 12u
+    tran 10n 12u
     wrdata decision_cm{$tag}.txt v(comp) v(vddl) v(sense)
     destroy all
   end

@@ -64,7 +64,7 @@ xl7  l7  comp  vddl  0  sg13g2_inv_1
     let turn  = cm + 5m
     alter vthrs dc = $&cm
     alter @vsense[pwl] = [ 0 $&start 5u $&start 105u $&turn 205u $&start ]
-    tran 20n 205u
+    tran 50n 205u
     wrdata hysteresis_cm{$tag}.txt v(comp) v(vddl) v(sense) v(vthr)
     destroy all
   end
