@@ -52,15 +52,26 @@ xwire  out    0      cparasitic  c=3f
   let half = v(vddl)[0] / 2
   meas tran out_high_max max v(out) from = 1u   to = 5.05u
   meas tran out_zero_min min v(out) from = 7.5u to = 9.05u
+
+* recovery ends at the last crossing of out within 2 us of the input step,
+* and an output on the wrong side at the end is given the whole 2 us
   meas tran cross_rise   when vid = 0 rise = 1 from = 5u
-  meas tran out_rise     when v(out) = $&half rise = 1 from = 5u
+  meas tran out_rise     when v(out) = $&half cross = last from = 5u to = 7u
   meas tran cross_fall   when vid = 0 fall = 1 from = 9u
-  meas tran out_fall     when v(out) = $&half fall = 1 from = 9u
+  meas tran out_fall     when v(out) = $&half cross = last from = 9u to = 11u
+  meas tran end_rise     find v(out) at = 7u
+  meas tran end_fall     find v(out) at = 11u
 
   let out_sense23_mv = out_high_max * 1000
   let out_sense0_mv  = out_zero_min * 1000
   let recover_ns     = (out_rise - cross_rise) * 1e9
   let return_ns      = (out_fall - cross_fall) * 1e9
+  if end_rise < half
+    let recover_ns = 2000
+  end
+  if end_fall > half
+    let return_ns = 2000
+  end
   echo "out_sense23_mv = $&out_sense23_mv"
   echo "out_sense0_mv = $&out_sense0_mv"
   echo "recover_ns = $&recover_ns"
