@@ -68,6 +68,8 @@ xl7  l7  comp  vddl  0  sg13g2_inv_1
     dc vsense $&lo $&hi 20u
     let half = v(vddl)[0] / 2
     meas dc trip_up when v(comp) = $&half fall = 1
+* Each sweep makes a new plot, which hides the vectors of the one before,
+* so the bounds are set again and the first trip point is read as dc1.
     let hi = $tag / 10 + 10m
     let lo = $tag / 10 - 10m
     dc vsense $&hi $&lo -20u
