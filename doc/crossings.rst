@@ -1,0 +1,108 @@
+=================
+Welstep crossings
+=================
+
+1. Conditions
+=============
+
+The sign-off corners pair slow transistors with cold, low supplies and
+high-resistance passives, and fast transistors with hot, high supplies and
+low-resistance passives. The specification's ranges also allow the pairings
+below, so each block's shortest bench was run once at each of them, outside
+CI. The crossings are corners of scripts/run_block.tcl and are defined in the
+following table.
+
+=======  ===  ========  ========  ===========  =========  ===============================
+Name     MOS  VDDA (V)  VDDL (V)  Temperature  Resistor   Reason
+=======  ===  ========  ========  ===========  =========  ===============================
+slow     ss   3.0       1.08      -40 C        wcs        Slow and cold at low supply
+ffhot    ff   3.0       1.08      85 C         bcs        Fast and hot at low supply
+cross    ss   3.6       1.08      -40 C        wcs        Level shifters (R7)
+sshot    ss   3.0       1.08      85 C         wcs        Compliance at IOUT = 2.0 V (R10)
+ttrwcs   tt   3.3       1.2       25 C         wcs        Sense resistor high, tt devices
+ttrbcs   tt   3.3       1.2       25 C         bcs        Sense resistor low, tt devices
+ffrwcs   ff   3.0       1.08      -40 C        wcs        Sense resistor high, fast devices
+ssrbcs   ss   3.0       1.08      -40 C        bcs        Sense resistor low, slow devices
+=======  ===  ========  ========  ===========  =========  ===============================
+
+Every run was made on the netlisted schematics, with no mismatch, by
+``tclsh scripts/run_block.tcl DECK CORNER``. The analog core's compliance deck
+is the sign-off deck benches/compliance.spice, to which the runner adds the
+leaf netlists. The logic is judged in Icarus and has no analog crossing.
+
+2. Results
+==========
+
+The reference and the array are run through the compliance deck at code 255,
+with the output swept from 0.2 to 2.4 V. Its figures are listed in the
+following table.
+
+======================================  =======  ======  ======  ======  ======
+Figure                                  Limit    slow    ffhot   cross   sshot
+======================================  =======  ======  ======  ======  ======
+Full-scale current at 1.0 V (uA)                 253.76  255.74  253.77  255.73
+Change from 0.2 to 2.0 V (LSB)          1.0      0.005   0.009   0.002   0.009
+Change from 0.2 to 2.4 V (LSB)          stretch  0.10    1.05    0.005   1.48
+======================================  =======  ======  ======  ======  ======
+
+The driver's level shifter is run by benches/blocks/driver_shift.spice. The
+fight ratio is the hv NMOS pull-down current over the PMOS pull-up current
+that it must overcome, and the shifters are sized for 3 or more. Its figures are listed
+in the following table.
+
+======================================  =======  ======  ======  ======
+Figure                                  Limit    slow    ffhot   cross
+======================================  =======  ======  ======  ======
+Fight ratio                             3        4.81    8.50    3.57
+Delay (ns)                                       2.45    2.81    2.14
+Idle current (nA)                                0.001   1.92    0.001
+======================================  =======  ======  ======  ======
+
+The test path is run by benches/blocks/testpath_sense.spice, which forces the
+array's current at codes 48, 208 and 255 into the sense resistor. Its figures
+are listed in the following table.
+
+=====================================  ======  ======  ======  ======  ======  ======  ======
+Figure                                 slow    ffhot   cross   ttrwcs  ttrbcs  ffrwcs  ssrbcs
+=====================================  ======  ======  ======  ======  ======  ======  ======
+Sense resistance (kOhm)                8.722   7.288   8.722   8.801   7.207   8.722   7.143
+SENSE at code 48 (V)                   0.419   0.350   0.419   0.422   0.346   0.419   0.343
+SENSE at code 208 (V)                  1.814   1.516   1.814   1.831   1.499   1.814   1.486
+Switch drop at code 255 (mV)           106.4   97.3    86.1    95.1    86.8    72.3    114.3
+Residue after 2 us, bus open (LSB)     0.007   0.0004  0.004   0.005   0.0004  0.004   0.0004
+=====================================  ======  ======  ======  ======  ======  ======  ======
+
+The comparator is run by benches/blocks/comp_delay.spice at the transistor
+crossings, and by benches/blocks/comp_dc.spice and
+benches/blocks/comp_overrange.spice at the two resistor crossings whose
+transistors differ from a sign-off corner. The delay is timed to the last
+crossing of the output, at 5 mV of overdrive. The figures are listed in the
+following table.
+
+======================================  =======  ======  ======  ======  ======  ======  ======
+Figure                                  Limit    slow    ffhot   cross   sshot   ffrwcs  ssrbcs
+======================================  =======  ======  ======  ======  ======  ======  ======
+Delay, out rising, worst CM (ns)        400      54.4    60.4    53.4    66.8
+Delay, out falling, worst CM (ns)       400      172.2   203.4   171.7   217.9
+Systematic offset, worst CM (mV)        1                                        0.087   0.091
+Pair VDS above saturation (mV)          above 0                                  263     261
+Tail VDS above saturation (mV)          above 0                                  578     472
+out with SENSE 2.3 V (mV)               low                                      0.0     0.0
+Return from SENSE 0 V (ns)                                                       161     172
+======================================  =======  ======  ======  ======  ======  ======  ======
+
+3. Findings
+===========
+
+No block stopped working and no row was missed at a crossing. The weakest
+figures are the fight ratio of 3.57 at the cross corner, against a sizing
+margin of 3, and the comparator's falling delay of 218 ns at sshot, which
+still leaves most of the 2 us period. The compliance stretch to 2.4 V is
+missed at the hot corners, as it is at the sign-off corners.
+
+With the sense resistor at bcs and devices at tt or ss, SENSE at code 208 is
+1.486 to 1.499 V, so a threshold of 1.5 V maps to codes 209 and 210. The
+trip deck's prediction then extrapolates one or two codes beyond its upper
+calibration code. No sign-off corner pairs these, and the error of such an
+extrapolation is the array's INL over two codes, well inside the trip
+budget, so the case is listed here and not kept as a row.
