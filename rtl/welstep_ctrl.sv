@@ -34,6 +34,11 @@ module welstep_ctrl (
   logic [7:0] sar_next;
   logic [7:0] shown;
   logic       keep;
+  logic       start_go;
+  logic       armed;
+  logic       loaded;
+  logic       loaded_clear_n;
+  logic       hold;
 
   // TEST low clears the search at once, so a stopped clock cannot hold it
   assign clear_n = rst_n & test;
@@ -59,6 +64,8 @@ module welstep_ctrl (
   assign keep     = comp;
   assign sar_next = (sar & ~trial) | (keep ? trial : 8'b0) | (trial >> 1);
 
+  assign start_go = start_rise & ~busy & test;
+
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       busy <= 1'b0;
@@ -66,7 +73,7 @@ module welstep_ctrl (
       step <= 4'd0;
       sar  <= 8'd0;
     end else if (!busy) begin
-      if (start_rise) begin
+      if (start_go) begin
         busy <= 1'b1;
         done <= 1'b0;
         step <= 4'd0;
@@ -82,6 +89,29 @@ module welstep_ctrl (
       end
     end
 
+  // ------------------------------------------------------------ safe hold ---
+  // From reset, and from TEST falling before the ninth le pulse, le is held
+  // high with code 0 on d until LOAD rises, so le never falls where d
+  // changes. armed is cleared one edge after the ninth pulse, not at DONE,
+  // so that it never switches in the same step as busy.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      armed <= 1'b1;
+    else if (start_go)
+      armed <= 1'b1;
+    else if (busy && step == 4'd8)
+      armed <= 1'b0;
+
+  assign loaded_clear_n = rst_n & ~busy;
+
+  always_ff @(posedge load or negedge loaded_clear_n)
+    if (!loaded_clear_n)
+      loaded <= 1'b0;
+    else
+      loaded <= 1'b1;
+
+  assign hold = armed & ~loaded;
+
   // ------------------------------------------------------------ le pulse ---
   // The enable is taken on the falling edge and gates the next high phase,
   // so le rises with the trial bit and falls half a period later without a
@@ -94,10 +124,10 @@ module welstep_ctrl (
     else
       pulse_en <= busy ? ~step[3] : start_rise;
 
-  assign le = busy ? (clk & pulse_en) : load;
+  assign le = busy ? (clk & pulse_en) : (hold | load);
 
   // ------------------------------------------------------------- decoder ---
-  assign shown = busy ? sar : code;
+  assign shown = busy ? sar : (hold ? 8'd0 : code);
 
   assign d[4:0] = shown[4:0];
 

@@ -10,7 +10,7 @@ module welstep_ctrl_tb;
   localparam time COMP_DELAY = 300;
 
   logic        clk   = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        test  = 1'b0;
   logic        start = 1'b0;
   logic        load  = 1'b0;
@@ -101,6 +101,49 @@ module welstep_ctrl_tb;
     if (watching && !outputs_known())
       unknowns++;
 
+  // ------------------------------------------------------ latch hazards ---
+  // The d lines are lighter than le, so d must never change in the time
+  // step where le falls. The delta order within a step is not fixed, so
+  // both orders are caught.
+  time d_changed  = 0;
+  time le_fell    = 0;
+  int  races      = 0;
+
+  always @(d)
+    if ($time > 0) begin
+      d_changed = $time;
+      if (le_fell == $time)
+        races++;
+    end
+
+  always @(negedge le)
+    if ($time > 0) begin
+      le_fell = $time;
+      if (d_changed == $time)
+        races++;
+    end
+
+  // From reset, or TEST falling mid-search, d stays 0 and le high until
+  // LOAD rises
+  logic holding = 1'b0;
+  int   breaks  = 0;
+
+  always @(posedge load)
+    holding = 1'b0;
+
+  // Checked 1 ps after each change, so that the deltas of one step settle
+  always @(d, le)
+    if (holding) begin
+      #(0.001);
+      if (holding && (d !== 12'd0 || le !== 1'b1))
+        breaks++;
+    end
+
+  task automatic check_hold(input string what);
+    check(d === 12'd0 && le === 1'b1, $sformatf("%s: d at 0 and le high", what));
+    check(value_of(driver) == 0, $sformatf("%s: drivers at code 0", what));
+  endtask
+
   // ----------------------------------------------------------- sequences ---
   task automatic pulse_load(input logic [7:0] value);
     code = value;
@@ -161,20 +204,29 @@ module welstep_ctrl_tb;
 
   // ----------------------------------------------------------------- run ---
   initial begin
-    // Reset with every input known
+    // Reset with every input known. RST_N starts high, so that its falling
+    // edge reaches the flip-flop that only LOAD clocks.
     test  = 1'b1;
     start = 1'b1;
     load  = 1'b0;
     code  = 8'd200;
+    #(PERIOD / 20);
+    rst_n = 1'b0;
     #(3 * PERIOD);
     watching = 1'b1;
+    holding  = 1'b1;
     check(outputs_known(), "outputs known in reset");
-    check(d == decoded(8'd200) && !done && !sdo && atb_en, "reset state");
+    check(!done && !sdo && atb_en, "reset state");
+    check_hold("in reset");
     start = 1'b0;
     rst_n = 1'b1;
     #(3 * PERIOD);
     check(outputs_known(), "outputs known after reset");
+    check_hold("after reset");
     test  = 1'b0;
+    #(3 * PERIOD);
+    check_hold("normal mode before the first load");
+    check(holding === 1'b1, "no LOAD edge before the first load");
 
     // Normal mode, every code
     for (int value = 0; value < 256; value++)
@@ -224,13 +276,16 @@ module welstep_ctrl_tb;
     @(posedge clk);
     #(PERIOD / 4);
     check(le === 1'b1, "le high before TEST falls");
-    test = 1'b0;
+    check(d !== 12'd0, "a trial code on d before TEST falls");
+    test    = 1'b0;
+    holding = 1'b1;
     #(1);
-    check(d == decoded(8'd12), "d returns to CODE when TEST falls");
-    check(le === 1'b0 && !done && !sdo && !atb_en, "search cleared when TEST falls");
+    check_hold("TEST fallen inside an le pulse");
+    check(!done && !sdo && !atb_en, "search cleared when TEST falls");
     start = 1'b0;
     #(4 * PERIOD);
-    check(le_pulses == 5, "no le pulse after TEST falls");
+    check(le_pulses == 4, "no le pulse after TEST falls");
+    check_hold("four periods after TEST fell");
     pulse_load(8'd201);
     pulse_load(8'd5);
 
@@ -244,9 +299,10 @@ module welstep_ctrl_tb;
     #(PERIOD / 4);
     running = 1'b0;
     #(10 * PERIOD);
-    test = 1'b0;
+    test    = 1'b0;
+    holding = 1'b1;
     #(1);
-    check(d == decoded(8'd5), "stopped clock: d returns to CODE");
+    check_hold("stopped clock, TEST fallen");
     pulse_load(8'd66);
     start   = 1'b0;
     running = 1'b1;
@@ -263,18 +319,48 @@ module welstep_ctrl_tb;
     start     = 1'b1;
     wait (le_pulses == 3);
     #(PERIOD / 3);
-    rst_n = 1'b0;
+    rst_n   = 1'b0;
+    holding = 1'b1;
     #(1);
-    check(d == decoded(8'd9) && !done && !sdo && atb_en, "RST_N clears the search");
+    check(!done && !sdo && atb_en, "RST_N clears the search");
+    check_hold("RST_N fallen mid-search");
     check(outputs_known(), "outputs known after RST_N mid-search");
     start = 1'b0;
     #(PERIOD);
     rst_n = 1'b1;
     #(2 * PERIOD);
+    check_hold("after RST_N rose");
+
+    // A search from the held state
+    holding = 1'b0;
     search(140, 1, 139);
+
+    // RST_N pulsed with code 255 on the bus and LOAD low
+    pulse_load(8'd255);
+    code    = 8'd255;
+    rst_n   = 1'b0;
+    holding = 1'b1;
+    #(PERIOD);
+    rst_n = 1'b1;
+    #(3 * PERIOD);
+    check_hold("RST_N pulsed with CODE at 255");
+    pulse_load(8'd255);
+    check(holding === 1'b0, "LOAD ends the hold");
+
+    // TEST falling after DONE keeps the result
+    test = 1'b1;
+    #(2 * PERIOD);
+    search(60, 1, 59);
+    code = 8'd250;
+    test = 1'b0;
+    #(2 * PERIOD);
+    check(le === 1'b0 && d == decoded(8'd250), "TEST falling after DONE leaves le low");
+    check(value_of(driver) == 59, "drivers keep the result after TEST falls");
 
     watching = 1'b0;
     check(unknowns == 0, $sformatf("no unknown output after reset, %0d seen", unknowns));
+    check(races == 0, $sformatf("d never changes where le falls, %0d seen", races));
+    check(breaks == 0, $sformatf("d at 0 and le high while held, %0d breaks seen", breaks));
 
     $display("ctrl_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0)
