@@ -30,6 +30,7 @@ $(HOME)/.xschem:
 	mkdir -p $@
 
 include mk/ctrl.mk
+include mk/cosim.mk
 
 # ------------------------------------------------------------- simulation ---
 sim: all

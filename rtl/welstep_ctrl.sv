@@ -115,7 +115,9 @@ module welstep_ctrl (
   // ------------------------------------------------------------ le pulse ---
   // The enable is taken on the falling edge and gates the next high phase,
   // so le rises with the trial bit and falls half a period later without a
-  // glitch. Nine pulses run, the last one loading the final code.
+  // glitch. Nine pulses run, the last one loading the final code. le is an
+  // OR of the pulse and the idle level rather than a mux on busy, because
+  // the mux glitched high where busy fell at DONE and d changed.
   assign clk_n = ~clk;
 
   always_ff @(posedge clk_n or negedge clear_n)
@@ -124,7 +126,7 @@ module welstep_ctrl (
     else
       pulse_en <= busy ? ~step[3] : start_rise;
 
-  assign le = busy ? (clk & pulse_en) : (hold | load);
+  assign le = (clk & pulse_en) | (~busy & (hold | load));
 
   // ------------------------------------------------------------- decoder ---
   assign shown = busy ? sar : (hold ? 8'd0 : code);

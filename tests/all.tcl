@@ -27,14 +27,17 @@ foreach path [lsort [glob -directory $here *.test]] {
 }
 
 # ------------------------------------------------------------------ logic ---
-set bench [file join $here .. build ctrl welstep_ctrl_tb.vvp]
-if {![file exists $bench]} {
-    lappend broken "no logic testbench at $bench"
-} else {
+# The testbench runs on the RTL and on the synthesised gates
+foreach name {welstep_ctrl_tb welstep_gates_tb} {
+    set bench [file join $here .. build ctrl $name.vvp]
+    if {![file exists $bench]} {
+        lappend broken "no logic testbench at $bench"
+        continue
+    }
     catch {exec vvp -n $bench 2>@1} output
-    puts $output
+    puts "$name: $output"
     if {![regexp {ctrl_tb: (\d+) passed, (\d+) failed} $output -> pass fail]} {
-        lappend broken "the logic testbench printed no result"
+        lappend broken "$name printed no result"
     } else {
         incr passed $pass
         incr failed $fail
