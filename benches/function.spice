@@ -6,12 +6,10 @@ Welstep whole circuit, codes loaded at the port in normal mode
 
 .include $ROOT/spice/welstep.spice
 
-* -------------------------------------------------------------- simulator ---
-* With the default charge tolerance the kit's flip-flops pass data straight
-* through on one clock edge, with no error message. A tighter charge
-* tolerance keeps them edge-triggered, and the tighter truncation tolerance
-* keeps the time step from collapsing at the slow corner's clock edges.
-.option chgtol=1e-16 trtol=3
+* ------------------------------------------------------------------ logic ---
+* The card stays in the deck, so that signoff links the compiled logic
+.model welstep_gates d_cosim simulation="ivlng"
++      sim_args=["$ROOT/build/ctrl/welstep_logic.vvp"] delay=100p
 
 * --------------------------------------------------------------- supplies ---
 vdda  vdda  0  {vdd}
@@ -21,7 +19,7 @@ vddl  vddl  0  {vddl}
 * Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
-* ------------------------------------------------------------------ logic ---
+* ----------------------------------------------------------------- inputs ---
 * 500 kHz clock and 10 ns edges, each input through 1 kOhm. Code 0 is
 * loaded at 1 us, 128 at 5 us and 255 at 9 us.
 .param edge = 10n
@@ -61,7 +59,7 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
 
 .control
   save i(vout)
-  tran 10n 13u
+  tran 20n 13u 0 200n
   meas tran i_zero avg i(vout) from=3.5u  to=4u
   meas tran i_mid  avg i(vout) from=7.5u  to=8u
   meas tran i_full avg i(vout) from=12.5u to=13u
