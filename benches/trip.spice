@@ -1,17 +1,15 @@
 Welstep test mode, trip-code search against VTHR
 
 * ============================================================================
-* trip.spice   Calibration codes on ATB, then the search
+* trip.spice   Calibration codes at the sense node, then the search
 * ============================================================================
 
 .include $ROOT/spice/welstep.spice
 
-* -------------------------------------------------------------- simulator ---
-* With the default charge tolerance the kit's flip-flops pass data straight
-* through on one clock edge, with no error message. A tighter charge
-* tolerance keeps them edge-triggered, and the tighter truncation tolerance
-* keeps the time step from collapsing at the slow corner's clock edges.
-.option chgtol=1e-16 trtol=3
+* ------------------------------------------------------------------ logic ---
+* The card stays in the deck, so that signoff links the compiled logic
+.model welstep_gates d_cosim simulation="ivlng"
++      sim_args=["$ROOT/build/ctrl/welstep_logic.vvp"] delay=100p
 
 * --------------------------------------------------------------- supplies ---
 vdda  vdda  0  {vdd}
@@ -21,22 +19,26 @@ vddl  vddl  0  {vddl}
 * Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
-* ------------------------------------------------------------------ logic ---
-* Test mode throughout. Code 48 is loaded at 0.5 us and read on ATB at
-* 7 us, code 208 at 7.5 us and read at 14 us. START rises at 14.5 us and
-* stays high for 6 us, so the search must ignore it after its first edge.
-* Inputs through 1 kOhm with 10 ns edges
+* ----------------------------------------------------------------- inputs ---
+* Test mode throughout. Code 48 is loaded at 0.5 us and read at 13.7 us,
+* code 208 at 13.8 us and read at 26.9 us. The bus switch is closed outside
+* a search, so the sense node carries the 100 pF of ATB, and its time
+* constant is 1.17 us at tt and about 1.3 us at the slow corner, not the
+* 0.16 us of IOUT alone. Each read waits 10 of them. START rises at 22.5 us,
+* the first trial is loaded at 27 us, and START stays high for 6 us, so the
+* search must ignore it after its first edge. Inputs through 1 kOhm with
+* 10 ns edges
 .param edge = 10n
 vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
 vrst   rsts   0  pwl(0 0  0.2u 0  {0.2u+edge} {vddl})
 vtest  tests  0  {vddl}
-vc7    c7s    0  pwl(0 0  7.2u 0  {7.2u+edge} {vddl})
-vc6    c6s    0  pwl(0 0  7.2u 0  {7.2u+edge} {vddl})
-vc5    c5s    0  pwl(0 {vddl}  7.2u {vddl}  {7.2u+edge} 0)
+vc7    c7s    0  pwl(0 0  13.6u 0  {13.6u+edge} {vddl})
+vc6    c6s    0  pwl(0 0  13.6u 0  {13.6u+edge} {vddl})
+vc5    c5s    0  pwl(0 {vddl}  13.6u {vddl}  {13.6u+edge} 0)
 vc4    c4s    0  pwl(0 {vddl})
 vload  loads  0  pwl(0 0  0.5u 0  {0.5u+edge} {vddl}  1.5u {vddl}  {1.5u+edge} 0
-+                    7.5u 0  {7.5u+edge} {vddl}  8.5u {vddl}  {8.5u+edge} 0)
-vstart starts 0  pwl(0 0  14.5u 0  {14.5u+edge} {vddl}  20.5u {vddl}  {20.5u+edge} 0)
++                    13.8u 0  {13.8u+edge} {vddl}  14.8u {vddl}  {14.8u+edge} 0)
+vstart starts 0  pwl(0 0  22.5u 0  {22.5u+edge} {vddl}  28.5u {vddl}  {28.5u+edge} 0)
 rclk   clks   clk    1k
 rrst   rsts   rst_n  1k
 rtest  tests  test   1k
@@ -73,11 +75,11 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
 .control
   set wr_singlescale
   set wr_vecnames
-  save v(clk) v(sdo) v(done) v(atb) v(vthr) v(vddl)
-  tran 20n 53u
-  meas tran volts_low  find v(atb)  at=7u
-  meas tran volts_high find v(atb)  at=14u
-  meas tran threshold  avg  v(vthr) from=16u to=53u
+  save v(clk) v(sdo) v(done) v(vthr) v(vddl) v(xdut.xcore.sense)
+  tran 20n 59.5u 0 200n
+  meas tran volts_low  find v(xdut.xcore.sense) at=13.7u
+  meas tran volts_high find v(xdut.xcore.sense) at=26.9u
+  meas tran threshold  avg  v(vthr) from=27u to=59u
   meas tran supply     find v(vddl) at=1u
   echo "code_low = 48" > calib.txt
   echo "volts_low = $&volts_low" >> calib.txt
