@@ -7,10 +7,10 @@ Welstep supply current in test mode with the clock running
 .include $ROOT/spice/welstep.spice
 
 * -------------------------------------------------------------- simulator ---
-* With the default charge tolerance the kit's flip-flops pass data straight
-* through on one clock edge, with no error message. A tighter charge
-* tolerance keeps them edge-triggered, and the tighter truncation tolerance
-* keeps the time step from collapsing at the slow corner's clock edges.
+* This bench keeps the logic on transistors, because it alone counts the
+* logic's own VDDL current. With the default charge tolerance the kit's
+* flip-flops pass data straight through on one clock edge, with no error
+* message, so the charge tolerance is tightened here.
 .option chgtol=1e-16 trtol=3
 
 * --------------------------------------------------------------- supplies ---
@@ -21,21 +21,22 @@ vddl  vddl  0  {vddl}
 * Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
-* ------------------------------------------------------------------ logic ---
-* Code 255 is loaded at 0.5 us and read on ATB at 8 us. START rises at
-* 8.5 us, the search runs from 13 us, and the supplies are averaged over
-* 15 to 23 us. TEST falls at 24 us, in the middle of the search, and rises
-* again at 26 us. Code 100, loaded at 27 us, must then reach the output.
+* ----------------------------------------------------------------- inputs ---
+* Code 255 is loaded at 0.5 us and read at the sense node at 3.4 us. START
+* rises at 3.5 us, the search runs from 9 us, and the supplies are averaged
+* over 11 to 19 us. TEST falls at 19.5 us, inside the sixth le pulse, and
+* rises again at 21 us. The drivers must then hold code 0 (read at 23.4 us)
+* until code 100 is loaded at 23.5 us (read at 26.5 us).
 * Inputs through 1 kOhm with 10 ns edges
 .param edge = 10n
 vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
 vrst   rsts   0  pwl(0 0  0.2u 0  {0.2u+edge} {vddl})
-vtest  tests  0  pwl(0 {vddl}  24u {vddl}  {24u+edge} 0  26u 0  {26u+edge} {vddl})
-vhigh  highs  0  pwl(0 {vddl}  26.5u {vddl}  {26.5u+edge} 0)
+vtest  tests  0  pwl(0 {vddl}  19.5u {vddl}  {19.5u+edge} 0  21u 0  {21u+edge} {vddl})
+vhigh  highs  0  pwl(0 {vddl}  22.5u {vddl}  {22.5u+edge} 0)
 vmid   mids   0  {vddl}
 vload  loads  0  pwl(0 0  0.5u 0  {0.5u+edge} {vddl}  1.5u {vddl}  {1.5u+edge} 0
-+                    27u 0  {27u+edge} {vddl}  28u {vddl}  {28u+edge} 0)
-vstart starts 0  pwl(0 0  8.5u 0  {8.5u+edge} {vddl}  10.5u {vddl}  {10.5u+edge} 0)
++                    23.5u 0  {23.5u+edge} {vddl}  24.5u {vddl}  {24.5u+edge} 0)
+vstart starts 0  pwl(0 0  3.5u 0  {3.5u+edge} {vddl}  5.5u {vddl}  {5.5u+edge} 0)
 rclk   clks   clk    1k
 rrst   rsts   rst_n  1k
 rtest  tests  test   1k
@@ -56,27 +57,36 @@ rtrim1 trim1  0      1k
 rtrim0 trim0  0      1k
 vthrs  thrs   0      1.0
 rthr   thrs   vthr   1k
-catb   atb    0      100p
-ratb   atb    0      10meg
-ciout  iout   0      20p
 csdo   sdo    0      1p
 cdone  done   0      1p
 
+* ------------------------------------------------------------------ loads ---
+* IOUT on its 20 pF. ATB carries the meter alone, so the sense node settles
+* within 2 us.
+ciout  iout   0      20p
+ratb   atb    0      10meg
+
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0
++     welstep_transistor_logic
 
 .control
-  save i(vdda) i(vddl) v(atb)
-  tran 20n 35u
-  meas tran analog_avg avg i(vdda) from=15u to=23u
-  meas tran logic_avg  avg i(vddl) from=15u to=23u
-  meas tran volts_full find v(atb) at=8u
-  meas tran volts_reload find v(atb) at=35u
+  save i(vdda) i(vddl) v(xdut.xcore.sense) v(xdut.le) v(test) v(clk)
+  tran 20n 26.5u 0 200n
+  meas tran analog_avg   avg  i(vdda) from=11u to=19u
+  meas tran logic_avg    avg  i(vddl) from=11u to=19u
+  meas tran volts_full   find v(xdut.xcore.sense) at=3.4u
+  meas tran volts_held   find v(xdut.xcore.sense) at=23.4u
+  meas tran volts_reload find v(xdut.xcore.sense) at=26.5u
   let extra_ua = -(analog_avg + logic_avg) * 1e6 - 255
   let logic_ua = -logic_avg * 1e6
+  let held_code = 255 * volts_held / volts_full
   let reload_code = 255 * volts_reload / volts_full
-  print extra_ua logic_ua reload_code
+  print extra_ua logic_ua held_code reload_code
+  set wr_singlescale
+  set wr_vecnames
+  wrdata look_wave.txt v(xdut.xcore.sense) v(xdut.le) v(test) v(clk) i(vddl)
   rusage time
 .endc
 .end
