@@ -83,7 +83,9 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
   let logic_ua = -logic_avg * 1e6
   let held_code = 255 * volts_held / volts_full
   let reload_code = 255 * volts_reload / volts_full
-  print extra_ua logic_ua held_code reload_code
+  let held_codes = abs(held_code)
+  let reload_error_codes = abs(reload_code - 100)
+  print extra_ua logic_ua held_code reload_code held_codes reload_error_codes
   set wr_singlescale
   set wr_vecnames
   wrdata look_wave.txt v(xdut.xcore.sense) v(xdut.le) v(test) v(clk) i(vddl)
