@@ -99,3 +99,100 @@ later (10.0 us). A run with 5 pF on IREF and trtol=1 was ended by its
 25-minute limit without stopping, and how far it had got was not recorded.
 The cause is not found, so the trip row stands in signoff/pending with the
 figures of the other corners.
+
+9. Trip runs at the slow corner go through with the logic co-simulated
+======================================================================
+
+The failures of notes 5, 7 and 8 came from the synthesised logic on
+transistors. The whole-circuit benches now run the gate-level netlist in
+Icarus through d_cosim, with kit buffers on transistors where it meets the
+analog core, and they drop chgtol and trtol. The trip runs at the slow
+corner then ran through with errors of 0 code at VTHR = 0.5 and 1.5 V, and a
+run costs 244 to 407 CPU s in place of 1880 to 2570 s. Only the supply bench
+keeps the logic on transistors, with chgtol=1e-16 and trtol=3, because it
+counts the logic's own current.
+
+10. Comparator chatter from a shared bias line
+==============================================
+
+At 2 mV of overdrive the comparator's output toggled about every 140 ns and
+never settled, at tt, slow and fast. The second-stage output swings the whole
+of VDDA, and through the gate-drain capacitance of its load MP4 it kicked vbp,
+which the tail shares, by about 30 mV at each edge. The tail current moved,
+and through the unequal source impedances of the inputs (8 kOhm on SENSE and
+1 kOhm on VTHR) this became a differential kick of about 8 mV. The load now
+has its own PMOS diode (MP8) fed by a second quarter copy of the bias diode
+(MN10), and the output crosses once and stays at every corner.
+
+11. Delay benches that timed the first crossing
+===============================================
+
+comp_delay and comp_overrange timed the first crossing of the comparator's
+output, so they read 170 ns while the output went on toggling. They now take
+the last crossing within 1 us of the step, and an output that ends on the
+wrong side reads the whole window (1000 ns on the first comparator at tt).
+
+12. Glitch on the synthesised le at DONE
+========================================
+
+With le written as a multiplexer on busy, Yosys mapped it to an a22oi with
+busy on both sides. When busy fell at DONE while d changed, the gate-level
+testbench showed a glitch on le, ten pulses and a wrong held code. On silicon
+it would be a pulse about one gate delay wide. le is now written as the OR of
+the search pulse and the idle level, and the testbench runs on the
+synthesised gates as well as on the RTL.
+
+13. Reset and code-walk benches rang with trapezoidal integration
+=================================================================
+
+After the 255 uA step of the reset bench, the current in the output source
+alternated by 1.7 uA from point to point at 200 ns steps, which read as
+1.7 LSB. The reset and code-walk benches use Gear integration. The code
+walk's averaging windows of 0.25 us also held too few points at a 200 ns step
+and are 0.5 us long.
+
+14. Calibration read slower than the sense resistor alone
+=========================================================
+
+The bus switch is closed whenever no search runs, so during the calibration
+reads the sense node also carries the tester's 100 pF on ATB, and its time
+constant is 1.17 us at tt instead of 8 kOhm times 20 pF. Ten time constants
+at the slow corner need about 13 us a read, so the trip run is 59.5 us. The
+10 MOhm meter on ATB also loads the reads by 0.08%, which moves the
+prediction by about 0.15 code at VTHR = 1.5 V.
+
+15. Unknown flip-flop in the Icarus reset
+=========================================
+
+With RST_N low from time 0, the flip-flop clocked by LOAD saw no edge and its
+output stayed unknown in Icarus. The testbench now starts RST_N high and
+drops it at 100 ns, as a power-on reset would.
+
+16. Cascode bias slips that the compliance row does not see
+===========================================================
+
+A planted cascode bias slip in welstep_ref was to be caught by the
+compliance row. Six slips of the VBC generator were tried with
+``signoff sim signoff/welstep.toml compliance`` on the schematic, and none
+moved the code-255 current by 1 LSB between 0.2 and 2.0 V. The figures are
+the worst of -40 and 85 C, against 0.009 LSB with the design as drawn.
+
+==========================================  =======  =======  =======
+Slip in the VBC generator                   tt       slow     fast
+==========================================  =======  =======  =======
+MD0 ten times as long (70 um)               0.344    0.323    0.366
+MN1 ten times as wide (10 um)               0.347
+MD0 ten times as wide (10 um)               0.434
+MD0 a tenth as long (0.7 um)                0.461
+MD0 width and length exchanged              (0.58)   0.533    0.610
+MD0 at 4 um by 0.45 um                      (0.63)
+==========================================  =======  =======  =======
+
+The figures in parentheses are from one operating point at 0.2 and 2.0 V
+and 85 C. The reference diode has its own cascodes on VBC, so VBP follows
+any change of VBC and the units keep their current. With VBC near VSS the
+cascode acts as a switch and the 6 um unit source alone holds the change to
+about 0.3 LSB. With VBC near VDDA the sources fall into triode and the full
+scale drops (to 172.9 uA at 4 um by 0.45 um), which the function row sees,
+while the compliance figure stays below 0.7 LSB. The fault therefore
+stays in signoff/pending.

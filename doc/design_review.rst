@@ -4,9 +4,13 @@ Welstep design review
 
 Before design work, readers who had only the specification and the plan
 worked concrete cases through it, and the plan was fixed. A second
-reading of the plan added S1. Each row gives the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it. Status
-says whether that test or run exists and what it showed on the schematic.
+reading of the plan added S1. The first whole circuit was then read as
+netlists, benches and waveforms, which added V1 to V7, and the plan revised
+from them was read once more, which added W1 to W5. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Status says whether that test or run exists and what it
+showed, and every figure in it is from the schematic unless it says
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +108,8 @@ says whether that test or run exists and what it showed on the schematic.
      - Trip at 2 samples, the DNL deck reduced to 13 points by
        superposition, each bench's CPU time recorded
      - CPU times in the README
-     - recorded
+     - the clean-clone run of the first circuit took 69 minutes; with the
+       logic co-simulated (V7) it took @CI_WALL@ minutes on 8 cores
    * - R12
      - A unit simulated on an ideal VBP 1 mV off is 1.3 LSB off at code 255
      - moderate
@@ -123,3 +128,128 @@ says whether that test or run exists and what it showed on the schematic.
        shows 20 to 28 codes of residue after 2 us with the switch closed and
        0.007 codes with it open
      - fixed
+   * - V1
+     - ff, 85 C, 3.6 V, VTHR = 0.5 V, no mismatch. The comparator's output
+       toggled rail to rail near its trip point, so the search kept bits it
+       should have dropped
+     - serious
+     - The second-stage load of welstep_comp takes its gate from its own
+       PMOS diode (MP8, fed by MN10) instead of the tail's bias line, which
+       the output edges kicked by about 30 mV. No hysteresis was added
+     - rows comp_decision_rise and comp_decision_fall at every corner;
+       trip row at every corner
+     - before the mend, comp_decision at VTHR = 0.5 V never settled at tt,
+       slow or fast (36 to 42 output transitions in 3 us), and the trip
+       run at fast, VTHR = 0.5 V, no mismatch, returned 70 for 68 under
+       the co-simulated logic. After it, the decision takes 83 to 88 ns
+       rising and 303 to 338 ns falling at 2 mV, and the same trip run
+       returns 68 for 68
+   * - V2
+     - tt, VTHR = 1.5 V. The calibration codes were read on ATB after 5.5
+       of its time constants, so the prediction was one code high
+     - moderate
+     - The trip deck reads the calibration codes at the internal sense
+       node. The bus switch is closed outside a search, so that node also
+       carries the tester's 100 pF and its time constant is 1.17 us at tt,
+       not 8 kOhm times 20 pF. The reads wait 10.2 and 10.3 of them, and
+       the run is 59.5 us
+     - trip row at every corner
+     - errors of 0 code at tt (VTHR 0.5 and 1.5 V) and at slow, no
+       mismatch; the meter still loads the reads by 0.08%, about 0.15
+       code at 1.5 V
+   * - V3
+     - The comparator's delay bench timed the first output crossing, which
+       hid V1
+     - moderate
+     - benches/blocks/comp_delay.spice and comp_overrange.spice time the
+       last crossing within 1 us of the step, and an output on the wrong
+       side reads the whole window
+     - the block benches at six corners, doc/blocks/welstep_comp.rst
+     - on the first comparator at tt comp_delay now reads 1000 ns where it
+       read 170 ns; on the mended one it reads 171 to 218 ns
+   * - V4
+     - Power-up. No le followed reset, so the driver latches held an
+       unknown code until the first load
+     - serious
+     - See W1
+     - row reset_current at every corner
+     - 254.94 LSB on the first logic, 6.1e-5 LSB or less now at tt, slow
+       and fast
+   * - V5
+     - A slip in the order of the d lines that leaves code 255 alone
+       passed the function row
+     - moderate
+     - Codes that move each driver input on its own (1 to 16, 32 to 224 in
+       steps of 32, and 255), loaded through CODE and LOAD
+     - row code_walk at tt, 0.5 LSB, since a swap of any two d lines
+       moves a code by 1 LSB or more
+     - 0.001 LSB at tt
+   * - V6
+     - The 127-to-128 settling of 2.4 ns is set by the charge that the
+       make-before-break switching puts on IOUT, not by the load
+     - reported
+     - The settling bench adds a 31-to-32 step and prints the glitch
+       impulse of both steps against an ideal step into the load's 100 ns
+     - settling bench at every corner
+     - 419 pV s (127 to 128) and 430 pV s (31 to 32) at tt
+   * - V7
+     - The trip run took 2885 CPU s at tt and stopped at the slow corner,
+       and CI took 69 minutes
+     - serious
+     - The gate-level logic runs in Icarus through d_cosim, with kit cells
+       on transistors at the boundary. Only the supply bench keeps the
+       logic on transistors, because it counts the logic's own current
+     - CI wall time and each bench's CPU time in the README
+     - trip runs of 244 to 407 CPU s at tt, slow and fast; @CI_WALL@
+       minutes for the clean-clone run
+   * - W1
+     - CODE = 255 on the bus, LOAD low, RST_N rises. If one edge dropped le
+       and released d together, the d lines would reach the latches first.
+       TEST falling inside an le pulse does the same with a mix of codes
+     - serious
+     - welstep_ctrl holds le high with code 0 from reset, and from TEST
+       falling mid-search, until LOAD next rises or a search starts
+     - row reset_current at every corner; rows test_drop_hold and
+       test_drop_reload at tt, where the supply bench drops TEST inside the
+       sixth le pulse on transistor logic; an assertion in the Icarus
+       testbench that d never changes in the step where le falls, run on
+       the RTL and on the synthesised gates
+     - the testbench reports 18 failures on the first logic and none now;
+       held code 0.0002 and reload 100.00 at tt
+   * - W2
+     - Once the array is drawn, a fault planted in its netlist patches a
+       file that no bench simulates
+     - serious
+     - The model's fault goes in the unit's schematic, and welstep_unit
+       keeps a cell entry of its own
+     - model row with its fault at every corner
+     - open, the model is not built
+   * - W3
+     - DC rows on a capacitance-only extraction print the schematic's
+       figure, while the drop along the straps reads as zero
+     - serious
+     - The array's own row is a DC figure on a resistance and capacitance
+       extraction
+     - array row in signoff/welstep_array.toml
+     - @W3_STATUS@
+   * - W4
+     - A comparator that never leaves its starting side shows no
+       transitions, so a transition count passes it, and no row measured
+       the hysteresis
+     - serious
+     - The decision figure is the time after which the output stays on
+       the correct side, and an output on the wrong side at the end of the
+       window reads the whole window. Hysteresis comes from a slow
+       up-and-down ramp
+     - rows comp_decision_rise, comp_decision_fall and comp_hysteresis at
+       every corner
+     - 0.144 to 0.148 mV of hysteresis, which is ramp lag, and the
+       decision figures of V1
+   * - W5
+     - The CI budget left out the model, the longer calibration wait, the
+       new rows and the fault reruns
+     - serious
+     - Each bench's CPU time at each corner is recorded in the README and
+       the plan's table is corrected from it
+     - CI wall time on a clean clone
+     - @CI_WALL@ minutes on 8 cores

@@ -36,12 +36,19 @@ of the twelve drivers holds its bit in a latch that is transparent while le is
 high, shifts it to VDDA, and steers its group to IOUT or to VSS with
 make-before-break PMOS switches.
 
+From reset, and after TEST falls in the middle of a search, the logic holds
+le high with code 0 until LOAD next rises or a search starts. The latches
+therefore come out of reset at code 0, and le never falls in the step where
+d changes.
+
 In test mode the output also flows through an 8 kOhm rppd sense resistor. At
 each of eight periods of the 500 kHz clock the logic loads a trial code and
 keeps the bit while SENSE stays below VTHR. A ninth load pulse sets the
 result, which is then shifted out on SDO, MSB first, before DONE rises. The
 switch from SENSE to ATB is open during the search, so the tester's wiring
-does not slow the sensed voltage.
+does not slow the sensed voltage. The comparator's second stage has a bias
+line of its own, apart from the tail's, so its output edges can't move the
+tail current, and at 2 mV of overdrive its output crosses once and stays.
 
 ## 2. Pins
 
