@@ -30,6 +30,7 @@ $(HOME)/.xschem:
 	mkdir -p $@
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------- simulation ---
 sim: all

@@ -7,7 +7,7 @@ set groups {
     b0 1   b1 2   b2 4   b3 8   b4 16
     t1 32  t2 32  t3 32  t4 32  t5 32  t6 32  t7 32
 }
-set dummy_count 69
+set dummy_count 68
 
 proc rule {title} {
     set line "* [string repeat - [expr {72 - [string length $title]}]] $title ---"

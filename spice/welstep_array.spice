@@ -354,6 +354,5 @@ xdummy_64  vdda  vdda  vdda  vdda  welstep_unit
 xdummy_65  vdda  vdda  vdda  vdda  welstep_unit
 xdummy_66  vdda  vdda  vdda  vdda  welstep_unit
 xdummy_67  vdda  vdda  vdda  vdda  welstep_unit
-xdummy_68  vdda  vdda  vdda  vdda  welstep_unit
 
 .ends welstep_array
