@@ -9,6 +9,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-picture
 
 # ----------------------------------------------------------------- layout ---
+all: layout
+
 layout: $(BUILD)/layout/welstep_array.gds
 
 # Magic leaves a failed script at its prompt, so stdin is closed and the GDS
