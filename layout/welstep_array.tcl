@@ -166,7 +166,9 @@ for {set row 0} {$row <= $last_row} {incr row} {
         place array_unit $x $y
 
         # drain to its group track
-        set track [expr {$x + $track_first + $owner($i,$j) * $track_pitch}]
+        set group $owner($i,$j)
+        set reach($column,$group) $y
+        set track [expr {$x + $track_first + $group * $track_pitch}]
         rect via2   [expr {$x + 6.19}]    [expr {$y - 0.5}]  [expr {$x + 6.39}]    [expr {$y - 0.3}]
         rect metal3 [expr {$track - 0.15}] [expr {$y - 0.55}] [expr {$x + 6.44}]    [expr {$y - 0.25}]
         rect via3   [expr {$track - 0.1}]  [expr {$y - 0.5}]  [expr {$track + 0.1}] [expr {$y - 0.3}]
@@ -195,6 +197,8 @@ rect metal3 [expr {$vbp_spine - 0.2}] $spine_bottom [expr {$vbp_spine + 0.2}] $s
 rect metal3 [expr {$vbc_spine - 0.2}] $spine_bottom [expr {$vbc_spine + 0.2}] $spine_top
 
 # ------------------------------------------------------------ group buses ---
+# A track runs only up to the last unit of its group in that column, to
+# keep the group nodes light.
 set group_count [expr {[llength $groups] / 2}]
 set bus_left    [expr {$pitch_x + $track_first - 0.15}]
 set bus_right   [expr {$columns * $pitch_x - $track_first + 0.15}]
@@ -202,8 +206,12 @@ for {set group 0} {$group < $group_count} {incr group} {
     set y [expr {$bus_first - $group * $bus_pitch}]
     rect metal3 $bus_left [expr {$y - 0.15}] $bus_right [expr {$y + 0.15}]
     for {set column 1} {$column <= $columns} {incr column} {
+        if {![info exists reach($column,$group)]} {
+            continue
+        }
         set track [expr {$column * $pitch_x + $track_first + $group * $track_pitch}]
-        rect metal4 [expr {$track - 0.1}] [expr {$y - 0.15}] [expr {$track + 0.1}] [expr {$top + 1.1}]
+        rect metal4 [expr {$track - 0.1}] [expr {$y - 0.15}] \
+            [expr {$track + 0.1}] [expr {$reach($column,$group) - 0.25}]
         rect via3   [expr {$track - 0.1}] [expr {$y - 0.1}]  [expr {$track + 0.1}] [expr {$y + 0.1}]
     }
 }
