@@ -5,7 +5,11 @@ Welstep array group currents at 1.0 V from a kit-device bias
 * ============================================================================
 
 * --------------------------------------------------------------- supplies ---
-vdda  vdda  0  {vdd}
+* The supply and the held drains rise from zero in a DC sweep of ramp. A
+* direct operating point of the resistive extraction often stops on singular
+* pivots, and gmin stepping from there can take minutes.
+vramp ramp  0  1
+bvdda vdda  0  v = {vdd} * v(ramp)
 
 * -------------------------------------------------------------- reference ---
 * Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
@@ -40,12 +44,9 @@ xbn0  nbias  nbias  0     0     sg13_hv_nmos  w=1u    l=4u  ng=1  m=1   $ long f
 xbn1  vbc    nbias  0     0     sg13_hv_nmos  w=1u    l=4u  ng=1  m=1   $ mirror of xbn0
 xbd0  vbc    vbc    vdda  vdda  sg13_hv_pmos  w=1u    l=7u  ng=1  m=1   $ sets VBC 1.6 V below VDDA
 
-* Without a starting point the extracted array spends minutes in gmin stepping
-.nodeset v(vbp)={vdd-1.2} v(vbc)={vdd-1.65}
-
 * -------------------------------------------------------------------- dut ---
 * Every group drain is held at 1.0 V, and its own zero-volt source reads it
-vhold hold  0  1.0
+bhold hold  0  v = min(1.0, {vdd} * v(ramp))
 vg0   g0   hold  0
 vg1   g1   hold  0
 vg2   g2   hold  0
@@ -64,9 +65,9 @@ xdut  g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda  welstep_array
 .control
   set wr_singlescale
   set wr_vecnames
-  dc vhold 1.0 1.0 0.1
-  wrdata groups.txt i(vg0) i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6) i(vg7)
-+   i(vg8) i(vg9) i(vg10) i(vg11)
+  dc vramp 0 1 0.05
+  wrdata groups.txt v(hold) i(vg0) i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6)
++   i(vg7) i(vg8) i(vg9) i(vg10) i(vg11)
   rusage time
 .endc
 .end

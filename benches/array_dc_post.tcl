@@ -4,15 +4,20 @@
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
+# The last point of the supply ramp is the one at full supply
 set table [welstep::read_table [file join $::env(SIGNOFF_DIR) groups.txt]]
-set hold [welstep::column $table v-sweep]
-if {[llength $hold] != 1 || abs([lindex $hold 0] - 1.0) > 1e-6} {
-    error "the drains were held at '$hold', not at one point of 1.0 V"
+set ramp [lindex [welstep::column $table v-sweep] end]
+set hold [lindex [welstep::column $table v(hold)] end]
+if {abs($ramp - 1.0) > 1e-6} {
+    error "the supply ramp ends at $ramp, not at 1"
+}
+if {abs($hold - 1.0) > 1e-6} {
+    error "the drains were held at $hold V, not at 1.0 V"
 }
 
 set groups {}
 for {set group 0} {$group < 12} {incr group} {
-    lappend groups [lindex [welstep::column $table i(vg$group)] 0]
+    lappend groups [lindex [welstep::column $table i(vg$group)] end]
 }
 
 # Code 0 steers no unit into any held drain, so its current is zero

@@ -32,17 +32,21 @@ test array-3 {the larger error wins when it comes last} -body {
 # ----------------------------------------------------------------- inputs ---
 test array-4 {drains held at another voltage fail} -body {
     run_post array_dc_other_hold
-} -returnCodes error -match glob -result {*not at one point of 1.0 V*}
+} -returnCodes error -match glob -result {*held at 1.2e+00 V, not at 1.0 V*}
 
-test array-5 {a missing group fails} -body {
+test array-5 {a supply ramp that stops short fails} -body {
+    run_post array_dc_short_ramp
+} -returnCodes error -match glob -result {*ramp ends at 9.5e-01, not at 1*}
+
+test array-6 {a missing group fails} -body {
     run_post array_dc_eleven
 } -returnCodes error -match glob -result {*no column i(vg11)*}
 
-test array-6 {a garbled current fails} -body {
+test array-7 {a garbled current fails} -body {
     run_post array_dc_garbled
 } -returnCodes error -match glob -result {*is not a number*}
 
-test array-7 {a run folder without its table fails} -body {
+test array-8 {a run folder without its table fails} -body {
     run_post array_dc_no_such_run
 } -returnCodes error -match glob -result {*no table at*}
 
