@@ -2,26 +2,6 @@
 * welstep.spice   Welstep top level with estimated wire loads
 * ============================================================================
 
-* ------------------------------------------------------ array wire loads ---
-* Estimated from a floorplan of 16 by 16 units at about 12 um pitch. The
-* drawn array brings its own extracted loads and drops this instance.
-.subckt welstep_array_wires g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda vss
-xwvbp   vbp    vdda  cparasitic  C=400f
-xwvbc   vbc    vdda  cparasitic  C=400f
-xwg0    g0     vss   cparasitic  C=30f
-xwg1    g1     vss   cparasitic  C=30f
-xwg2    g2     vss   cparasitic  C=40f
-xwg3    g3     vss   cparasitic  C=50f
-xwg4    g4     vss   cparasitic  C=70f
-xwg5    g5     vss   cparasitic  C=100f
-xwg6    g6     vss   cparasitic  C=100f
-xwg7    g7     vss   cparasitic  C=100f
-xwg8    g8     vss   cparasitic  C=100f
-xwg9    g9     vss   cparasitic  C=100f
-xwg10   g10    vss   cparasitic  C=100f
-xwg11   g11    vss   cparasitic  C=100f
-.ends welstep_array_wires
-
 * ------------------------------------------------------------ analog core ---
 * Every analog block and its wiring. The logic drives d0 to d11 and le.
 .subckt welstep_core iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
@@ -46,7 +26,6 @@ xdrv11 g11  iout  d11  le  vdda  vddl  vss  welstep_driver
 
 xtest  iout sense atb testh testhb atb_en vdda vddl vss  welstep_testpath
 xcomp  vthr sense comp ibias testh testhb vdda vddl vss  welstep_comp
-xwires g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda vss  welstep_array_wires
 
 * ------------------------------------------------------------- wire loads ---
 * Estimated from the floorplan
