@@ -31,6 +31,7 @@ $(HOME)/.xschem:
 
 include mk/ctrl.mk
 include mk/cosim.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------- simulation ---
 sim: all
