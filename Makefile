@@ -8,6 +8,7 @@ LEAVES   := welstep_unit welstep_shift welstep_ref welstep_driver welstep_testpa
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SYMBOLS  := $(wildcard xschem/*.sym)
 CONFIG   := signoff/welstep.toml
+ARRAY    := signoff/welstep_array.toml
 
 export PDK := ihp-sg13g2
 
@@ -48,8 +49,14 @@ blocks: netlists
 test: all $(BUILD)/ctrl/welstep_ctrl_tb.vvp
 	tclsh tests/all.tcl
 
+# The drawn array's configuration runs beside the whole circuit's, and its
+# report follows once both are done
 signoff: all
-	signoff run $(CONFIG)
+	signoff run $(ARRAY) > $(BUILD)/signoff_array.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$drawn; array=$$?; \
+	cat $(BUILD)/signoff_array.log; \
+	test $$whole -eq 0 -a $$array -eq 0
 
 pending:
 	@echo "Pending items (signoff/pending):"

@@ -196,3 +196,41 @@ about 0.3 LSB. With VBC near VDDA the sources fall into triode and the full
 scale drops (to 172.9 uA at 4 um by 0.45 um), which the function row sees,
 while the compliance figure stays below 0.7 LSB. The fault therefore
 stays in signoff/pending.
+
+17. Gaps in the thick-oxide marker of the array
+===============================================
+
+The first drawn array had 16 TGO.e errors where Magic bridged the gap in the
+thick-oxide marker between rows with a 0.01 um step at the left edge. The
+n-well tie strips now span the whole cell height, so the ties of a column
+abut into one strip and the marker has no gaps. The full-height strips then
+stuck out of the n-well at the top and bottom (76 NW.e1 and 19 LU.b errors),
+so the n-well reaches 1.97 um beyond the outer rows.
+
+18. Group nodes loaded by unused track
+======================================
+
+With a group track running the full height of every column, each group node
+carried 290 to 530 fF of wiring. The tracks now stop at the last unit of
+their group in each column, and the capacitance-only extraction gives 34 to
+211 fF on g0 to g4 and 237 to 365 fF on the segments.
+
+19. Segments at unequal distances from the centre
+=================================================
+
+The first placement dealt the point-symmetric pairs of equal rank to the
+segments in a fixed order, so T1 always sat nearest the centre and T7
+farthest (mean distances of 45.0 to 49.2 um). Segments that share a rank now
+take turns in front, and their mean distances are 47.1 to 47.9 um.
+
+20. Operating point of the resistive extraction
+===============================================
+
+On the resistance and capacitance extraction, KLU hit singular pivots at the
+internal nodes of the PSP devices, and gmin stepping then took 100 to 540 s
+or failed, depending on small edits of the layout. The cause is thought to be
+the devices' internal noise node against the wide range of extracted
+resistances, which was inferred and not shown. The array's configuration
+sets a pivot ratio of 0.1, and its bench ramps the supply and the held drains
+up from zero and reads the last point. The sparse solver also converged, at
+234 s a run.
