@@ -30,7 +30,8 @@ extracted.
        whose interpolated voltage lies below VTHR
      - trip row at every corner; tcltest cases trip-1 to trip-8 in
        tests/measure.test, on both sides of a code boundary
-     - cases pass; trip row within 1 code at tt and 2 codes at fast
+     - cases pass; the trip row is within 1 code at tt, slow and fast, 2
+       mismatch samples each, in the clean-clone run
    * - R2
      - Calibration codes 64 and 192 leave the thresholds at codes 57 to 206
        extrapolated
@@ -54,9 +55,9 @@ extracted.
        search runs, TEST low clears the search asynchronously, LOAD is ignored
        from START to DONE
      - Icarus run tests/ctrl/welstep_ctrl_tb.sv; the supply bench drops TEST
-       mid-search on the whole circuit and then loads code 100
-     - Icarus run passes; the supply run reads code 100.16 after the
-       reload
+       inside an le pulse of a search on the whole circuit and then loads
+       code 100 (rows test_drop_hold and test_drop_reload)
+     - Icarus run passes; see W1
    * - R5
      - No load pulse after the last decision, so the output holds 125 while
        SDO reports 124
@@ -86,9 +87,8 @@ extracted.
        single tail device with 0.15 V or less
      - trip row at VTHR 1.5 V at the slow corner; benches/blocks/comp_dc.spice
        at common mode 1.6 V
-     - block bench met at five corners; the trip row at the slow corner is
-       not measured, because ngspice stops there, and stands in the pending
-       list
+     - block bench met at five corners; the trip row at VTHR = 1.5 V at the
+       slow corner gives errors of 1 and 0 code
    * - R9
      - A 2 um2 unit gives 0.64 to 0.73 LSB of 4-sigma DNL at -40 C
      - serious

@@ -81,15 +81,21 @@ array row simulates the extraction with wire resistance and capacitance. Its
 bench, benches/array_dc.spice, biases the array from a cascoded diode of ten
 unit stacks and a cascode bias built as in welstep_ref, fed by a bench sink of
 10 uA. It holds the twelve group drains at 1.0 V, and the DNL of every code is
-built from the twelve group currents. Each corner runs 8 fixed-seed mismatch
-samples, and the worst sample is given.
+built from the twelve group currents. Each corner runs 2 fixed-seed mismatch
+samples, and the worst sample is given. The row is there for the drop along
+the straps, which is systematic, and the dnl row of the whole circuit runs 8
+samples on the same layout.
 
 ==========================  ========  ================  ================  ================
 Figure                      Limit     tt                slow              fast
 ==========================  ========  ================  ================  ================
-DNL (LSB)                   0.6       0.084             0.089             0.081
-Full-scale current (uA)               254.50 to 255.27  254.42 to 255.26  254.56 to 255.28
+DNL (LSB)                   0.6       0.074             0.079             0.070
+Full-scale current (uA)               254.90 to 255.27  254.84 to 255.26  254.95 to 255.28
 ==========================  ========  ================  ================  ================
+
+An earlier clean-clone run of the same configuration with 8 samples at each
+corner gave a worst DNL of 0.084, 0.089 and 0.081 LSB at tt, slow and fast,
+and full-scale currents from 254.42 to 255.28 uA.
 
 The layout is clean in the kit's KLayout rules, and LVS matches 646 devices
 and 15 ports. The array measures 12012 um2 over its bounding box, and the

@@ -16,10 +16,16 @@ the 255 of a binary array. Every unit is its own cascoded sg13_hv PMOS source,
 sized at -40 C. A plain ngspice run of 100 unit schematics with the kit's
 mismatch models at ss and -40 C gave a current sigma of 0.7%.
 
+The array is drawn in Magic from the kit's device generators, as 17 columns
+by 15 rows of units inside a ring of 68 dummies (12012 um2). Every group is
+made of point-symmetric pairs, so each group's centroid lies at the centre,
+where the single B0 unit sits. The layout is shown in doc/welstep_array.png
+and described in doc/blocks/welstep_array.rst.
+
 The block diagram is shown below.
 
 ```
- IREF --> [welstep_ref: diode, cascode bias, trim] --VBP,VBC--> [welstep_array: 255 units + 69 dummies]
+ IREF --> [welstep_ref: diode, cascode bias, trim] --VBP,VBC--> [welstep_array: 255 units + 68 dummies]
                                                                    | g0..g11
  CODE,LOAD --> [welstep_ctrl: decode, mux, SAR] --d[11:0],le--> [12 x welstep_driver]
       ^                      ^                                     | IOUT          | dump to VSS
@@ -72,47 +78,75 @@ The pins of the top-level cell welstep are listed in the following table.
 
 ## 3. Results
 
-The figures below come from the `signoff run signoff/welstep.toml` that
-`make check` ran on a clean clone. They are simulations of the schematic
-netlists with estimated wire loads. No layout is drawn yet, so no figure comes
-from an extracted layout, and the model is not built. The dnl and trip benches
-run fixed-seed mismatch samples (8 and 2), and the worst sample is given.
+The figures below come from the `signoff run` of signoff/welstep.toml and
+signoff/welstep_array.toml that `make check` ran on a clean clone
+(@RUN@). Every bench that holds the array simulates the array's
+capacitance-only extraction, with the other analog blocks as schematic
+netlists and their estimated wire loads. The whole-circuit benches run the
+synthesised logic in Icarus through d_cosim, except the supply bench, which
+runs it on transistors. signoff's own table labels these rows 'on the
+schematic', because the other blocks are schematic, and its note lists every
+block taken from a netlist, which leaves out the array. The model is not built.
+The dnl, trip and trim benches run fixed-seed mismatch samples (8, 2 and 4),
+and the worst sample is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| DNL, untrimmed, 8 samples | 0.6 LSB | 0.117 | 0.131 | 0.107 |
-| INL, endpoint fit, 8 samples | 1.0 LSB | 0.110 | 0.122 | 0.103 |
+| DNL, untrimmed, 8 samples | 0.6 LSB | 0.102 | 0.113 | 0.093 |
+| INL, endpoint fit, 8 samples | 1.0 LSB | 0.101 | 0.109 | 0.096 |
 | DNL stretch | 0.35 LSB | met | met | met |
 | Code-255 current change, 0.2 to 2.0 V, VDDA = 3.0 V, worst of -40 and 85 C | 1 LSB | 0.009 | 0.009 | 0.009 |
 | The same to 2.4 V (stretch) | 1 LSB | 1.23, missed | 1.48, missed | 1.05, missed |
-| Settling after 0 to 255 into 5 kOhm and 20 pF | 2000 ns | 644 | 643 | 649 |
-| Settling after 127 to 128 | 2000 ns | 2.4 | 2.8 | 2.5 |
+| Settling after 0 to 255 into 5 kOhm and 20 pF | 2000 ns | 572 | 572 | 578 |
+| Settling after 127 to 128 | 2000 ns | 2.3 | 2.7 | 2.2 |
 | Full-scale current, whole circuit, VDDL = 1.2 V | 252.45 to 257.55 uA | 254.94 | | |
 | Full-scale current, whole circuit, VDDL = 1.08 V, VDDA = 3.0 and 3.6 V | 247.35 to 262.65 uA | 254.93 to 254.95 | 253.78 to 253.80 | 255.76 to 255.78 |
-| Supply current beyond the array, test mode | 100 uA | 27.6 | | |
-| Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 0 and 1 | not measured | 2 and 1 |
-| Full-scale error before trim, 4 samples | reported | -0.17 to +0.13% | | |
-| Full-scale error after trim, 4 samples | reported | -0.17 to +0.02% | | |
+| Supply current beyond the array, test mode | 100 uA | @SUPPLY@ | | |
+| Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 0 | 1 | 0 |
+| Full-scale error before trim, 4 samples | reported | -0.22 to +0.17% | | |
+| Full-scale error after trim, 4 samples | reported | -0.22 to +0.06% | | |
+| Area of the drawn array | reported | 12012 um2 | | |
 | Model against transistors | 0.3 LSB | not built | | |
 
-At the slow corner every trip run stopped with 'timestep too small' a few
-nanoseconds after a clock edge, so the trip row is not measured there and
-stands in signoff/pending. One fast run (VTHR = 1.5 V, first sample) passed
-the 60-minute limit while twelve runs shared the cores, and the limit is now
-90 minutes. At the fast corner and VTHR = 0.5 V both samples
-returned code 70 against a prediction of 68, exactly at the limit. The trim
-step is 0.57% to 0.58% of full scale at tt, so the trimmed error can be up to
-0.29%.
+The trip error is 1 code in one run (slow, VTHR = 1.5 V, first sample) and 0
+in the other eleven. The trim step is 0.57% to 0.58% of full scale, so an
+error under 0.29% is left as it is, and one sample keeps -0.22%.
 
-In the supply run TEST was dropped in the middle of a search and code 100 was
-loaded after it rose again. The output then read 100.16 codes. This figure is
-printed but not gated, because signoff's goals take only row figures. The
-TEST-drop case of the Icarus testbench stands in, and the gap is listed in
-signoff/pending.
+The project's own rows are listed in the following table. The array row
+runs on the array alone, on its extraction with wire resistance, biased from
+kit devices in its bench. The comparator rows bias welstep_comp from
+welstep_ref, both as schematic netlists.
 
-The blocks' own figures at five corners, from the block benches in
-benches/blocks, are in doc/blocks. They were run with plain ngspice and the
-same models, supplies and temperatures that `make blocks` supplies.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| DNL of the drawn array alone, 2 samples | 0.6 LSB | @ARRAY_TT@ | @ARRAY_SLOW@ | @ARRAY_FAST@ |
+| Output current from RST_N to the next load, CODE = 255 | 0.5 LSB | 1.3e-5 | 9.0e-6 | 6.1e-5 |
+| Code walk, each driver input on its own | 0.5 LSB | 0.013 | | |
+| Code held after TEST falls inside an le pulse | 0.5 codes | @HELD@ | | |
+| Error of code 100 loaded after that | 0.5 codes | @RELOAD@ | | |
+| Comparator decision at 2 mV, output rising | 1000 ns | 85 | 88 | 83 |
+| Comparator decision at 2 mV, output falling | 1000 ns | 322 | 303 | 338 |
+| Comparator hysteresis | 1.5 mV | 0.144 | 0.148 | 0.145 |
+
+The settling bench also reports the 31-to-32 step and the glitch impulse of
+the two major steps, the area between the output and an ideal step into the
+load's 100 ns time constant. The figures are listed in the following table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Settling after 31 to 32 (ns) | 1.9 | 2.2 | 1.8 |
+| Glitch impulse, 127 to 128 (pV s) | 607 | 569 | 635 |
+| Glitch impulse, 31 to 32 (pV s) | 710 | 667 | 749 |
+
+The glitch is the charge that the make-before-break switches put on IOUT
+within a few nanoseconds, and it sets the short settling times of the small
+steps. A `signoff sim` run of the same bench at tt, with the estimated wire
+loads in place of the drawn array, gave 419 pV s for 127 to 128.
+
+The blocks' own figures, from the block benches in benches/blocks, are in
+doc/blocks, and their runs at the crossings of the specification's ranges are
+in doc/crossings.rst. They were run with plain ngspice and the models,
+supplies and temperatures that `make blocks` supplies.
 
 ## 4. Build and check
 
@@ -123,42 +157,34 @@ unmet row and every part not built yet.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaf cells and synthesises welstep_ctrl to sg13g2_stdcell and to SPICE |
+| `make` | Netlists the xschem leaf cells, synthesises welstep_ctrl to sg13g2_stdcell, builds its co-simulation and its SPICE netlist, and draws the array in Magic |
 | `make sim` | Runs the whole circuit at tt (the function bench) and prints its figures |
-| `make blocks CORNER=tt` | Runs the block benches of benches/blocks at one corner (tt, slow, fast, cross, sshot or ffhot), outside sign-off |
-| `make check` | Runs the tcltest cases and the logic testbench, prints signoff/pending and runs `signoff run signoff/welstep.toml` |
+| `make blocks CORNER=tt` | Runs the block benches of benches/blocks at one corner (a corner or crossing of scripts/run_block.tcl), outside sign-off |
+| `make layout-picture` | Writes doc/welstep_array.png from the drawn array |
+| `make check` | Runs the tcltest cases and the logic testbenches, prints signoff/pending, and runs `signoff run` on signoff/welstep.toml and signoff/welstep_array.toml |
 
-The tools are the machine's ngspice, xschem, Yosys, Icarus Verilog and Tcl, and
-the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs the Debian packages that
-it uses and calls `make check`.
+The tools are the machine's ngspice, xschem, Magic, KLayout, netgen, Yosys,
+Icarus Verilog and Tcl, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run`
+installs the Debian packages that it uses and calls `make check`.
 
-Each bench's CPU time at tt is ngspice's analysis time, one thread a run,
-from the same clean-clone run. Up to twelve runs shared the eight cores, so
-the whole-circuit times are longer than on an idle machine.
+Each bench's CPU time is ngspice's analysis time, one thread a run, from the
+same clean-clone run, in which the two configurations ran side by side and
+shared the eight cores. The times are listed in the following table.
 
-| Bench | Circuit | Runs in all | Analysis time a run at tt |
-|---|---|---|---|
-| dnl | analog core, 13 operating points | 24 | 26 to 40 s |
-| compliance | analog core, DC sweep of IOUT | 6 | 5 to 7 s |
-| settling | analog core, 24 us transient | 3 | 91 s |
-| trim | analog core, 16 trim codes | 4 | 59 to 64 s |
-| function | whole circuit with the logic, 13 us | 7 | 380 to 450 s |
-| supply | whole circuit with the logic, 35 us | 1 | 1240 s |
-| trip | whole circuit with the logic, 53 us | 12 | 1880 to 2570 s |
+@CPU_TABLE@
 
-The trip bench dominates. The whole `make check` took 69 minutes of wall time
-and 358 minutes of CPU on 8 cores, against the plan's 30 minutes, and would
-not fit 120 minutes on 2 cores.
+@CPU_SUMMARY@
 
 ## 5. Files
 
 | Folder | Contents |
 |---|---|
 | xschem | Leaf cells: welstep_unit, welstep_ref, welstep_shift, welstep_driver, welstep_testpath, welstep_comp |
-| spice | welstep_array (written by scripts/array_netlist.tcl) and the top level welstep with its estimated wire loads |
-| rtl | welstep_ctrl, the decoder, load timing, search and shift-out |
+| spice | welstep_array (written by scripts/array_netlist.tcl), the analog core, the co-simulated logic with its boundary cells, and the top level welstep with its estimated wire loads |
+| layout | welstep_array.tcl, the Magic script that draws the array |
+| rtl | welstep_ctrl (decoder, load timing, search and shift-out) and welstep_logic, its wrapper for d_cosim |
 | benches | Sign-off decks, their Tcl posts, the trim command, and block benches in benches/blocks |
-| scripts | Measurement procedures, synthesis and the Verilog-to-SPICE conversion |
-| tests | tcltest cases, their inputs in tests/cases, and the logic testbench |
-| doc | Design review, design notes and block notes |
-| signoff | The sign-off configuration, the copy of the locked limits, and the pending list |
+| scripts | Measurement procedures, synthesis, the functional cell models, the Verilog-to-SPICE conversion and the layout picture |
+| tests | tcltest cases, their inputs in tests/cases, the logic testbench, and the planted fault in tests/faults |
+| doc | Design review, design notes, crossings, block notes and the layout picture |
+| signoff | The two sign-off configurations, the copy of the locked limits, and the pending list |
