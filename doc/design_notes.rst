@@ -234,3 +234,16 @@ resistances, which was inferred and not shown. The array's configuration
 sets a pivot ratio of 0.1, and its bench ramps the supply and the held drains
 up from zero and reads the last point. The sparse solver also converged, at
 234 s a run.
+
+21. Clean-clone run over its 30 minutes
+=======================================
+
+The first clean-clone run with the co-simulated logic and the drawn array
+took 35.6 minutes on 8 cores. The supply bench, the one run that keeps the
+logic on transistors, took 1429 s for 26.5 us, and signoff started it only
+after the twelve trip runs. The array's own row ran 8 samples at each corner
+beside it, 36 CPU minutes. The supply bench now starts the search at once and
+averages the first two periods, so it runs 18 us (1050 s), and the array row
+runs 2 samples, since the drop along its straps is systematic and the dnl row
+runs 8 samples on the same layout. The next clean-clone run took 28.0
+minutes.

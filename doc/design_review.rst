@@ -109,7 +109,7 @@ extracted.
        superposition, each bench's CPU time recorded
      - CPU times in the README
      - the clean-clone run of the first circuit took 69 minutes; with the
-       logic co-simulated (V7) it took @CI_WALL@ minutes on 8 cores
+       logic co-simulated (V7) it took 28.0 minutes on 8 cores
    * - R12
      - A unit simulated on an ideal VBP 1 mV off is 1.3 LSB off at code 255
      - moderate
@@ -154,9 +154,9 @@ extracted.
        not 8 kOhm times 20 pF. The reads wait 10.2 and 10.3 of them, and
        the run is 59.5 us
      - trip row at every corner
-     - errors of 0 code at tt (VTHR 0.5 and 1.5 V) and at slow, no
-       mismatch; the meter still loads the reads by 0.08%, about 0.15
-       code at 1.5 V
+     - errors of 0 and 1 code over tt, slow and fast with 2 samples in the
+       clean-clone run; the meter still loads the reads by 0.08%, about
+       0.15 code at 1.5 V
    * - V3
      - The comparator's delay bench timed the first output crossing, which
        hid V1
@@ -200,7 +200,7 @@ extracted.
        on transistors at the boundary. Only the supply bench keeps the
        logic on transistors, because it counts the logic's own current
      - CI wall time and each bench's CPU time in the README
-     - trip runs of 244 to 407 CPU s at tt, slow and fast; @CI_WALL@
+     - trip runs of 244 to 407 CPU s at tt, slow and fast; 28.0
        minutes for the clean-clone run
    * - W1
      - CODE = 255 on the bus, LOAD low, RST_N rises. If one edge dropped le
@@ -215,7 +215,7 @@ extracted.
        testbench that d never changes in the step where le falls, run on
        the RTL and on the synthesised gates
      - the testbench reports 18 failures on the first logic and none now;
-       held code 0.0002 and reload 100.00 at tt
+       held code 0.002 and reload 99.99 at tt
    * - W2
      - Once the array is drawn, a fault planted in its netlist patches a
        file that no bench simulates
@@ -231,7 +231,8 @@ extracted.
      - The array's own row is a DC figure on a resistance and capacitance
        extraction
      - array row in signoff/welstep_array.toml
-     - @W3_STATUS@
+     - met on the resistive extraction with 2 samples at each corner:
+       0.074, 0.079 and 0.070 LSB at tt, slow and fast
    * - W4
      - A comparator that never leaves its starting side shows no
        transitions, so a transition count passes it, and no row measured
@@ -252,4 +253,4 @@ extracted.
      - Each bench's CPU time at each corner is recorded in the README and
        the plan's table is corrected from it
      - CI wall time on a clean clone
-     - @CI_WALL@ minutes on 8 cores
+     - 28.0 minutes on 8 cores

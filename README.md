@@ -80,7 +80,7 @@ The pins of the top-level cell welstep are listed in the following table.
 
 The figures below come from the `signoff run` of signoff/welstep.toml and
 signoff/welstep_array.toml that `make check` ran on a clean clone
-(@RUN@). Every bench that holds the array simulates the array's
+(1679 s of wall time on 8 cores). Every bench that holds the array simulates the array's
 capacitance-only extraction, with the other analog blocks as schematic
 netlists and their estimated wire loads. The whole-circuit benches run the
 synthesised logic in Icarus through d_cosim, except the supply bench, which
@@ -101,7 +101,7 @@ and the worst sample is given.
 | Settling after 127 to 128 | 2000 ns | 2.3 | 2.7 | 2.2 |
 | Full-scale current, whole circuit, VDDL = 1.2 V | 252.45 to 257.55 uA | 254.94 | | |
 | Full-scale current, whole circuit, VDDL = 1.08 V, VDDA = 3.0 and 3.6 V | 247.35 to 262.65 uA | 254.93 to 254.95 | 253.78 to 253.80 | 255.76 to 255.78 |
-| Supply current beyond the array, test mode | 100 uA | @SUPPLY@ | | |
+| Supply current beyond the array, test mode | 100 uA | 30.2 | | |
 | Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 0 | 1 | 0 |
 | Full-scale error before trim, 4 samples | reported | -0.22 to +0.17% | | |
 | Full-scale error after trim, 4 samples | reported | -0.22 to +0.06% | | |
@@ -119,11 +119,11 @@ welstep_ref, both as schematic netlists.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| DNL of the drawn array alone, 2 samples | 0.6 LSB | @ARRAY_TT@ | @ARRAY_SLOW@ | @ARRAY_FAST@ |
+| DNL of the drawn array alone, 2 samples | 0.6 LSB | 0.074 | 0.079 | 0.070 |
 | Output current from RST_N to the next load, CODE = 255 | 0.5 LSB | 1.3e-5 | 9.0e-6 | 6.1e-5 |
 | Code walk, each driver input on its own | 0.5 LSB | 0.013 | | |
-| Code held after TEST falls inside an le pulse | 0.5 codes | @HELD@ | | |
-| Error of code 100 loaded after that | 0.5 codes | @RELOAD@ | | |
+| Code held after TEST falls inside an le pulse | 0.5 codes | 0.002 | | |
+| Error of code 100 loaded after that | 0.5 codes | 0.013 | | |
 | Comparator decision at 2 mV, output rising | 1000 ns | 85 | 88 | 83 |
 | Comparator decision at 2 mV, output falling | 1000 ns | 322 | 303 | 338 |
 | Comparator hysteresis | 1.5 mV | 0.144 | 0.148 | 0.145 |
@@ -171,9 +171,27 @@ Each bench's CPU time is ngspice's analysis time, one thread a run, from the
 same clean-clone run, in which the two configurations ran side by side and
 shared the eight cores. The times are listed in the following table.
 
-@CPU_TABLE@
+| Bench | Circuit | Runs | tt (s) | slow (s) | fast (s) |
+|---|---|---|---|---|---|
+| dnl | analog core, 13 operating points | 24 | 71 to 102 | 48 to 94 | 37 to 52 |
+| compliance | analog core, DC sweep of IOUT | 6 | 12 to 13 | 12 | 11 to 14 |
+| settling | analog core, 24 us transient | 3 | 196 | 179 | 200 |
+| trim | analog core, 16 trim codes | 4 | 70 to 98 | | |
+| function | whole circuit, co-simulated logic, 13 us | 7 | 56 to 70 | 49 to 52 | 55 to 56 |
+| supply | whole circuit, logic on transistors, 18 us | 1 | 1050 | | |
+| trip | whole circuit, co-simulated logic, 59.5 us | 12 | 277 to 360 | 290 to 390 | 324 to 365 |
+| reset | whole circuit, co-simulated logic, 12 us | 3 | 72 | 78 | 75 |
+| codes | whole circuit, co-simulated logic, 14 us | 1 | 319 | | |
+| comp_decision | reference and comparator, transients | 3 | 27 | 35 | 27 |
+| comp_hysteresis | reference and comparator, slow ramps | 3 | 37 | 40 | 44 |
+| array_dc | drawn array alone, resistive extraction | 6 | 69 to 70 | 81 | 63 to 68 |
 
-@CPU_SUMMARY@
+The 73 runs took 155 CPU minutes of analysis in all, and the trip bench
+takes 67 of them. The whole `make check` took 28.0 minutes of wall time on
+8 cores (1679 s). The supply bench, at 1050 s, is the longest single run,
+and in this run signoff started it only after the trip runs, in the order
+of the rows of the locked limits. On 2 cores the same work would take about
+85 minutes, an estimate from these times that was not run.
 
 ## 5. Files
 
