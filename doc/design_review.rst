@@ -9,8 +9,8 @@ netlists, benches and waveforms, which added V1 to V7, and the plan revised
 from them was read once more, which added W1 to W5. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Status says whether that test or run exists and what it
-showed, and every figure in it is from the schematic unless it says
-extracted.
+showed. Figures from the clean-clone run and the array row simulate the
+array's extraction, and the others are from the schematic.
 
 .. list-table::
    :header-rows: 1
