@@ -44,7 +44,9 @@ xwtestb testhb 0  cparasitic  C=60f
 xwcomp  comp   0  cparasitic  C=20f
 
 * ------------------------------------------------------------------- load ---
-* The seven logic inputs that COMP drives, other inputs high
+* The seven logic inputs that COMP drove in the netlist synthesised before
+* the reset hold, other inputs high. It now drives eight (six a21oi_1, a
+* nand3_1 and a nand3b_1), so this load is about one input light.
 xl1  l1  vddl  comp  vddl  vddl  0  sg13g2_and3_1
 xl2  l2  vddl  comp  vddl  vddl  0  sg13g2_and3_1
 xl3  l3  comp  vddl  vddl  vddl  vddl  0  sg13g2_nand4_1

@@ -172,7 +172,8 @@ array's extraction, and the others are from the schematic.
        unknown code until the first load
      - serious
      - See W1
-     - row reset_current at every corner
+     - row reset_current at every corner, from 1 us after RST_N falls to
+       the next load
      - 254.94 LSB on the first logic, 6.1e-5 LSB or less now at tt, slow
        and fast
    * - V5

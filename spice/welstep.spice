@@ -68,7 +68,8 @@ xwatben atb_en vss   cparasitic  C=20f
 + code2 code1 code0 comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le sdo done
 + atb_en vddl vss
 
-* COMP drives the A1 inputs of eight a21oi_1 in the netlist
+* COMP drives eight inputs in the netlist (six a21oi_1, a nand3_1 and a
+* nand3b_1). Eight a21oi_1 inputs stand in for them.
 xrx0   comp_n  comp  vddl  vss   vddl  vss  sg13g2_a21oi_1
 xrx1   rx1     comp  vddl  vss   vddl  vss  sg13g2_a21oi_1
 xrx2   rx2     comp  vddl  vss   vddl  vss  sg13g2_a21oi_1

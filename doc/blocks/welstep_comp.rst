@@ -80,7 +80,7 @@ MN10       hv    1u / 4u (1)        Quarter copy of MN0, 1.25 uA into MP8
 MP8        hv    12u / 1u (3)       Second-stage bias diode, equal to MP0
 MP5, MN5   hv    1u, 0.5u / 0.45u   Level-down inverter on VDDL, thick gate
                                     for the VDDA swing
-MP6, MN6   lv    0.5u / 0.3u        Output inverter on VDDL, drives the seven
+MP6, MN6   lv    0.5u / 0.3u        Output inverter on VDDL, drives eight
                                     logic inputs. The 0.3 um channel cuts the
                                     leakage at ff, 85 C to 0.3 nA
 MP7, MP9   hv    1u / 0.45u         Pull vbp and vbload to VDDA when disabled
@@ -173,7 +173,10 @@ the delays are.
 
 The decision and hysteresis rows of the sign-off configuration bias the block
 from welstep_ref, feed SENSE through 8 kOhm and VTHR through 1 kOhm, and load
-out with the seven logic inputs that COMP drives. The decision bench finds
+out with the seven logic inputs that COMP drove before the reset hold was
+added to the logic. The netlist now has eight there (six a21oi_1, a nand3_1
+and a nand3b_1), so the bench load is about one input light, and the
+whole-circuit benches load COMP with eight. The decision bench finds
 the trip point with a DC sweep either way, then steps SENSE from 100 mV on one
 side of it to 2 mV on the other, at VTHR = 0.5 and 1.5 V. Its figure is the
 time from the step after which out stays on the correct side, and an output

@@ -120,7 +120,7 @@ welstep_ref, both as schematic netlists.
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | DNL of the drawn array alone, 2 samples | 0.6 LSB | 0.074 | 0.079 | 0.070 |
-| Output current from RST_N to the next load, CODE = 255 | 0.5 LSB | 1.3e-5 | 9.0e-6 | 6.1e-5 |
+| Output current from 1 us after RST_N falls to the next load, CODE = 255 | 0.5 LSB | 1.3e-5 | 9.0e-6 | 6.1e-5 |
 | Code walk, each driver input on its own | 0.5 LSB | 0.013 | | |
 | Code held after TEST falls inside an le pulse | 0.5 codes | 0.002 | | |
 | Error of code 100 loaded after that | 0.5 codes | 0.013 | | |
