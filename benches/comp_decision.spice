@@ -79,7 +79,9 @@ xl7  l7  comp  vddl  0  sg13g2_inv_1
     meas dc trip_down when v(comp) = $&half rise = 1
     let trip = (trip_down + dc1.trip_up) / 2
     let offset = (trip - $tag / 10) * 1000
+    let hysteresis = (dc1.trip_up - trip_down) * 1000
     echo "offset_cm{$tag}_mv = $&offset"
+    echo "hysteresis_cm{$tag}_mv = $&hysteresis"
 
 * 100 mV above the trip point, 2 mV below at 3 us, 100 mV below at 6 us,
 * 2 mV above at 9 us, with 10 ns edges
