@@ -39,7 +39,12 @@ module welstep_model #(
   parameter real OFFSET_HIGH        = -0.03e-3,   // V, trip less VTHR at 1.5 V
   parameter real HYSTERESIS         = 0.0,        // V, static, from sweeps both ways
   parameter real COMP_RISE_DELAY    = 85.4,       // ns, at 2 mV of overdrive
-  parameter real COMP_FALL_DELAY    = 322.3       // ns, at 2 mV of overdrive
+  parameter real COMP_FALL_DELAY    = 322.3,      // ns, at 2 mV of overdrive
+
+  // ----------------------------------------------------------- mismatch ---
+  parameter real UNIT_SIGMA         = 0.0,        // relative, each unit
+  parameter real REFERENCE_SIGMA    = 0.0,        // relative, every unit alike
+  parameter int  SEED               = 1
 ) (
   input  real         v_vdda,
   input  real         v_vddl,
@@ -63,6 +68,37 @@ module welstep_model #(
   function automatic int units(input int group);
     return group < 5 ? (1 << group) : 32;
   endfunction
+
+  // ------------------------------------------------------------ mismatch ---
+  // Each unit has its own draw, and the reference's draw scales them all.
+  // draw() takes a new sample, so one run can sweep many.
+  localparam int UNITS = 255;
+
+  real unit_error [UNITS];
+  real group_share [GROUPS];
+  real reference_share;
+  int  draws = 0;
+
+  task automatic draw(input int seed);
+    int state;
+    int first;
+    state = seed;
+    for (int index = 0; index < UNITS; index++)
+      unit_error[index] = UNIT_SIGMA * $dist_normal(state, 0, 1000000) / 1.0e6;
+    reference_share = 1.0 + REFERENCE_SIGMA * $dist_normal(state, 0, 1000000) / 1.0e6;
+
+    first = 0;
+    for (int group = 0; group < GROUPS; group++) begin
+      group_share[group] = 0.0;
+      for (int index = first; index < first + units(group); index++)
+        group_share[group] += 1.0 + unit_error[index];
+      group_share[group] /= units(group);
+      first += units(group);
+    end
+    draws++;
+  endtask
+
+  initial draw(SEED);
 
   // ------------------------------------------------------- driver latches ---
   logic [11:0] latched;
@@ -112,13 +148,15 @@ module welstep_model #(
   real array_current;
   real path_current;
 
-  always @* begin
-    unit = UNIT_CURRENT * (i_iref / REFERENCE_CURRENT) / (1.0 + TRIM_GAIN * $signed(trim));
+  always @(draws or steered or trim or test or i_iref or v_vdda or v_iout) begin
+    unit = UNIT_CURRENT * reference_share * (i_iref / REFERENCE_CURRENT)
+           / (1.0 + TRIM_GAIN * $signed(trim));
 
     array_current = 0.0;
     for (int group = 0; group < GROUPS; group++)
-      array_current += steered[group] ? group_current(group, unit, v_vdda, v_iout)
-                                      : off_current(group);
+      array_current += steered[group]
+                       ? group_current(group, unit, v_vdda, v_iout) * group_share[group]
+                       : off_current(group);
 
     path_current = test ? v_iout / (SENSE_RESISTANCE + TSWITCH_RESISTANCE)
                         : TESTPATH_LEAKAGE * v_iout;
