@@ -34,6 +34,7 @@ include mk/ctrl.mk
 include mk/cosim.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/flow.mk
 
 # ------------------------------------------------------------- simulation ---
 sim: all
