@@ -33,6 +33,7 @@ $(HOME)/.xschem:
 include mk/ctrl.mk
 include mk/cosim.mk
 include mk/layout.mk
+include mk/plots.mk
 
 # ------------------------------------------------------------- simulation ---
 sim: all

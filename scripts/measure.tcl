@@ -66,8 +66,9 @@ proc welstep::require_numbers {values what} {
 
 # -------------------------------------------------------------- linearity ---
 # Currents of codes 0 to N-1 in order. The LSB is the endpoint step, so
-# INL is taken after an endpoint fit.
-proc welstep::linearity {currents} {
+# INL is taken after an endpoint fit. DNL is listed from code 1 and INL
+# from code 0.
+proc welstep::code_errors {currents} {
     set count [llength $currents]
     if {$count < 3} {
         error "linearity needs at least three codes, got $count"
@@ -80,27 +81,45 @@ proc welstep::linearity {currents} {
         error "the output does not move from the first code to the last"
     }
 
+    set dnl {}
+    set inl {}
+    set previous $first
+    set code 0
+    foreach current $currents {
+        lappend inl [expr {($current - $first) / $lsb - $code}]
+        if {$code > 0} {
+            lappend dnl [expr {($current - $previous) / $lsb - 1.0}]
+        }
+        set previous $current
+        incr code
+    }
+    return [dict create lsb $lsb dnl $dnl inl $inl]
+}
+
+proc welstep::linearity {currents} {
+    set errors [welstep::code_errors $currents]
+
     set worst_dnl 0.0
     set worst_dnl_code 1
-    set worst_inl 0.0
-    set worst_inl_code 0
-    for {set code 0} {$code < $count} {incr code} {
-        set current [lindex $currents $code]
-        set inl [expr {($current - $first) / $lsb - $code}]
-        if {abs($inl) > abs($worst_inl)} {
-            set worst_inl $inl
-            set worst_inl_code $code
-        }
-        if {$code == 0} {
-            continue
-        }
-        set dnl [expr {($current - [lindex $currents $code-1]) / $lsb - 1.0}]
+    set code 1
+    foreach dnl [dict get $errors dnl] {
         if {abs($dnl) > abs($worst_dnl)} {
             set worst_dnl $dnl
             set worst_dnl_code $code
         }
+        incr code
     }
-    return [dict create lsb $lsb \
+    set worst_inl 0.0
+    set worst_inl_code 0
+    set code 0
+    foreach inl [dict get $errors inl] {
+        if {abs($inl) > abs($worst_inl)} {
+            set worst_inl $inl
+            set worst_inl_code $code
+        }
+        incr code
+    }
+    return [dict create lsb [dict get $errors lsb] \
         dnl [expr {abs($worst_dnl)}] dnl_signed $worst_dnl dnl_code $worst_dnl_code \
         inl [expr {abs($worst_inl)}] inl_signed $worst_inl inl_code $worst_inl_code]
 }

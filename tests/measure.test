@@ -119,6 +119,30 @@ test linearity-8 {too few codes fail} -body {
     welstep::linearity {1e-6 2e-6}
 } -returnCodes error -match glob -result {*at least three codes*}
 
+test errors-1 {a half-LSB step at the major carry, code by code} -body {
+    set currents [ramp 256]
+    for {set code 32} {$code < 256} {incr code} {
+        set currents [add_error $currents $code 0.5e-6]
+    }
+    set errors [welstep::code_errors $currents]
+    set dnl [dict get $errors dnl]
+    set inl [dict get $errors inl]
+    list [llength $dnl] [llength $inl] [format %.3f [lindex $dnl 31]] \
+        [format %.3f [lindex $inl 32]] [format %.3f [lindex $dnl 0]]
+} -result {255 256 0.497 0.436 -0.002}
+
+test errors-2 {a low code gives negative DNL, then positive} -body {
+    set errors [welstep::code_errors [add_error [ramp 256] 100 -0.25e-6]]
+    list [format %.3f [lindex [dict get $errors dnl] 99]] \
+        [format %.3f [lindex [dict get $errors dnl] 100]] \
+        [format %.3f [lindex [dict get $errors inl] 100]]
+} -result {-0.250 0.250 -0.250}
+
+test errors-3 {a garbled current or too few codes fail} -body {
+    list [catch {welstep::code_errors [lreplace [ramp 256] 3 3 1e-6x]}] \
+        [catch {welstep::code_errors {0 1e-6}}]
+} -result {1 1}
+
 # ---------------------------------------------------------- superposition ---
 proc ideal_groups {} {
     lmap units {1 2 4 8 16 32 32 32 32 32 32 32} {expr {1e-8 + $units * 1e-6}}
