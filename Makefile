@@ -35,6 +35,7 @@ include mk/cosim.mk
 include mk/layout.mk
 include mk/sweeps.mk
 include mk/flow.mk
+include mk/plots.mk
 
 # ------------------------------------------------------------- simulation ---
 sim: all
