@@ -32,6 +32,7 @@ $(HOME)/.xschem:
 
 include mk/ctrl.mk
 include mk/cosim.mk
+include mk/logic.mk
 include mk/layout.mk
 
 # ------------------------------------------------------------- simulation ---

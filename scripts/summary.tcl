@@ -1,0 +1,37 @@
+# ============================================================================
+# summary.tcl   Summary counts printed by the Icarus testbenches
+# ============================================================================
+
+namespace eval welstep {}
+
+# Returns a dict of each name to its count. Each name must stand on one
+# line of its own as "name = N", so a run that stopped before its summary,
+# or printed it twice, fails.
+proc welstep::summary {text names} {
+    set counts [dict create]
+    foreach name $names {
+        set lines [regexp -all -inline -line "^\\s*$name\\s*=.*$" $text]
+        if {[llength $lines] == 0} {
+            error "no summary line for $name"
+        }
+        if {[llength $lines] > 1} {
+            error "[llength $lines] summary lines for $name"
+        }
+        set line [string trim [lindex $lines 0]]
+        if {![regexp "^$name\\s*=\\s*(\\d+)$" $line -> count]} {
+            error "garbled summary line '$line'"
+        }
+        dict set counts $name [scan $count %d]
+    }
+    return $counts
+}
+
+proc welstep::read_summary {path names} {
+    if {![file readable $path]} {
+        error "no testbench output at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    welstep::summary $text $names
+}
