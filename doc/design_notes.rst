@@ -247,3 +247,31 @@ averages the first two periods, so it runs 18 us (1050 s), and the array row
 runs 2 samples, since the drop along its straps is systematic and the dnl row
 runs 8 samples on the same layout. The next clean-clone run took 28.0
 minutes.
+
+22. Model sweep with its latches unknown
+========================================
+
+The first model sweep held RST_N low from time zero. Icarus saw no falling
+edge, so the logic's asynchronous clears never acted, le and d stayed
+unknown, and the model read 0 A at every code. The model's testbenches now
+start with RST_N high and pulse it low.
+
+23. Driver switch taken as a resistor
+=====================================
+
+The model's first driver was a 14 kOhm resistor, the drop of a 32-unit
+segment switch at 1.0 V divided by its current. The switch's gate sits at
+VSS and its well on VDDA, so at a low output the group node rises until the
+switch conducts, 0.25 V above IOUT for one unit and 0.46 V for 32, and the
+drop falls to 1 to 27 mV at 2.0 V. A resistor put the compliance knee 0.4 V
+too low at 2.0 V. The model bench now measures the drop of a one-unit and a
+32-unit driver at 1.0 and 2.0 V, and the model interpolates between them.
+
+24. Block Monte Carlo stalled on the trim sweep
+===============================================
+
+The yield sweep's block runs, 128 units on one reference, stopped with
+'timestep too small' near trim code 10 and spent 2 minutes in source
+stepping first. They ran with the block benches' options alone. With the
+sign-off options (reltol=1e-4, rshunt=1e12 and KLU) every run converges in
+about 20 s.
