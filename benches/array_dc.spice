@@ -60,7 +60,7 @@ vg9   g9   hold  0
 vg10  g10  hold  0
 vg11  g11  hold  0
 
-xdut  g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda  welstep_array
+xdut  g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda 0  welstep_array
 
 .control
   set wr_singlescale

@@ -36,6 +36,10 @@ set vbc_spine   -5.7
 # Supply bars on Metal5 at both sides
 set bar_width    5.0
 
+# Substrate ring around the well
+set ring_space   0.7
+set ring_width   0.5
+
 proc um {value} {
     return [expr {int(round($value * 200.0))}]
 }
@@ -176,7 +180,42 @@ for {set row 0} {$row <= $last_row} {incr row} {
 }
 
 # one well for every unit
-rect nwell -4.47 -1.97 [expr {$right + 7.06}] [expr {$top + 1.97}]
+set well_left   -4.47
+set well_bottom -1.97
+set well_right  [expr {$right + 7.06}]
+set well_top    [expr {$top + 1.97}]
+rect nwell $well_left $well_bottom $well_right $well_top
+
+# --------------------------------------------------------- substrate ring ---
+# The ring is thick-oxide p+, like the well ties, so Magic draws one
+# thick-oxide marker over the array and the ring. It keeps 0.7 um from the
+# well, where NW.f1 asks for 0.62 um. The corners carry no contacts, which
+# keeps the cuts of two sides apart.
+set ring_inner_left   [expr {$well_left - $ring_space}]
+set ring_inner_bottom [expr {$well_bottom - $ring_space}]
+set ring_inner_right  [expr {$well_right + $ring_space}]
+set ring_inner_top    [expr {$well_top + $ring_space}]
+set ring_left         [expr {$ring_inner_left - $ring_width}]
+set ring_bottom       [expr {$ring_inner_bottom - $ring_width}]
+set ring_right        [expr {$ring_inner_right + $ring_width}]
+set ring_top          [expr {$ring_inner_top + $ring_width}]
+set cut_inset         [expr {($ring_width - 0.16) / 2}]
+
+foreach {x1 y1 x2 y2} [list \
+        $ring_left        $ring_bottom      $ring_right      $ring_inner_bottom \
+        $ring_left        $ring_inner_top   $ring_right      $ring_top \
+        $ring_left        $ring_bottom      $ring_inner_left $ring_top \
+        $ring_inner_right $ring_bottom      $ring_right      $ring_top] {
+    rect hvpsd  $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+foreach y [list [expr {$ring_bottom + $cut_inset}] [expr {$ring_inner_top + $cut_inset}]] {
+    rect hvpsc $ring_inner_left $y $ring_inner_right [expr {$y + 0.16}]
+}
+foreach x [list [expr {$ring_left + $cut_inset}] [expr {$ring_inner_right + $cut_inset}]] {
+    rect hvpsc $x $ring_inner_bottom [expr {$x + 0.16}] $ring_inner_top
+}
 
 # ------------------------------------------------------------ bias straps ---
 # Gate straps on Metal2, clear of the source and drain pads by 0.215 um
@@ -238,6 +277,7 @@ for {set group 0} {$group < $group_count} {incr group} {
 pin vbp  13 metal3 [expr {$vbp_spine - 0.2}] $spine_bottom [expr {$vbp_spine + 0.2}] [expr {$spine_bottom + 0.4}]
 pin vbc  14 metal3 [expr {$vbc_spine - 0.2}] $spine_bottom [expr {$vbc_spine + 0.2}] [expr {$spine_bottom + 0.4}]
 pin vdda 15 metal5 $left_bar $bottom [expr {$left_bar + $bar_width}] [expr {$bottom + 1.0}]
+pin vss  16 metal1 $ring_left $ring_bottom $ring_inner_left $ring_inner_bottom
 
 # ------------------------------------------------------------------ write ---
 foreach cell [list $source $cascode $dummy_source $dummy_cascode array_unit array_dummy welstep_array] {

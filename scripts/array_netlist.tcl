@@ -25,7 +25,8 @@ set ports {}
 for {set index 0} {$index < [llength $groups] / 2} {incr index} {
     lappend ports g$index
 }
-lappend out ".subckt welstep_array [join $ports] vbp vbc vdda"
+lappend out ".subckt welstep_array [join $ports] vbp vbc vdda vss"
+lappend out "* vss ties the substrate ring. No unit connects to it."
 
 set index 0
 foreach {group size} $groups {

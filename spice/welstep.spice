@@ -9,7 +9,7 @@
 
 xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb
 +      vdda vddl vss  welstep_ref
-xarray g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda  welstep_array
+xarray g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda vss  welstep_array
 
 xdrv0  g0   iout  d0   le  vdda  vddl  vss  welstep_driver
 xdrv1  g1   iout  d1   le  vdda  vddl  vss  welstep_driver

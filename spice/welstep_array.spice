@@ -3,7 +3,8 @@
 * ============================================================================
 * Written by scripts/array_netlist.tcl; edit the script, not this file.
 
-.subckt welstep_array g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda
+.subckt welstep_array g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda vss
+* vss ties the substrate ring. No unit connects to it.
 
 * -------------------------------------------------------------- B0, 1 unit ---
 xu_b0_0   g0   vbp   vbc   vdda  welstep_unit

@@ -31,6 +31,11 @@ ties of a column abut into one strip. This keeps every p+ diffusion within a
 few micrometres of a tie and leaves no gap in the thick-oxide marker between
 rows.
 
+A p+ substrate ring surrounds the n-well, 0.7 um from it. The ring is 0.5 um
+wide, contacted along every side and covered in Metal1, and ties the
+substrate to the port vss. It is drawn in thick oxide like the well ties, so
+one thick-oxide marker covers the array and the ring.
+
 2. Wiring
 =========
 
@@ -39,10 +44,11 @@ The wiring uses the layers in the following table.
 =======  ============================================================
 Layer    Use
 =======  ============================================================
-Metal1   Device contacts, source to cascode, ties, dummy connections
+Metal1   Device contacts, source to cascode, ties, dummy connections,
+         the substrate ring
 Metal2   One VBP and one VBC strap along each row of units
 Metal3   Drain stubs to the group tracks, the twelve group buses below
-         the array, and the VBP and VBC spines left of the ring
+         the array, and the VBP and VBC spines left of the dummies
 Metal4   Twelve group tracks over the source gates of each column
 Metal5   A 2 um VDDA strap along every row, joined by a 5 um bar at
          each side
@@ -67,11 +73,11 @@ g5 to g11   Metal3   Drains of T1 to T7
 vbp         Metal3   Gate bias of the unit sources
 vbc         Metal3   Gate bias of the cascodes
 vdda        Metal5   Supply, sources and n-well, at the left bar
+vss         Metal1   Substrate ring, at its lower left corner
 ==========  =======  ==================================================
 
-The array has no substrate tie and no ground port. The extraction therefore
-places the capacitance of the group buses to the substrate, 44 fF in all, on
-an untied node.
+No device connects to vss, and the port carries only the capacitance of the
+wiring to the substrate. It must be tied to the ground of the level above.
 
 4. Characteristics
 ==================
@@ -94,19 +100,23 @@ Full-scale current (uA)               254.90 to 255.27  254.84 to 255.26  254.95
 ==========================  ========  ================  ================  ================
 
 An earlier clean-clone run of the same configuration with 8 samples at each
-corner gave a worst DNL of 0.084, 0.089 and 0.081 LSB at tt, slow and fast,
-and full-scale currents from 254.42 to 255.28 uA.
+corner, before the substrate ring was drawn, gave a worst DNL of 0.084, 0.089
+and 0.081 LSB at tt, slow and fast, and full-scale currents from 254.42 to
+255.28 uA.
 
 The layout is clean in the kit's KLayout rules, and LVS matches 646 devices
-and 15 ports. The array measures 12012 um2 over its bounding box, and the
-extraction holds 3003 fF of wiring capacitance and 12169 resistors. The
+and 16 ports. The array measures 12328 um2 over its bounding box, which
+includes the thick-oxide marker around the substrate ring, and the
+extraction holds 3006 fF of wiring capacitance and 12169 resistors. The
 wiring capacitance of each group node in the capacitance-only extraction,
 which the whole-circuit benches simulate, is given in the following table.
 
 =========  =========  =========  =========  =========  =========  =========
 Node       g0         g1         g2         g3         g4         g5 to g11
 =========  =========  =========  =========  =========  =========  =========
-C (fF)     34         51         62         111        211        237 to 365
+C (fF)     35         51         62         111        211        237 to 365
 =========  =========  =========  =========  =========  =========  =========
 
-VBP carries 1103 fF and VBC 784 fF of wiring.
+VBP carries 1103 fF and VBC 785 fF of wiring. Of all the wiring capacitance,
+47 fF is to the substrate and therefore to vss, 36 fF of it on the group
+nodes.
