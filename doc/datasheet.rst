@@ -1,0 +1,385 @@
+================================================
+Welstep 8-bit current-output DAC, IHP SG13G2
+================================================
+
+1. Design
+=========
+
+Welstep sources 1 uA per code, up to 255 uA, into the pin IOUT, for the
+capacitive-touch and sensor bias of a microcontroller. Its DNL holds without
+trim because the array is segmented. The three MSBs are thermometer-decoded
+into seven segments of 32 units (T1 to T7) and the five LSBs drive binary
+groups of 1 to 16 units (B0 to B4), so the worst transition, 31 to 32, swaps
+63 units instead of the 255 of a binary array. Every unit is its own
+cascoded sg13_hv PMOS source with 9 um2 of gate, sized for its mismatch at
+-40 C.
+
+The block diagram is shown below.
+
+::
+
+  IREF --> [welstep_ref] --VBP,VBC--> [welstep_array: 255 units + 68 dummies]
+                                          | g0..g11
+  CODE,LOAD --> [welstep_ctrl] --d,le--> [12 x welstep_driver] --> IOUT, dump to VSS
+       ^              ^                                             |
+       |              | COMP                                        v
+       |        [welstep_comp] <-- SENSE -- [welstep_testpath: T-switches, 8 kOhm] --> ATB
+       |              ^ VTHR
+       +-- TEST, START, CLK, RST_N          welstep_ctrl --> SDO, DONE
+
+The bench sinks 10 uA from IREF. The reference diode, ten unit stacks with
+their own cascodes, turns it into the gate bias VBP of the units, and a copy
+sets the cascode bias VBC. TRIM[3:0] resizes the diode by about 0.55% of
+full scale a step. Each of the twelve drivers holds its bit in a latch that
+is transparent while le is high, shifts it to VDDA and steers its group to
+IOUT or to VSS with make-before-break PMOS switches, so all groups move on
+the same le edge.
+
+The blocks are listed in the following table. Leaf cells are xschem
+schematics, the levels above them are SPICE, and the logic is SystemVerilog
+synthesised to sg13g2_stdcell.
+
+================  =========================  ============================================
+Block             Source                     Contents
+================  =========================  ============================================
+welstep_ref       xschem/welstep_ref.sch     Cascoded diode, cascode bias, trim, level shifters
+welstep_unit      xschem/welstep_unit.sch    One source and one cascode
+welstep_array     layout/welstep_array.tcl   255 units and 68 dummies, drawn common-centroid
+welstep_driver    xschem/welstep_driver.sch  Latch, level shifter, make-before-break switch pair
+welstep_testpath  xschem/welstep_testpath.sch  T-switches, 8 kOhm rppd sense resistor
+welstep_comp      xschem/welstep_comp.sch    Two-stage PMOS-input comparator, output on VDDL
+welstep_ctrl      rtl/welstep_ctrl.sv        Decoder, load timing, search, shift-out
+welstep           spice/welstep.spice        Top level with estimated wire loads
+================  =========================  ============================================
+
+The integrator places xschem/welstep.sym and includes spice/welstep.spice.
+The real-number model, model/welstep_model.sv, stands in for the analog core
+beside welstep_ctrl in the chip's simulations (section 6).
+
+2. Pins
+=======
+
+The pins of welstep are listed in the following table.
+
+==========  ===================  ================================================
+Pin         Level                Function
+==========  ===================  ================================================
+VDDA        3.0 to 3.6 V         Array, reference, drivers, test path, comparator
+VDDL        1.08 to 1.32 V       Logic, driver inputs, comparator output stage
+VSS         0 V                  Ground and dump of unselected current
+IREF        about VDDA - 1.2 V   Reference input, 10 uA sunk to VSS
+IOUT        0.2 to 2.0 V         Current output, 1 uA per code
+CODE[7:0]   VDDL                 Code, taken while LOAD is high
+LOAD        VDDL                 Load strobe
+TRIM[3:0]   VDDL                 Full-scale trim, two's complement
+TEST        VDDL                 Test mode, closes the test path, powers COMP
+START       VDDL                 Search start on its rising edge, synchronised to CLK
+CLK         VDDL                 500 kHz test clock
+RST_N       VDDL                 Active-low reset
+VTHR        0.5 to 1.5 V         Threshold applied by the tester
+ATB         analog               Analog test bus, the sensed voltage outside a search
+SDO         VDDL                 Trip code, MSB first
+DONE        VDDL                 Search done
+==========  ===================  ================================================
+
+3. Operating conditions
+=======================
+
+The conditions under which every row below holds are listed in the
+following table. The sign-off corners are tt (3.3 V, 1.2 V, 25 C), slow (ss
+devices, worst-case resistors and capacitors, 3.0 V, 1.08 V, -40 C) and fast
+(ff devices, best-case resistors and capacitors, 3.6 V, 1.32 V, 85 C).
+
+=========================  =================  =========================================
+Parameter                  Range              Note
+=========================  =================  =========================================
+VDDA                       3.0 to 3.6 V
+VDDL                       1.08 to 1.32 V
+Temperature                -40 to 85 C
+IREF                       10 uA              Sunk from the pin by the bench
+IOUT voltage               0.2 to 2.0 V       Normal mode
+IOUT load in test mode     20 pF, no DC path  The sense resistor shares the node
+CLK                        500 kHz            Test mode only
+VTHR                       0.5 to 1.5 V
+=========================  =================  =========================================
+
+4. Electrical characteristics
+=============================
+
+The figures in this section come from `signoff run` of
+signoff/welstep.toml and signoff/welstep_array.toml in one clean-clone run
+of `.ci/run` (`make check`), the run whose time the README gives. Every
+bench that holds the array simulates the array's capacitance-only
+extraction, with the other analog blocks as schematic netlists and their
+estimated wire loads, so a figure marked "extracted" below is the drawn
+array with schematic periphery. The whole-circuit benches run the
+synthesised logic in Icarus through d_cosim, with kit cells on transistors
+where it meets the analog core. The dnl, trip and trim benches run 8, 2 and
+4 fixed-seed mismatch samples, and the worst sample is given.
+
+The rows of the specification are listed in the following table.
+
+===============================================  ===============  ========  ========  ========  ==========
+Row                                              Limit            tt        slow      fast      Source
+===============================================  ===============  ========  ========  ========  ==========
+DNL, untrimmed, 8 samples                        0.6 LSB          0.102     0.113     0.093     extracted
+INL, endpoint fit, 8 samples                     1.0 LSB          0.101     0.109     0.096     extracted
+DNL stretch                                      0.35 LSB         met       met       met       extracted
+Code-255 change, 0.2 to 2.0 V, VDDA 3.0 V        1 LSB            0.009     0.009     0.009     extracted
+Same to 2.4 V (stretch)                          1 LSB            1.23      1.48      1.05      extracted
+Settling, 0 to 255, 5 kOhm and 20 pF             2000 ns          572       572       578       extracted
+Settling, 127 to 128                             2000 ns          2.3       2.7       2.2       extracted
+Full scale, whole circuit, VDDL 1.2 V            252.45-257.55    254.94                        extracted
+Full scale, VDDL 1.08 V, VDDA 3.0 and 3.6 V      247.35-262.65    254.94    253.79    255.77    extracted
+Supply beyond the array, test mode               100 uA           30.2                          extracted
+Trip code against prediction, 2 samples          2 codes          0         1         0         extracted
+Model against transistors, every code            0.3 LSB          0.023     0.021     0.026     model
+Full-scale error before trim, 4 samples          reported         -0.22 to +0.17%               extracted
+Full-scale error after trim, 4 samples           reported         -0.22 to +0.06%               extracted
+Area of the drawn array                          reported         12012 um2                     layout
+Logic testbench failures                         0                0                             RTL
+Unknown outputs after reset                      0                0                             RTL, gates
+Worst setup slack, slow and fast Liberty         0 ns             598.2                         routed
+Worst hold slack, slow and fast Liberty          0 ns             0.119                         routed
+Violations left by the router                    0                0                             routed
+===============================================  ===============  ========  ========  ========  ==========
+
+The project's own rows are listed in the following table. The array row runs
+on the array alone, on its extraction with wire resistance, biased from kit
+devices in its bench. The comparator rows bias welstep_comp from welstep_ref,
+both schematic.
+
+===============================================  ===============  ========  ========  ========  ==========
+Row                                              Limit            tt        slow      fast      Source
+===============================================  ===============  ========  ========  ========  ==========
+DNL of the drawn array alone, 2 samples          0.6 LSB          0.074     0.079     0.070     extracted RC
+Output from 1 us after RST_N falls, CODE 255     0.5 LSB          1.3e-5    9.0e-6    6.1e-5    extracted
+Code walk, each driver input on its own          0.5 LSB          0.013                         extracted
+Code held after TEST falls inside an le pulse    0.5 codes        0.002                         extracted
+Code 100 loaded after that                       0.5 codes        0.013                         extracted
+Comparator decision at 2 mV, output rising       1000 ns          85        88        83        schematic
+Comparator decision at 2 mV, output falling      1000 ns          322       303       338       schematic
+Comparator hysteresis                            1.5 mV           0.144     0.148     0.145     schematic
+===============================================  ===============  ========  ========  ========  ==========
+
+4.1 Transfer and linearity
+--------------------------
+
+The transfer curve is the current of every code at IOUT = 1.0 V, built from
+code 0 and each group alone, which is exact with the output held. The plot
+shows the first mismatch sample at tt (`make doc/welstep_transfer.png`, from
+`signoff sim signoff/welstep.toml dnl --corner tt --samples 2`). Its worst
+DNL is -0.059 LSB at code 224 and its worst INL 0.096 LSB at code 181. The
+steps at the segment boundaries are the segments' own errors, and the finer
+pattern is the binary groups'.
+
+.. image:: welstep_transfer.png
+
+4.2 Output compliance
+---------------------
+
+The code-255 current at VDDA = 3.0 V moves by 0.006 LSB at -40 C and 0.009
+LSB at 85 C between 0.2 and 2.0 V (`make doc/welstep_compliance.png`, tt, no
+mismatch). Above 2.0 V the cascodes leave saturation, and at 85 C the
+current has fallen 1.23 LSB by 2.4 V, so the 2.4 V stretch row is missed at
+every corner.
+
+.. image:: welstep_compliance.png
+
+4.3 Settling and glitch
+-----------------------
+
+The settling bench steps the code 255, 127, 128, 31, 32 every 4 us into
+5 kOhm and 20 pF. A full-scale step takes 6.2 time constants of the load to
+come within 0.5 LSB. The small steps settle in 2 to 3 ns, because the
+make-before-break switches put their glitch charge on IOUT within a few
+nanoseconds. The glitch impulse, the area between the output and an ideal
+step into the load's 100 ns time constant, is listed in the following table.
+
+=======================================  ========  ========  ========
+Figure                                   tt        slow      fast
+=======================================  ========  ========  ========
+Settling after 31 to 32 (ns)             1.9       2.2       1.8
+Glitch impulse, 127 to 128 (pV s)        607       569       635
+Glitch impulse, 31 to 32 (pV s)          710       667       749
+=======================================  ========  ========  ========
+
+The plot shows the tt run (`make doc/welstep_settling.png`, no mismatch),
+with the 127-to-128 step enlarged.
+
+.. image:: welstep_settling.png
+
+4.4 Supply current
+------------------
+
+The supply current beyond the 255 uA steered through the array is 30.2 uA at
+tt in test mode with the clock running, averaged over two search periods
+with the logic on transistors. The 10 uA that the reference diode carries to
+IREF is part of it.
+
+5. Test mode
+============
+
+With TEST high the test path connects IOUT to the 8 kOhm sense resistor and
+the comparator is powered. CODE and LOAD still work until a search starts,
+and the sensed voltage can be read on ATB. IOUT must then carry no DC load.
+A rising edge on START, synchronised to CLK, begins the search, and START is
+ignored while a search runs. In each of eight periods the logic sets the
+trial bit, raises le for half a period, and samples COMP on the next rising
+edge. A bit is kept while SENSE stays below VTHR. A ninth le pulse loads the
+result, so the held code equals the reported one, and the code is then
+shifted out on SDO, MSB first, before DONE rises. LOAD is ignored from START
+until DONE. TEST low clears the search at once, and le is then held high with
+code 0 until LOAD next rises, as after reset.
+
+The timing of a search is listed in the following table, in periods of CLK.
+
+==============================  ==================================================
+Event                           Time
+==============================  ==================================================
+First trial bit                 Third rising CLK edge after START rises
+Decision of one bit             One period, COMP sampled on the next rising edge
+Result loaded                   Ninth le pulse, in the first shift-out period
+Shift-out                       Eight periods, SDO changes on rising edges
+START to DONE                   18 to 19 periods, 36 to 38 us at 500 kHz
+==============================  ==================================================
+
+The trip row predicts the code from the sensed voltages at codes 48 and 208
+of the same run, with the search's own quantizer, and holds the result
+within 2 codes at every corner with the comparator's offset untrimmed. The
+plot shows one search at tt with VTHR = 1.0 V and no mismatch
+(`make doc/welstep_trip.png`): the bench loads codes 48 and 208, the search
+returns 124 (01111100) on SDO, and the prediction is 125.
+
+.. image:: welstep_trip.png
+
+6. Real-number model
+====================
+
+model/welstep_model.sv models the analog core with the pins of welstep_core
+and sits beside welstep_ctrl. IOUT is a Norton source: the chip's load sets
+v_iout and the model returns i_iout, the current that leaves the pin. Every
+group current is its unit count times the unit current, which follows IREF
+and the trim code, with the unit's output conductance, the measured drop of
+its switch and a square-law knee at HEADROOM below VDDA. In test mode the
+model draws the sense current itself and drives COMP from the sensed voltage
+against VTHR plus the comparator's offset, after its measured delay. The
+parameters UNIT_SIGMA and REFERENCE_SIGMA draw a mismatch sample, and the
+task draw() takes a new one.
+
+The model bench (benches/model.tcl) sets every parameter at each corner from
+block simulations made in the same run: the unit's schematic on welstep_ref,
+a one-unit and a 32-unit driver at 1.0 and 2.0 V, the test path, and the
+comparator's decision bench. It then loads every code through welstep_ctrl
+in Icarus and compares the model's current at 1.0 V with the transistors',
+built from the extracted array and the drivers at code 0 and each group
+alone. Nothing is fitted to the array's own currents. The parameters of a
+`signoff sim signoff/welstep.toml model` run at each corner are listed in
+the following table.
+
+======================  ==========  ==========  ==========  ==============================
+Parameter               tt          slow        fast        Unit
+======================  ==========  ==========  ==========  ==============================
+UNIT_CURRENT            0.99968     0.99514     1.00302     uA, at 1.0 V, trim 0
+TRIM_GAIN               -5.554e-3   -5.750e-3   -5.410e-3   relative change of the diode
+UNIT_CONDUCTANCE        -1.88e-5    -2.17e-5    -1.76e-5    relative, per volt
+HEADROOM                0.522       0.456       0.578       V below VDDA
+DROP_UNIT_LOW           0.251       0.292       0.201       V, one unit, IOUT at 1.0 V
+DROP_GROUP_LOW          0.456       0.479       0.425       V, 32 units, IOUT at 1.0 V
+DROP_GROUP_HIGH         0.027       0.026       0.028       V, 32 units, IOUT at 2.0 V
+DRIVER_DELAY            0.54        1.07        0.59        ns, le to IOUT
+SENSE_RESISTANCE        7999        8716        7284        Ohm
+TSWITCH_RESISTANCE      361         365         359         Ohm
+OFFSET_LOW              -0.07       -0.09       -0.07       mV, VTHR = 0.5 V
+OFFSET_HIGH             -0.03       -0.05       -0.01       mV, VTHR = 1.5 V
+COMP_RISE_DELAY         85          88          83          ns, 2 mV overdrive
+COMP_FALL_DELAY         322         303         338         ns, 2 mV overdrive
+Model error             0.023       0.021       0.026       LSB, worst code (255)
+======================  ==========  ==========  ==========  ==============================
+
+The model's hysteresis is 0, because the decision bench's DC sweeps both ways
+find none at 20 uV steps. The 0.15 mV of the hysteresis row comes from a
+0.1 mV/us ramp and is a dynamic effect, which the model's delays stand for.
+An off driver leaks 1 pA at tt and 23 pA at fast, and the off test path
+13 pA at tt and 0.36 nA at fast.
+
+7. Logic
+========
+
+welstep_ctrl is verified in Icarus around the model, and the gate-level
+netlist runs in every whole-circuit bench through d_cosim. The testbenches
+are listed in the following table.
+
+==============================  =================  =========  ============================================
+Testbench                       Runs on            Checks     Cases
+==============================  =================  =========  ============================================
+tests/ctrl/welstep_logic_tb.sv  RTL and model      2976       57 searches against the model's predicted code, VTHR above code 255 and below code 1, all 256 loads, START held high, TEST dropped, LOAD during a search, reset mid-search, held code against SDO
+tests/ctrl/welstep_reset_tb.sv  RTL and gates      13764      Every output after reset, with CLK running and stopped, TEST, LOAD and CODE at several levels
+tests/ctrl/welstep_ctrl_tb.sv   RTL and gates      1370       Decoder, load timing, search and shift-out with a behavioural comparator
+==============================  =================  =========  ============================================
+
+The kit's stock OpenROAD flow places and routes welstep_ctrl from one
+script (scripts/flow.tcl, `make flow`), with the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners repaired together and a 5% derate. The
+clock is 2000 ns, with 400 ns input and output budgets. The flow places 191
+standard cells (2562 um2, 20 flip-flops and 12 clock-tree cells) in a
+5274 um2 core on a 108.84 um square die. Setup slack is 598.2 ns, hold slack
+0.119 ns, at the fast corner, and the router leaves no violation.
+
+8. Layout
+=========
+
+The array is drawn in Magic from the kit's device generators, as 17 columns
+by 15 rows of units inside a ring of 68 dummies (12012 um2). Every group is
+made of point-symmetric pairs about the centre, where the single B0 unit
+sits, so each group's centroid is the centre of the array. DRC is clean and
+LVS matches in the array's own sign-off. doc/blocks/welstep_array.rst
+describes the wiring.
+
+.. image:: welstep_array.png
+
+9. Long sweeps
+==============
+
+Records too long for CI use the model. `make yield` runs, at each corner, 17
+block simulations of 128 unit schematics on one welstep_ref (seed 0 without
+mismatch, seeds 1 to 16 with the kit's mismatch models), takes from them the
+unit sigma and the reference's share of the full-scale spread, and then
+sweeps every code and every trim code of the model over 1000 mismatch
+samples (model seeds 1000 to 1999). The trim search is the bisection of the
+trim bench. The results of `make yield` are listed in the following table.
+
+============================================  ==========  ==========  ==========
+Figure                                        tt          slow        fast
+============================================  ==========  ==========  ==========
+Unit sigma(I)/I, block runs                   0.611%      0.676%      0.563%
+Reference share of the full-scale sigma       0.189%      0.209%      0.174%
+Worst DNL of 1000 samples (LSB)               0.188       0.208       0.174
+Median DNL (LSB)                              0.075       0.083       0.069
+Worst INL (LSB)                               0.188       0.208       0.173
+Samples over 0.6 LSB DNL or 1.0 LSB INL       0           0           0
+Samples over the 0.35 LSB stretch             0           0           0
+Full-scale error before trim                  -0.68 to +0.56%  -1.19 to +0.17%  -0.30 to +0.85%
+Full-scale error after trim                   -0.28 to +0.28%  -0.29 to +0.29%  -0.27 to +0.27%
+============================================  ==========  ==========  ==========
+
+Every sample met both limits at every corner. After trim the error is within
+half a trim step, as the bisection allows.
+
+10. Not shown
+=============
+
+Welstep has no feedback amplifier, so no stability row applies, and no
+self-biased block, since every bias comes from IREF, so no start-up row
+applies. Noise is not given. ngspice has no periodic noise analysis and its
+devices are silent in transient, and no .noise estimate was made.
+
+The following items are open and stand in signoff/pending.
+
+- No slip of the cascode bias generator is caught by the compliance row. Six
+  slips moved the code-255 current by 0.32 to 0.63 LSB at most between 0.2
+  and 2.0 V, against the 1 LSB limit, because the reference diode has its
+  own cascodes on VBC and follows it. A slip of the comparator's bias, caught
+  by its decision row, is the second planted circuit fault.
+- The stretch compliance to 2.4 V is missed at every corner (1.05 to 1.48
+  LSB), as the architecture expected.
