@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts model_fit.tcl]
+source [file join $here .. scripts decks.tcl]
 
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
@@ -73,16 +74,7 @@ rtrim0 trim0 0  1k
 # ----------------------------------------------------------- unit source ---
 # The unit's schematic on the reference block, drain swept, then the trim
 write_deck unit "Welstep unit source on the reference block" "$supplies
-* Offset-binary trim code u = t + 8
-vtrim  code  0  8
-btrim3 s3 0 v = {vddl} * (1 - (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3)))
-btrim2 s2 0 v = {vddl} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
-btrim1 s1 0 v = {vddl} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
-btrim0 s0 0 v = {vddl} * (floor(v(code)/1 + 1e-3) - 2*floor(v(code)/2 + 1e-3))
-rtrim3 s3 trim3 1k
-rtrim2 s2 trim2 1k
-rtrim1 s1 trim1 1k
-rtrim0 s0 trim0 1k
+[welstep::trim_sources 8]
 rtest  test  0  1k
 $reference
 xunit  drain vbp vbc vdda  welstep_unit
@@ -279,15 +271,7 @@ close $channel
 
 set sources [list $root/rtl/welstep_ctrl.sv $root/model/welstep_model.sv \
     $root/benches/model_sweep.sv $folder/welstep_corner.sv]
-if {[catch {exec iverilog -g2012 -o $folder/model_sweep.vvp {*}$sources 2>@1} message]} {
-    error "iverilog failed on the model sweep: $message"
-}
-cd $folder
-set status [catch {exec vvp -n model_sweep.vvp > model_sweep.log 2>@1} message]
-cd $root
-if {$status} {
-    error "the model sweep failed: $message"
-}
+welstep::run_icarus $folder model_sweep $sources
 set model_table [table model_codes.txt]
 set model [welstep::column $model_table current]
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts decks.tcl]
 
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
@@ -22,16 +23,7 @@ vddl   vddl  0  {vddl}
 * Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
-* Offset-binary trim code u = t + 8 swept from 0 to 15
-vtrim  code  0  0
-btrim3 s3 0 v = {vddl} * (1 - (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3)))
-btrim2 s2 0 v = {vddl} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
-btrim1 s1 0 v = {vddl} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
-btrim0 s0 0 v = {vddl} * (floor(v(code)/1 + 1e-3) - 2*floor(v(code)/2 + 1e-3))
-rtrim3 s3 trim3 1k
-rtrim2 s2 trim2 1k
-rtrim1 s1 trim1 1k
-rtrim0 s0 trim0 1k
+[welstep::trim_sources 0]
 
 vones  ones  0  {vddl}
 rle    ones  lenable  1k"

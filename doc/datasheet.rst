@@ -39,18 +39,18 @@ The blocks are listed in the following table. Leaf cells are xschem
 schematics, the levels above them are SPICE, and the logic is SystemVerilog
 synthesised to sg13g2_stdcell.
 
-================  =========================  ============================================
-Block             Source                     Contents
-================  =========================  ============================================
-welstep_ref       xschem/welstep_ref.sch     Cascoded diode, cascode bias, trim, level shifters
-welstep_unit      xschem/welstep_unit.sch    One source and one cascode
-welstep_array     layout/welstep_array.tcl   255 units and 68 dummies, drawn common-centroid
-welstep_driver    xschem/welstep_driver.sch  Latch, level shifter, make-before-break switch pair
+================  ===========================  ===================================================
+Block             Source                       Contents
+================  ===========================  ===================================================
+welstep_ref       xschem/welstep_ref.sch       Cascoded diode, cascode bias, trim, level shifters
+welstep_unit      xschem/welstep_unit.sch      One source and one cascode
+welstep_array     layout/welstep_array.tcl     255 units and 68 dummies, drawn common-centroid
+welstep_driver    xschem/welstep_driver.sch    Latch, level shifter, make-before-break switch pair
 welstep_testpath  xschem/welstep_testpath.sch  T-switches, 8 kOhm rppd sense resistor
-welstep_comp      xschem/welstep_comp.sch    Two-stage PMOS-input comparator, output on VDDL
-welstep_ctrl      rtl/welstep_ctrl.sv        Decoder, load timing, search, shift-out
-welstep           spice/welstep.spice        Top level with estimated wire loads
-================  =========================  ============================================
+welstep_comp      xschem/welstep_comp.sch      Two-stage PMOS-input comparator, output on VDDL
+welstep_ctrl      rtl/welstep_ctrl.sv          Decoder, load timing, search, shift-out
+welstep           spice/welstep.spice          Top level with estimated wire loads
+================  ===========================  ===================================================
 
 The integrator places xschem/welstep.sym and includes spice/welstep.spice.
 The real-number model, model/welstep_model.sv, stands in for the analog core
@@ -61,26 +61,26 @@ beside welstep_ctrl in the chip's simulations (section 6).
 
 The pins of welstep are listed in the following table.
 
-==========  ===================  ================================================
-Pin         Level                Function
-==========  ===================  ================================================
-VDDA        3.0 to 3.6 V         Array, reference, drivers, test path, comparator
-VDDL        1.08 to 1.32 V       Logic, driver inputs, comparator output stage
-VSS         0 V                  Ground and dump of unselected current
-IREF        about VDDA - 1.2 V   Reference input, 10 uA sunk to VSS
-IOUT        0.2 to 2.0 V         Current output, 1 uA per code
-CODE[7:0]   VDDL                 Code, taken while LOAD is high
-LOAD        VDDL                 Load strobe
-TRIM[3:0]   VDDL                 Full-scale trim, two's complement
-TEST        VDDL                 Test mode, closes the test path, powers COMP
-START       VDDL                 Search start on its rising edge, synchronised to CLK
-CLK         VDDL                 500 kHz test clock
-RST_N       VDDL                 Active-low reset
-VTHR        0.5 to 1.5 V         Threshold applied by the tester
-ATB         analog               Analog test bus, the sensed voltage outside a search
-SDO         VDDL                 Trip code, MSB first
-DONE        VDDL                 Search done
-==========  ===================  ================================================
+=========  ==================  ====================================================
+Pin        Level               Function
+=========  ==================  ====================================================
+VDDA       3.0 to 3.6 V        Array, reference, drivers, test path, comparator
+VDDL       1.08 to 1.32 V      Logic, driver inputs, comparator output stage
+VSS        0 V                 Ground and dump of unselected current
+IREF       about VDDA - 1.2 V  Reference input, 10 uA sunk to VSS
+IOUT       0.2 to 2.0 V        Current output, 1 uA per code
+CODE[7:0]  VDDL                Code, taken while LOAD is high
+LOAD       VDDL                Load strobe
+TRIM[3:0]  VDDL                Full-scale trim, two's complement
+TEST       VDDL                Test mode, closes the test path, powers COMP
+START      VDDL                Search start on its rising edge, synchronised to CLK
+CLK        VDDL                500 kHz test clock
+RST_N      VDDL                Active-low reset
+VTHR       0.5 to 1.5 V        Threshold applied by the tester
+ATB        analog              Analog test bus, the sensed voltage outside a search
+SDO        VDDL                Trip code, MSB first
+DONE       VDDL                Search done
+=========  ==================  ====================================================
 
 3. Operating conditions
 =======================
@@ -90,77 +90,77 @@ following table. The sign-off corners are tt (3.3 V, 1.2 V, 25 C), slow (ss
 devices, worst-case resistors and capacitors, 3.0 V, 1.08 V, -40 C) and fast
 (ff devices, best-case resistors and capacitors, 3.6 V, 1.32 V, 85 C).
 
-=========================  =================  =========================================
-Parameter                  Range              Note
-=========================  =================  =========================================
-VDDA                       3.0 to 3.6 V
-VDDL                       1.08 to 1.32 V
-Temperature                -40 to 85 C
-IREF                       10 uA              Sunk from the pin by the bench
-IOUT voltage               0.2 to 2.0 V       Normal mode
-IOUT load in test mode     20 pF, no DC path  The sense resistor shares the node
-CLK                        500 kHz            Test mode only
-VTHR                       0.5 to 1.5 V
-=========================  =================  =========================================
+======================  =================  ==================================
+Parameter               Range              Note
+======================  =================  ==================================
+VDDA                    3.0 to 3.6 V
+VDDL                    1.08 to 1.32 V
+Temperature             -40 to 85 C
+IREF                    10 uA              Sunk from the pin by the bench
+IOUT voltage            0.2 to 2.0 V       Normal mode
+IOUT load in test mode  20 pF, no DC path  The sense resistor shares the node
+CLK                     500 kHz            Test mode only
+VTHR                    0.5 to 1.5 V
+======================  =================  ==================================
 
 4. Electrical characteristics
 =============================
 
 The figures in this section come from `signoff run` of
 signoff/welstep.toml and signoff/welstep_array.toml in one clean-clone run
-of `.ci/run` (`make check`), the run whose time the README gives. Every
-bench that holds the array simulates the array's capacitance-only
-extraction, with the other analog blocks as schematic netlists and their
-estimated wire loads, so a figure marked "extracted" below is the drawn
-array with schematic periphery. The whole-circuit benches run the
+of `.ci/run` (`make check`), which took 26.9 minutes on 8 cores and ended
+SIGNOFF PASS for both configurations. Every bench that holds the array
+simulates the array's capacitance-only extraction, with the other analog
+blocks as schematic netlists and their estimated wire loads, so a figure
+marked "extracted" below is the drawn array with schematic periphery. The whole-circuit benches run the
 synthesised logic in Icarus through d_cosim, with kit cells on transistors
 where it meets the analog core. The dnl, trip and trim benches run 8, 2 and
 4 fixed-seed mismatch samples, and the worst sample is given.
 
 The rows of the specification are listed in the following table.
 
-===============================================  ===============  ========  ========  ========  ==========
-Row                                              Limit            tt        slow      fast      Source
-===============================================  ===============  ========  ========  ========  ==========
-DNL, untrimmed, 8 samples                        0.6 LSB          0.102     0.113     0.093     extracted
-INL, endpoint fit, 8 samples                     1.0 LSB          0.101     0.109     0.096     extracted
-DNL stretch                                      0.35 LSB         met       met       met       extracted
-Code-255 change, 0.2 to 2.0 V, VDDA 3.0 V        1 LSB            0.009     0.009     0.009     extracted
-Same to 2.4 V (stretch)                          1 LSB            1.23      1.48      1.05      extracted
-Settling, 0 to 255, 5 kOhm and 20 pF             2000 ns          572       572       578       extracted
-Settling, 127 to 128                             2000 ns          2.3       2.7       2.2       extracted
-Full scale, whole circuit, VDDL 1.2 V            252.45-257.55    254.94                        extracted
-Full scale, VDDL 1.08 V, VDDA 3.0 and 3.6 V      247.35-262.65    254.94    253.79    255.77    extracted
-Supply beyond the array, test mode               100 uA           30.2                          extracted
-Trip code against prediction, 2 samples          2 codes          0         1         0         extracted
-Model against transistors, every code            0.3 LSB          0.023     0.021     0.026     model
-Full-scale error before trim, 4 samples          reported         -0.22 to +0.17%               extracted
-Full-scale error after trim, 4 samples           reported         -0.22 to +0.06%               extracted
-Area of the drawn array                          reported         12012 um2                     layout
-Logic testbench failures                         0                0                             RTL
-Unknown outputs after reset                      0                0                             RTL, gates
-Worst setup slack, slow and fast Liberty         0 ns             598.2                         routed
-Worst hold slack, slow and fast Liberty          0 ns             0.119                         routed
-Violations left by the router                    0                0                             routed
-===============================================  ===============  ========  ========  ========  ==========
+===========================================  =============  ===============  ======  ======  ================
+Row                                          Limit          tt               slow    fast    Source
+===========================================  =============  ===============  ======  ======  ================
+DNL, untrimmed, 8 samples                    0.6 LSB        0.102            0.113   0.093   extracted
+INL, endpoint fit, 8 samples                 1.0 LSB        0.101            0.109   0.096   extracted
+DNL stretch                                  0.35 LSB       met              met     met     extracted
+Code-255 change, 0.2 to 2.0 V, VDDA 3.0 V    1 LSB          0.009            0.009   0.009   extracted
+Same to 2.4 V (stretch)                      1 LSB          1.23             1.48    1.05    extracted
+Settling, 0 to 255, 5 kOhm and 20 pF         2000 ns        572              572     578     extracted
+Settling, 127 to 128                         2000 ns        2.3              2.7     2.2     extracted
+Full scale, whole circuit, VDDL 1.2 V        252.45-257.55  254.94                           extracted
+Full scale, VDDL 1.08 V, VDDA 3.0 and 3.6 V  247.35-262.65  254.93-254.95    253.78  255.78  extracted
+Supply beyond the array, test mode           100 uA         30.2                             extracted
+Trip code against prediction, 2 samples      2 codes        0                1       0       extracted
+Model against transistors, every code        0.3 LSB        0.023            0.021   0.026   model, extracted
+Full-scale error before trim, 4 samples      reported       -0.22 to +0.17%                  extracted
+Full-scale error after trim, 4 samples       reported       -0.22 to +0.06%                  extracted
+Area of the drawn array                      reported       12328 um2                        layout
+Logic testbench failures                     0              0                                RTL
+Unknown outputs after reset                  0              0                                RTL, gates
+Worst setup slack, slow and fast Liberty     0 ns           598.2                            routed
+Worst hold slack, slow and fast Liberty      0 ns           0.119                            routed
+Violations left by the router                0              0                                routed
+===========================================  =============  ===============  ======  ======  ================
 
 The project's own rows are listed in the following table. The array row runs
 on the array alone, on its extraction with wire resistance, biased from kit
 devices in its bench. The comparator rows bias welstep_comp from welstep_ref,
 both schematic.
 
-===============================================  ===============  ========  ========  ========  ==========
-Row                                              Limit            tt        slow      fast      Source
-===============================================  ===============  ========  ========  ========  ==========
-DNL of the drawn array alone, 2 samples          0.6 LSB          0.074     0.079     0.070     extracted RC
-Output from 1 us after RST_N falls, CODE 255     0.5 LSB          1.3e-5    9.0e-6    6.1e-5    extracted
-Code walk, each driver input on its own          0.5 LSB          0.013                         extracted
-Code held after TEST falls inside an le pulse    0.5 codes        0.002                         extracted
-Code 100 loaded after that                       0.5 codes        0.013                         extracted
-Comparator decision at 2 mV, output rising       1000 ns          85        88        83        schematic
-Comparator decision at 2 mV, output falling      1000 ns          322       303       338       schematic
-Comparator hysteresis                            1.5 mV           0.144     0.148     0.145     schematic
-===============================================  ===============  ========  ========  ========  ==========
+=============================================  =========  ======  ======  ======  ============
+Row                                            Limit      tt      slow    fast    Source
+=============================================  =========  ======  ======  ======  ============
+DNL of the drawn array alone, 2 samples        0.6 LSB    0.074   0.079   0.070   extracted RC
+Output from 1 us after RST_N falls, CODE 255   0.5 LSB    1.3e-5  9.0e-6  6.1e-5  extracted
+Code walk, each driver input on its own        0.5 LSB    0.013                   extracted
+Code held after TEST falls inside an le pulse  0.5 codes  0.002                   extracted
+Code 100 loaded after that                     0.5 codes  0.013                   extracted
+Comparator decision at 2 mV, output rising     1000 ns    85      88      83      schematic
+Comparator decision at 2 mV, output falling    1000 ns    322     303     338     schematic
+Comparator hysteresis                          1.5 mV     0.144   0.148   0.145   schematic
+=============================================  =========  ======  ======  ======  ============
 
 4.1 Transfer and linearity
 --------------------------
@@ -196,13 +196,13 @@ make-before-break switches put their glitch charge on IOUT within a few
 nanoseconds. The glitch impulse, the area between the output and an ideal
 step into the load's 100 ns time constant, is listed in the following table.
 
-=======================================  ========  ========  ========
-Figure                                   tt        slow      fast
-=======================================  ========  ========  ========
-Settling after 31 to 32 (ns)             1.9       2.2       1.8
-Glitch impulse, 127 to 128 (pV s)        607       569       635
-Glitch impulse, 31 to 32 (pV s)          710       667       749
-=======================================  ========  ========  ========
+=================================  ===  ====  ====
+Figure                             tt   slow  fast
+=================================  ===  ====  ====
+Settling after 31 to 32 (ns)       1.9  2.2   1.8
+Glitch impulse, 127 to 128 (pV s)  607  569   635
+Glitch impulse, 31 to 32 (pV s)    710  667   749
+=================================  ===  ====  ====
 
 The plot shows the tt run (`make doc/welstep_settling.png`, no mismatch),
 with the 127-to-128 step enlarged.
@@ -234,15 +234,15 @@ code 0 until LOAD next rises, as after reset.
 
 The timing of a search is listed in the following table, in periods of CLK.
 
-==============================  ==================================================
-Event                           Time
-==============================  ==================================================
-First trial bit                 Third rising CLK edge after START rises
-Decision of one bit             One period, COMP sampled on the next rising edge
-Result loaded                   Ninth le pulse, in the first shift-out period
-Shift-out                       Eight periods, SDO changes on rising edges
-START to DONE                   18 to 19 periods, 36 to 38 us at 500 kHz
-==============================  ==================================================
+===================  ================================================
+Event                Time
+===================  ================================================
+First trial bit      Third rising CLK edge after START rises
+Decision of one bit  One period, COMP sampled on the next rising edge
+Result loaded        Ninth le pulse, in the first shift-out period
+Shift-out            Eight periods, SDO changes on rising edges
+START to DONE        18 to 19 periods, 36 to 38 us at 500 kHz
+===================  ================================================
 
 The trip row predicts the code from the sensed voltages at codes 48 and 208
 of the same run, with the search's own quantizer, and holds the result
@@ -277,25 +277,25 @@ alone. Nothing is fitted to the array's own currents. The parameters of a
 `signoff sim signoff/welstep.toml model` run at each corner are listed in
 the following table.
 
-======================  ==========  ==========  ==========  ==============================
-Parameter               tt          slow        fast        Unit
-======================  ==========  ==========  ==========  ==============================
-UNIT_CURRENT            0.99968     0.99514     1.00302     uA, at 1.0 V, trim 0
-TRIM_GAIN               -5.554e-3   -5.750e-3   -5.410e-3   relative change of the diode
-UNIT_CONDUCTANCE        -1.88e-5    -2.17e-5    -1.76e-5    relative, per volt
-HEADROOM                0.522       0.456       0.578       V below VDDA
-DROP_UNIT_LOW           0.251       0.292       0.201       V, one unit, IOUT at 1.0 V
-DROP_GROUP_LOW          0.456       0.479       0.425       V, 32 units, IOUT at 1.0 V
-DROP_GROUP_HIGH         0.027       0.026       0.028       V, 32 units, IOUT at 2.0 V
-DRIVER_DELAY            0.54        1.07        0.59        ns, le to IOUT
-SENSE_RESISTANCE        7999        8716        7284        Ohm
-TSWITCH_RESISTANCE      361         365         359         Ohm
-OFFSET_LOW              -0.07       -0.09       -0.07       mV, VTHR = 0.5 V
-OFFSET_HIGH             -0.03       -0.05       -0.01       mV, VTHR = 1.5 V
-COMP_RISE_DELAY         85          88          83          ns, 2 mV overdrive
-COMP_FALL_DELAY         322         303         338         ns, 2 mV overdrive
-Model error             0.023       0.021       0.026       LSB, worst code (255)
-======================  ==========  ==========  ==========  ==============================
+==================  =========  =========  =========  ============================
+Parameter           tt         slow       fast       Unit
+==================  =========  =========  =========  ============================
+UNIT_CURRENT        0.99968    0.99514    1.00302    uA, at 1.0 V, trim 0
+TRIM_GAIN           -5.554e-3  -5.750e-3  -5.410e-3  relative change of the diode
+UNIT_CONDUCTANCE    -1.88e-5   -2.17e-5   -1.76e-5   relative, per volt
+HEADROOM            0.522      0.456      0.578      V below VDDA
+DROP_UNIT_LOW       0.251      0.292      0.201      V, one unit, IOUT at 1.0 V
+DROP_GROUP_LOW      0.456      0.479      0.425      V, 32 units, IOUT at 1.0 V
+DROP_GROUP_HIGH     0.027      0.026      0.028      V, 32 units, IOUT at 2.0 V
+DRIVER_DELAY        0.54       1.07       0.59       ns, le to IOUT
+SENSE_RESISTANCE    7999       8716       7284       Ohm
+TSWITCH_RESISTANCE  361        365        359        Ohm
+OFFSET_LOW          -0.07      -0.09      -0.07      mV, VTHR = 0.5 V
+OFFSET_HIGH         -0.03      -0.05      -0.01      mV, VTHR = 1.5 V
+COMP_RISE_DELAY     85         88         83         ns, 2 mV overdrive
+COMP_FALL_DELAY     322        303        338        ns, 2 mV overdrive
+Model error         0.023      0.021      0.026      LSB, worst code (255)
+==================  =========  =========  =========  ============================
 
 The model's hysteresis is 0, because the decision bench's DC sweeps both ways
 find none at 20 uV steps. The 0.15 mV of the hysteresis row comes from a
@@ -310,13 +310,13 @@ welstep_ctrl is verified in Icarus around the model, and the gate-level
 netlist runs in every whole-circuit bench through d_cosim. The testbenches
 are listed in the following table.
 
-==============================  =================  =========  ============================================
-Testbench                       Runs on            Checks     Cases
-==============================  =================  =========  ============================================
-tests/ctrl/welstep_logic_tb.sv  RTL and model      2976       57 searches against the model's predicted code, VTHR above code 255 and below code 1, all 256 loads, START held high, TEST dropped, LOAD during a search, reset mid-search, held code against SDO
-tests/ctrl/welstep_reset_tb.sv  RTL and gates      13764      Every output after reset, with CLK running and stopped, TEST, LOAD and CODE at several levels
-tests/ctrl/welstep_ctrl_tb.sv   RTL and gates      1370       Decoder, load timing, search and shift-out with a behavioural comparator
-==============================  =================  =========  ============================================
+==============================  =============  ======  =================================================================================================================================================================================================
+Testbench                       Runs on        Checks  Cases
+==============================  =============  ======  =================================================================================================================================================================================================
+tests/ctrl/welstep_logic_tb.sv  RTL and model  2976    57 searches against the model's predicted code, VTHR above code 255 and below code 1, all 256 loads, START held high, TEST dropped, LOAD during a search, reset mid-search, held code against SDO
+tests/ctrl/welstep_reset_tb.sv  RTL and gates  13764   Every output after reset, with CLK running and stopped, TEST, LOAD and CODE at several levels
+tests/ctrl/welstep_ctrl_tb.sv   RTL and gates  1370    Decoder, load timing, search and shift-out with a behavioural comparator
+==============================  =============  ======  =================================================================================================================================================================================================
 
 The kit's stock OpenROAD flow places and routes welstep_ctrl from one
 script (scripts/flow.tcl, `make flow`), with the slow (1.08 V, 125 C) and
@@ -330,11 +330,12 @@ standard cells (2562 um2, 20 flip-flops and 12 clock-tree cells) in a
 =========
 
 The array is drawn in Magic from the kit's device generators, as 17 columns
-by 15 rows of units inside a ring of 68 dummies (12012 um2). Every group is
+by 15 rows of units inside a ring of 68 dummies, and a thick-oxide p+ ring
+ties the substrate to the array's vss port (12328 um2 in all). Every group is
 made of point-symmetric pairs about the centre, where the single B0 unit
 sits, so each group's centroid is the centre of the array. DRC is clean and
-LVS matches in the array's own sign-off. doc/blocks/welstep_array.rst
-describes the wiring.
+LVS matches in the array's own sign-off, and the planted strap to the wrong
+group is caught by LVS. doc/blocks/welstep_array.rst describes the wiring.
 
 .. image:: welstep_array.png
 
@@ -349,24 +350,44 @@ sweeps every code and every trim code of the model over 1000 mismatch
 samples (model seeds 1000 to 1999). The trim search is the bisection of the
 trim bench. The results of `make yield` are listed in the following table.
 
-============================================  ==========  ==========  ==========
-Figure                                        tt          slow        fast
-============================================  ==========  ==========  ==========
-Unit sigma(I)/I, block runs                   0.611%      0.676%      0.563%
-Reference share of the full-scale sigma       0.189%      0.209%      0.174%
-Worst DNL of 1000 samples (LSB)               0.188       0.208       0.174
-Median DNL (LSB)                              0.075       0.083       0.069
-Worst INL (LSB)                               0.188       0.208       0.173
-Samples over 0.6 LSB DNL or 1.0 LSB INL       0           0           0
-Samples over the 0.35 LSB stretch             0           0           0
-Full-scale error before trim                  -0.68 to +0.56%  -1.19 to +0.17%  -0.30 to +0.85%
-Full-scale error after trim                   -0.28 to +0.28%  -0.29 to +0.29%  -0.27 to +0.27%
-============================================  ==========  ==========  ==========
+=======================================  ===============  ===============  ===============
+Figure                                   tt               slow             fast
+=======================================  ===============  ===============  ===============
+Unit sigma(I)/I, block runs              0.611%           0.676%           0.563%
+Reference share of the full-scale sigma  0.189%           0.209%           0.174%
+Worst DNL of 1000 samples (LSB)          0.188            0.208            0.174
+Median DNL (LSB)                         0.075            0.083            0.069
+Worst INL (LSB)                          0.188            0.208            0.173
+Samples over 0.6 LSB DNL or 1.0 LSB INL  0                0                0
+Samples over the 0.35 LSB stretch        0                0                0
+Full-scale error before trim             -0.68 to +0.56%  -1.19 to +0.17%  -0.30 to +0.85%
+Full-scale error after trim              -0.28 to +0.28%  -0.29 to +0.29%  -0.27 to +0.27%
+=======================================  ===============  ===============  ===============
 
 Every sample met both limits at every corner. After trim the error is within
 half a trim step, as the bisection allows.
 
-10. Not shown
+10. Planted faults
+==================
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy
+of the project, and the row named must then fail. The faults are listed in
+the following table.
+
+==================  ======================================================  ===================
+Patch               Slip                                                    Caught by
+==================  ======================================================  ===================
+unit_source_length  Unit source 5 um long in the schematic in place of 6    model, every corner
+comp_shared_bias    Comparator's second-stage load on the tail's bias line  comp_decision_fall
+sar_keep_inverted   SAR keeps a bit while COMP is low                       logic_bench
+wrong_group_strap   One T1 unit's drain strapped to the T2 track            lvs of the array
+==================  ======================================================  ===================
+
+By hand, the comparator fault gave a falling decision of 2991 to 3000 ns
+(the whole window, with the output chattering) at tt, slow and fast, and the
+SAR fault gave 66 failures of the logic testbench.
+
+11. Not shown
 =============
 
 Welstep has no feedback amplifier, so no stability row applies, and no

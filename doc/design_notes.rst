@@ -275,3 +275,13 @@ The yield sweep's block runs, 128 units on one reference, stopped with
 stepping first. They ran with the block benches' options alone. With the
 sign-off options (reltol=1e-4, rshunt=1e12 and KLU) every run converges in
 about 20 s.
+
+25. Array substrate left untied
+===============================
+
+The first drawn array had no substrate contact and no ground port, so the
+extraction put the 44 fF between the group buses and the substrate on a node
+tied to nothing. A thick-oxide p+ ring now surrounds the n-well, 0.7 um from
+it, and is strapped in Metal1 to a new vss port, which welstep_core ties to
+VSS. The extraction then puts 47 fF on vss, and the array row and the dnl
+bench read as before.

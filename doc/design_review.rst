@@ -54,16 +54,19 @@ array's extraction, and the others are from the schematic.
      - START acts on its synchronised rising edge and is ignored while a
        search runs, TEST low clears the search asynchronously, LOAD is ignored
        from START to DONE
-     - Icarus run tests/ctrl/welstep_ctrl_tb.sv; the supply bench drops TEST
-       inside an le pulse of a search on the whole circuit and then loads
-       code 100 (rows test_drop_hold and test_drop_reload)
-     - Icarus run passes; see W1
+     - Icarus runs tests/ctrl/welstep_ctrl_tb.sv and, around the model,
+       tests/ctrl/welstep_logic_tb.sv (row logic_bench); the supply bench
+       drops TEST inside an le pulse of a search on the whole circuit and
+       then loads code 100 (rows test_drop_hold and test_drop_reload)
+     - both Icarus runs pass, logic_bench with 0 failures in 2976 checks;
+       the inverted keep decision planted in the SAR gives 66; see W1
    * - R5
      - No load pulse after the last decision, so the output holds 125 while
        SDO reports 124
      - moderate
      - A ninth le pulse loads the result
-     - Icarus run checks that the held code equals the code on SDO
+     - both Icarus testbenches check that the held code equals the code
+       on SDO, the second with the model's current
      - passes
    * - R6
      - IREF direction stated both ways, and a bench pushing current in turns
@@ -109,14 +112,16 @@ array's extraction, and the others are from the schematic.
        superposition, each bench's CPU time recorded
      - CPU times in the README
      - the clean-clone run of the first circuit took 69 minutes; with the
-       logic co-simulated (V7) it took 28.0 minutes on 8 cores
+       logic co-simulated (V7) it took 28.0 minutes on 8 cores, and 26.9
+       with the model, logic and flow benches added
    * - R12
      - A unit simulated on an ideal VBP 1 mV off is 1.3 LSB off at code 255
      - moderate
-     - The model's unit current will come from a bench with the real
-       reference block
+     - The model's unit current comes from the unit's schematic on the
+       real reference block, in the model bench at each corner
      - model row at every corner
-     - open, the model is not built
+     - met, 0.021 to 0.026 LSB at the worst code (255) at tt, slow and
+       fast
    * - S1
      - The tester's ATB wiring (100 pF) stays on SENSE during the search. At
        the slow corner 15% of each step remains after 2 us, and a search at
@@ -224,7 +229,8 @@ array's extraction, and the others are from the schematic.
      - The model's fault goes in the unit's schematic, and welstep_unit
        keeps a cell entry of its own
      - model row with its fault at every corner
-     - open, the model is not built
+     - the unit source 5 um long in place of 6 um is planted as a fault
+       of the model row
    * - W3
      - DC rows on a capacitance-only extraction print the schematic's
        figure, while the drop along the straps reads as zero
@@ -254,4 +260,4 @@ array's extraction, and the others are from the schematic.
      - Each bench's CPU time at each corner is recorded in the README and
        the plan's table is corrected from it
      - CI wall time on a clean clone
-     - 28.0 minutes on 8 cores
+     - 26.9 minutes on 8 cores, both configurations SIGNOFF PASS

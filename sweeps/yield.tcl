@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts model_fit.tcl]
 source [file join $root scripts run_block.tcl]
+source [file join $root scripts decks.tcl]
 
 lassign $argv corner samples
 if {$samples eq ""} {
@@ -36,15 +37,7 @@ set body "Welstep unit spread on one reference block
 vdda   vdda  0  {vdd}
 vddl   vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
-vtrim  code  0  8
-btrim3 s3 0 v = {vddl} * (1 - (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3)))
-btrim2 s2 0 v = {vddl} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
-btrim1 s1 0 v = {vddl} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
-btrim0 s0 0 v = {vddl} * (floor(v(code)/1 + 1e-3) - 2*floor(v(code)/2 + 1e-3))
-rtrim3 s3 trim3 1k
-rtrim2 s2 trim2 1k
-rtrim1 s1 trim1 1k
-rtrim0 s0 trim0 1k
+[welstep::trim_sources 8]
 rtest  test  0  1k
 xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb vdda vddl 0  welstep_ref
 "
@@ -130,15 +123,7 @@ close $channel
 
 set sources [list $root/rtl/welstep_ctrl.sv $root/model/welstep_model.sv \
     $root/sweeps/welstep_yield_tb.sv $folder/welstep_yield_corner.sv]
-if {[catch {exec iverilog -g2012 -o $folder/yield.vvp {*}$sources 2>@1} message]} {
-    error "iverilog failed on the yield sweep: $message"
-}
-cd $folder
-set status [catch {exec vvp -n yield.vvp > yield.log 2>@1} message]
-cd $root
-if {$status} {
-    error "the yield sweep failed: $message"
-}
+welstep::run_icarus $folder yield $sources
 
 # ---------------------------------------------------------------- figures ---
 set table [welstep::read_table [file join $folder yield.txt]]
