@@ -310,21 +310,22 @@ welstep_ctrl is verified in Icarus around the model, and the gate-level
 netlist runs in every whole-circuit bench through d_cosim. The testbenches
 are listed in the following table.
 
-==============================  =============  ======  =================================================================================================================================================================================================
+==============================  =============  ======  ====================================================================================================
 Testbench                       Runs on        Checks  Cases
-==============================  =============  ======  =================================================================================================================================================================================================
-tests/ctrl/welstep_logic_tb.sv  RTL and model  2976    57 searches against the model's predicted code, VTHR above code 255 and below code 1, all 256 loads, START held high, TEST dropped, LOAD during a search, reset mid-search, held code against SDO
-tests/ctrl/welstep_reset_tb.sv  RTL and gates  13764   Every output after reset, with CLK running and stopped, TEST, LOAD and CODE at several levels
-tests/ctrl/welstep_ctrl_tb.sv   RTL and gates  1370    Decoder, load timing, search and shift-out with a behavioural comparator
-==============================  =============  ======  =================================================================================================================================================================================================
+==============================  =============  ======  ====================================================================================================
+tests/ctrl/welstep_logic_tb.sv  RTL and model  2976    57 searches against the model's code, 256 loads, START held, TEST dropped, LOAD and reset mid-search
+tests/ctrl/welstep_reset_tb.sv  RTL and gates  13764   Every output after reset, inputs at several levels
+tests/ctrl/welstep_ctrl_tb.sv   RTL and gates  1370    Decoder, load timing, search, shift-out
+==============================  =============  ======  ====================================================================================================
 
 The kit's stock OpenROAD flow places and routes welstep_ctrl from one
 script (scripts/flow.tcl, `make flow`), with the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners repaired together and a 5% derate. The
 clock is 2000 ns, with 400 ns input and output budgets. The flow places 191
 standard cells (2562 um2, 20 flip-flops and 12 clock-tree cells) in a
-5274 um2 core on a 108.84 um square die. Setup slack is 598.2 ns, hold slack
-0.119 ns, at the fast corner, and the router leaves no violation.
+5274 um2 core on a 108.84 um square die. The worst setup slack is 598.2 ns,
+at the slow corner, and the worst hold slack 0.119 ns, at the fast corner.
+The router leaves no violation.
 
 8. Layout
 =========
