@@ -53,11 +53,11 @@ blocks: netlists
 test: all $(BUILD)/ctrl/welstep_ctrl_tb.vvp
 	tclsh tests/all.tcl
 
-# The drawn array's configuration runs beside the whole circuit's, at a lower
-# priority so that it takes the cores that the long whole-circuit runs leave
-# idle, and its report follows once both are done
+# The drawn array's configuration runs beside the whole circuit's, on four
+# cores at the lowest priority, so that it takes the cores that the long
+# whole-circuit runs leave idle. Its report follows once both are done.
 signoff: all
-	nice -n 10 signoff run $(ARRAY) > $(BUILD)/signoff_array.log 2>&1 & drawn=$$!; \
+	nice -n 19 signoff run -j 4 $(ARRAY) > $(BUILD)/signoff_array.log 2>&1 & drawn=$$!; \
 	signoff run $(CONFIG); whole=$$?; \
 	wait $$drawn; array=$$?; \
 	cat $(BUILD)/signoff_array.log; \

@@ -33,13 +33,19 @@ proc copy_deck {name source {includes {}}} {
         [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] \n]] $includes
 }
 
-proc run_deck {name} {
+# Each deck runs as its own single-thread ngspice, all at once, so the
+# bench takes about as long as its longest deck
+proc start_deck {name} {
     cd $::folder
-    if {[catch {exec ngspice -b $name.spice > $name.log 2>@1} message]} {
-        cd $::root
+    set channel [open |[list ngspice -b $name.spice >& $name.log] w]
+    cd $::root
+    return $channel
+}
+
+proc finish_deck {name channel} {
+    if {[catch {close $channel} message]} {
         error "ngspice failed on $name: $message"
     }
-    cd $::root
     set channel [open [file join $::folder $name.log] r]
     set log [read $channel]
     close $channel
@@ -180,8 +186,12 @@ copy_deck comparator benches/comp_decision.spice [list $cells]
 copy_deck core benches/dnl.spice
 
 # -------------------------------------------------------------------- run ---
-foreach deck {unit driver driver_step path_on path_off comparator core} {
-    set logs($deck) [run_deck $deck]
+set decks {core comparator unit driver driver_step path_on path_off}
+foreach deck $decks {
+    set running($deck) [start_deck $deck]
+}
+foreach deck $decks {
+    set logs($deck) [finish_deck $deck $running($deck)]
 }
 
 # ------------------------------------------------------------- parameters ---

@@ -23,19 +23,19 @@ bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
 * ----------------------------------------------------------------- inputs ---
 * START rises at 0.3 us, the search runs from 5 us, and the supplies are
-* averaged over its first two periods, 5 to 9 us. TEST falls at 9.5 us,
-* inside the third le pulse, and rises again at 10.5 us. The drivers must
-* then hold code 0 (read at 12.4 us) until code 100 is loaded at 12.5 us
-* (read at 15.4 us). Code 255, loaded at 15.5 us and read at 18 us, scales
-* both reads. Inputs through 1 kOhm with 10 ns edges
+* averaged over its first period, 5 to 7 us. TEST falls at 7.5 us, inside
+* the second le pulse, and rises again at 8.5 us. The drivers must then
+* hold code 0 (read at 10.4 us) until code 100 is loaded at 10.5 us (read at
+* 13.4 us). Code 255, loaded at 13.5 us and read at 16 us, scales both
+* reads. Inputs through 1 kOhm with 10 ns edges
 .param edge = 10n
 vclk   clks   0  pulse(0 {vddl} 1u {edge} {edge} {1u-edge} 2u)
 vrst   rsts   0  pwl(0 0  0.2u 0  {0.2u+edge} {vddl})
-vtest  tests  0  pwl(0 {vddl}  9.5u {vddl}  {9.5u+edge} 0  10.5u 0  {10.5u+edge} {vddl})
-vhigh  highs  0  pwl(0 {vddl}  11.5u {vddl}  {11.5u+edge} 0  15u 0  {15u+edge} {vddl})
+vtest  tests  0  pwl(0 {vddl}  7.5u {vddl}  {7.5u+edge} 0  8.5u 0  {8.5u+edge} {vddl})
+vhigh  highs  0  pwl(0 {vddl}  9.5u {vddl}  {9.5u+edge} 0  13u 0  {13u+edge} {vddl})
 vmid   mids   0  {vddl}
-vload  loads  0  pwl(0 0  12.5u 0  {12.5u+edge} {vddl}  13.5u {vddl}  {13.5u+edge} 0
-+                    15.5u 0  {15.5u+edge} {vddl}  16.5u {vddl}  {16.5u+edge} 0)
+vload  loads  0  pwl(0 0  10.5u 0  {10.5u+edge} {vddl}  11.5u {vddl}  {11.5u+edge} 0
++                    13.5u 0  {13.5u+edge} {vddl}  14.5u {vddl}  {14.5u+edge} 0)
 vstart starts 0  pwl(0 0  0.3u 0  {0.3u+edge} {vddl}  2.3u {vddl}  {2.3u+edge} 0)
 rclk   clks   clk    1k
 rrst   rsts   rst_n  1k
@@ -73,12 +73,12 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
 
 .control
   save i(vdda) i(vddl) v(xdut.xcore.sense) v(xdut.le) v(test) v(clk)
-  tran 20n 18u 0 200n
-  meas tran analog_avg   avg  i(vdda) from=5u to=9u
-  meas tran logic_avg    avg  i(vddl) from=5u to=9u
-  meas tran volts_held   find v(xdut.xcore.sense) at=12.4u
-  meas tran volts_reload find v(xdut.xcore.sense) at=15.4u
-  meas tran volts_full   find v(xdut.xcore.sense) at=18u
+  tran 20n 16u 0 200n
+  meas tran analog_avg   avg  i(vdda) from=5u to=7u
+  meas tran logic_avg    avg  i(vddl) from=5u to=7u
+  meas tran volts_held   find v(xdut.xcore.sense) at=10.4u
+  meas tran volts_reload find v(xdut.xcore.sense) at=13.4u
+  meas tran volts_full   find v(xdut.xcore.sense) at=16u
   let extra_ua = -(analog_avg + logic_avg) * 1e6 - 255
   let logic_ua = -logic_avg * 1e6
   let held_code = 255 * volts_held / volts_full

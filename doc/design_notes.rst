@@ -285,3 +285,18 @@ tied to nothing. A thick-oxide p+ ring now surrounds the n-well, 0.7 um from
 it, and is strapped in Metal1 to a new vss port, which welstep_core ties to
 VSS. The extraction then puts 47 fF on vss, and the array row and the dnl
 bench read as before.
+
+26. Clean-clone run over 30 minutes again
+=========================================
+
+With the model, logic and flow benches and three planted faults, one
+clean-clone run took 26.9 minutes and the next, on the same design, 30.4.
+The supply bench, the one run that keeps the logic on transistors, is the
+long pole: signoff starts it after the trip runs, it took 924 and 1035 s in
+the two runs, and the faults (the model bench again at three corners, one
+after another) follow it for 147 to 201 s. The supply bench now averages one
+search period, 5 to 7 us, drops TEST inside the second le pulse and ends at
+16 us (927 s alone, where 18 us took about 1040 s). The model bench runs its
+seven decks at once, one thread each, so a corner takes as long as its core
+deck (53 s in place of about 85). The array's configuration runs on four
+cores at the lowest priority.
