@@ -108,7 +108,7 @@ VTHR                    0.5 to 1.5 V
 
 The figures in this section come from `signoff run` of
 signoff/welstep.toml and signoff/welstep_array.toml in one clean-clone run
-of `.ci/run` (`make check`), which took 26.9 minutes on 8 cores and ended
+of `.ci/run` (`make check`), which took 25.1 minutes on 8 cores and ended
 SIGNOFF PASS for both configurations. Every bench that holds the array
 simulates the array's capacitance-only extraction, with the other analog
 blocks as schematic netlists and their estimated wire loads, so a figure
@@ -131,7 +131,7 @@ Settling, 0 to 255, 5 kOhm and 20 pF         2000 ns        572              572
 Settling, 127 to 128                         2000 ns        2.3              2.7     2.2     extracted
 Full scale, whole circuit, VDDL 1.2 V        252.45-257.55  254.94                           extracted
 Full scale, VDDL 1.08 V, VDDA 3.0 and 3.6 V  247.35-262.65  254.93-254.95    253.78  255.78  extracted
-Supply beyond the array, test mode           100 uA         30.2                             extracted
+Supply beyond the array, test mode           100 uA         31.4                             extracted
 Trip code against prediction, 2 samples      2 codes        0                1       0       extracted
 Model against transistors, every code        0.3 LSB        0.023            0.021   0.026   model, extracted
 Full-scale error before trim, 4 samples      reported       -0.22 to +0.17%                  extracted
@@ -155,8 +155,8 @@ Row                                            Limit      tt      slow    fast  
 DNL of the drawn array alone, 2 samples        0.6 LSB    0.074   0.079   0.070   extracted RC
 Output from 1 us after RST_N falls, CODE 255   0.5 LSB    1.3e-5  9.0e-6  6.1e-5  extracted
 Code walk, each driver input on its own        0.5 LSB    0.013                   extracted
-Code held after TEST falls inside an le pulse  0.5 codes  0.002                   extracted
-Code 100 loaded after that                     0.5 codes  0.013                   extracted
+Code held after TEST falls inside an le pulse  0.5 codes  0.001                   extracted
+Code 100 loaded after that                     0.5 codes  0.014                   extracted
 Comparator decision at 2 mV, output rising     1000 ns    85      88      83      schematic
 Comparator decision at 2 mV, output falling    1000 ns    322     303     338     schematic
 Comparator hysteresis                          1.5 mV     0.144   0.148   0.145   schematic
@@ -212,8 +212,8 @@ with the 127-to-128 step enlarged.
 4.4 Supply current
 ------------------
 
-The supply current beyond the 255 uA steered through the array is 30.2 uA at
-tt in test mode with the clock running, averaged over two search periods
+The supply current beyond the 255 uA steered through the array is 31.4 uA at
+tt in test mode with the clock running, averaged over the first search period
 with the logic on transistors. The 10 uA that the reference diode carries to
 IREF is part of it.
 

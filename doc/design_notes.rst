@@ -299,4 +299,5 @@ search period, 5 to 7 us, drops TEST inside the second le pulse and ends at
 16 us (927 s alone, where 18 us took about 1040 s). The model bench runs its
 seven decks at once, one thread each, so a corner takes as long as its core
 deck (53 s in place of about 85). The array's configuration runs on four
-cores at the lowest priority.
+cores at the lowest priority. The next clean-clone run took 25.1 minutes,
+with the supply bench at 899 s and the faults at 91 s.

@@ -112,7 +112,7 @@ array's extraction, and the others are from the schematic.
        superposition, each bench's CPU time recorded
      - CPU times in the README
      - the clean-clone run of the first circuit took 69 minutes; with the
-       logic co-simulated (V7) it took 28.0 minutes on 8 cores, and 26.9
+       logic co-simulated (V7) it took 28.0 minutes on 8 cores, and 25.1
        with the model, logic and flow benches added
    * - R12
      - A unit simulated on an ideal VBP 1 mV off is 1.3 LSB off at code 255
@@ -217,11 +217,11 @@ array's extraction, and the others are from the schematic.
        falling mid-search, until LOAD next rises or a search starts
      - row reset_current at every corner; rows test_drop_hold and
        test_drop_reload at tt, where the supply bench drops TEST inside the
-       sixth le pulse on transistor logic; an assertion in the Icarus
+       second le pulse of a search on transistor logic; an assertion in the Icarus
        testbench that d never changes in the step where le falls, run on
        the RTL and on the synthesised gates
      - the testbench reports 18 failures on the first logic and none now;
-       held code 0.002 and reload 99.99 at tt
+       held code 0.001 and reload 99.99 at tt
    * - W2
      - Once the array is drawn, a fault planted in its netlist patches a
        file that no bench simulates
@@ -260,4 +260,4 @@ array's extraction, and the others are from the schematic.
      - Each bench's CPU time at each corner is recorded in the README and
        the plan's table is corrected from it
      - CI wall time on a clean clone
-     - 26.9 minutes on 8 cores, both configurations SIGNOFF PASS
+     - 25.1 minutes on 8 cores, both configurations SIGNOFF PASS

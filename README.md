@@ -65,7 +65,7 @@ transistors. The dnl, trip and trim benches run fixed-seed mismatch samples
 | Settling after 127 to 128 | 2000 ns | 2.3 | 2.7 | 2.2 |
 | Full-scale current, whole circuit, VDDL = 1.2 V | 252.45 to 257.55 uA | 254.94 | | |
 | Full-scale current, whole circuit, VDDL = 1.08 V, VDDA = 3.0 and 3.6 V | 247.35 to 262.65 uA | 254.93 to 254.95 | 253.78 to 253.80 | 255.76 to 255.78 |
-| Supply current beyond the array, test mode | 100 uA | 30.2 | | |
+| Supply current beyond the array, test mode | 100 uA | 31.4 | | |
 | Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 0 | 1 | 0 |
 | Model against transistors, every code, IOUT = 1.0 V | 0.3 LSB | 0.023 | 0.021 | 0.026 |
 | Full-scale error before trim, 4 samples | reported | -0.22 to +0.17% | | |
@@ -77,6 +77,10 @@ transistors. The dnl, trip and trim benches run fixed-seed mismatch samples
 | Worst hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.119 | | |
 | Violations left by the router | 0 | 0 | | |
 
+The model row compares the real-number model, whose parameters come from
+schematic block runs at each corner, with the extracted array and the
+schematic drivers. The logic rows come from Icarus on the RTL (and, for the
+reset test, the gates too), and the flow rows from the routed welstep_ctrl.
 The project's own rows, the planted faults and the long model sweeps are in
 the datasheet. The kit's stock OpenROAD flow places 191 standard cells
 (2562 um2) of welstep_ctrl in a 5274 um2 core on a 108.84 um square die.
@@ -111,29 +115,28 @@ shared the eight cores. The times are listed in the following table.
 
 | Bench | Circuit | Runs | tt (s) | slow (s) | fast (s) |
 |---|---|---|---|---|---|
-| dnl | analog core, 13 operating points | 24 | 32 to 51 | 43 to 58 | 25 to 47 |
-| compliance | analog core, DC sweep of IOUT | 6 | 9 to 11 | 9 | 9 to 10 |
-| settling | analog core, 24 us transient | 3 | 195 | 188 | 197 |
-| trim | analog core, 16 trim codes (wall time of the command) | 4 | 66 to 77 | | |
-| function | whole circuit, co-simulated logic, 13 us | 7 | 43 to 50 | 49 to 51 | 45 to 51 |
-| supply | whole circuit, logic on transistors, 18 us | 1 | 924 | | |
-| trip | whole circuit, co-simulated logic, 59.5 us | 12 | 299 to 366 | 277 to 335 | 262 to 297 |
-| reset | whole circuit, co-simulated logic, 12 us | 3 | 66 | 62 | 62 |
-| codes | whole circuit, co-simulated logic, 14 us | 1 | 317 | | |
-| comp_decision | reference and comparator, transients | 3 | 26 | 27 | 28 |
-| comp_hysteresis | reference and comparator, slow ramps | 3 | 32 | 35 | 34 |
-| model | block runs, analog core at 13 points, Icarus (wall time of the command) | 3 | 68 | 63 | 59 |
-| logic | Icarus, RTL and gates (wall time) | 1 | 12 | | |
-| flow | stock OpenROAD flow, one thread (wall time) | 1 | 144 | | |
-| array_dc | drawn array alone, resistive extraction, at lower priority | 6 | 326 to 329 | 435 to 436 | 330 to 344 |
+| dnl | analog core, 13 operating points | 24 | 32 to 65 | 49 to 69 | 28 to 56 |
+| compliance | analog core, DC sweep of IOUT | 6 | 9 to 12 | 9 to 11 | 11 to 14 |
+| settling | analog core, 24 us transient | 3 | 188 | 163 | 192 |
+| trim | analog core, 16 trim codes (wall time of the command) | 4 | 82 to 97 | | |
+| function | whole circuit, co-simulated logic, 13 us | 7 | 50 to 59 | 52 to 81 | 58 to 85 |
+| supply | whole circuit, logic on transistors, 16 us | 1 | 899 | | |
+| trip | whole circuit, co-simulated logic, 59.5 us | 12 | 267 to 307 | 277 to 359 | 302 to 334 |
+| reset | whole circuit, co-simulated logic, 12 us | 3 | 69 | 77 | 74 |
+| codes | whole circuit, co-simulated logic, 14 us | 1 | 315 | | |
+| comp_decision | reference and comparator, transients | 3 | 24 | 30 | 37 |
+| comp_hysteresis | reference and comparator, slow ramps | 3 | 29 | 39 | 32 |
+| model | seven decks at once, then Icarus (wall time of the command) | 3 | 53 | 49 | 46 |
+| logic | Icarus, RTL and gates (wall time) | 1 | 19 | | |
+| flow | stock OpenROAD flow, one thread (wall time) | 1 | 158 | | |
+| array_dc | drawn array alone, resistive extraction, lowest priority | 6 | 31 to 32 | 39 to 45 | 25 to 31 |
 
-The array's configuration runs at a lower priority (nice 10), so its runs
-took longer while the whole circuit's benches held the cores. Run alone,
-two at a time, they took 23 to 38 s. The three planted faults of
-signoff/welstep.toml took 147 s and the array's 62 s. The whole `.ci/run`
-took 26.9 minutes of wall time on 8 cores (1614 s, 141 CPU minutes), and
-signoff/welstep.toml ended SIGNOFF PASS, as did signoff/welstep_array.toml.
-On 2 cores the same work would take about 75 minutes, an estimate from these
+The array's configuration runs on four cores at the lowest priority, beside
+the whole circuit's. The three planted faults of signoff/welstep.toml took
+91 s after its rows, and the array's took 11 s. The whole `.ci/run` took
+25.1 minutes of wall time on 8 cores (1503 s, 150 CPU minutes), and both
+signoff/welstep.toml and signoff/welstep_array.toml ended SIGNOFF PASS. On
+2 cores the same work would take about 80 minutes, an estimate from these
 times that was not run.
 
 ## 4. Files
