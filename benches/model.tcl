@@ -286,11 +286,7 @@ set model_table [table model_codes.txt]
 set model [welstep::column $model_table current]
 
 # ------------------------------------------------------------- comparison ---
-set groups [welstep::column [table groups.txt] i(vout)]
-if {[llength $groups] != 13} {
-    error "the transistor sweep holds [llength $groups] points, not 13"
-}
-set transistors [welstep::superpose [lindex $groups 0] [lrange $groups 1 end]]
+set transistors [welstep::group_codes [file join $folder groups.txt]]
 set comparison [welstep::model_error $model $transistors]
 
 # ---------------------------------------------------------------- figures ---

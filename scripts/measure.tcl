@@ -126,6 +126,23 @@ proc welstep::linearity {currents} {
 
 # Builds the output current of every code from code 0 and the twelve groups
 # turned on alone: B0 to B4 (1 to 16 units), then segments T1 to T7.
+# Reads the dnl deck's groups.txt: code 0, then each group alone, at sweep
+# points 0 to 12. Returns the currents of every code.
+proc welstep::group_codes {path} {
+    set table [welstep::read_table $path]
+    set points [welstep::column $table v-sweep]
+    set currents [welstep::column $table i(vout)]
+    if {[llength $currents] != 13} {
+        error "the sweep holds [llength $currents] points, not 13"
+    }
+    for {set index 0} {$index < 13} {incr index} {
+        if {abs([lindex $points $index] - $index) > 1e-6} {
+            error "sweep point $index is [lindex $points $index]"
+        }
+    }
+    welstep::superpose [lindex $currents 0] [lrange $currents 1 end]
+}
+
 proc welstep::superpose {zero groups} {
     if {[llength $groups] != 12} {
         error "superposition needs 12 group currents, got [llength $groups]"

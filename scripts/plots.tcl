@@ -207,18 +207,7 @@ proc welstep::plot::transfer {data png runs} {
     set run [lindex $runs 0]
     set facts [welstep::plot::describe $run $welstep::plot::config]
 
-    set table [welstep::read_table [file join $run groups.txt]]
-    set points [welstep::column $table v-sweep]
-    set currents [welstep::column $table i(vout)]
-    if {[llength $currents] != 13} {
-        error "the sweep holds [llength $currents] points, not 13"
-    }
-    for {set index 0} {$index < 13} {incr index} {
-        if {abs([lindex $points $index] - $index) > 1e-6} {
-            error "sweep point $index is [lindex $points $index]"
-        }
-    }
-    set codes [welstep::superpose [lindex $currents 0] [lrange $currents 1 end]]
+    set codes [welstep::group_codes [file join $run groups.txt]]
     set errors [welstep::code_errors $codes]
     set worst [welstep::linearity $codes]
 

@@ -401,4 +401,15 @@ test trim-6 {a short or garbled sweep fails} -body {
         [catch {welstep::bisect_trim [lreplace [trim_currents 0] 3 3 x] 255e-6}]
 } -result {1 1}
 
+# ---------------------------------------------------------- group sweep ---
+test groups-1 {the groups of the dnl sweep add up to every code} -body {
+    set codes [welstep::group_codes [file join $cases groups_ok.txt]]
+    list [llength $codes] [near [lindex $codes 31] 31.00001e-6 1e-12] \
+         [near [lindex $codes 32] 32.00001e-6 1e-12] [near [lindex $codes 255] 255.00001e-6 1e-12]
+} -result {256 1 1 1}
+
+test groups-2 {a sweep without its last group fails} -body {
+    welstep::group_codes [file join $cases groups_short.txt]
+} -returnCodes error -result {the sweep holds 12 points, not 13}
+
 cleanupTests
