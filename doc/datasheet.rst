@@ -327,6 +327,14 @@ standard cells (2562 um2, 20 flip-flops and 12 clock-tree cells) in a
 at the slow corner, and the worst hold slack 0.119 ns, at the fast corner.
 The router leaves no violation.
 
+Two paths are not timed by the flow. The register that LOAD clocks has no
+clock in the constraints, so its path to le and d is left untimed, and
+OpenSTA finds no clock-gating check at the gate that forms le from CLK and
+pulse_en. Their function is exercised by the testbenches and the
+co-simulated benches, whose cell models have no delay, so their timing is
+not checked. The supply bench, with the logic on transistors, runs them
+with real delays once, at tt.
+
 8. Layout
 =========
 
