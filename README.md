@@ -139,6 +139,11 @@ signoff/welstep.toml and signoff/welstep_array.toml ended SIGNOFF PASS. On
 2 cores the same work would take about 80 minutes, an estimate from these
 times that was not run.
 
+The tree was run once more on a clean clone after the dnl post, the model
+bench and the transfer plot were given one shared reader of the group sweep.
+Every figure came out the same, both configurations ended SIGNOFF PASS, and
+the run took 27.0 minutes (1619 s), with the supply bench at 915 s.
+
 ## 4. Files
 
 | Folder | Contents |
