@@ -301,3 +301,21 @@ seven decks at once, one thread each, so a corner takes as long as its core
 deck (53 s in place of about 85). The array's configuration runs on four
 cores at the lowest priority. The next clean-clone run took 25.1 minutes,
 with the supply bench at 899 s and the faults at 91 s.
+
+30. Output loaded by the sense resistor while VDDL is absent
+============================================================
+
+The power_up bench ramps VDDA to 3.3 V with VDDL at 0, IREF sinking 10 uA
+and IOUT at 1.0 V. On the signed-off circuit at tt, IOUT sank 96.5 uA into
+the sense resistor (SENSE at 0.77 V) from VDDA = 1.2 V on, and VDDA drew
+601 uA, 346 uA beyond the array. With no input drive, both hv NMOS of every
+level shifter are off, so each shifter's latch came up in whatever state it
+fell into and its floating node left the buffers conducting: the TEST
+shifter closed the T-switches, the trim switches closed, and the drivers'
+latches took random states. The figures come from `signoff sim
+signoff/welstep.toml power_up --corner tt` on the schematic, in a first
+version of the bench that held IOUT at 1.0 V from VDDA = 1.0 V on. The
+bench as committed, with IOUT on a divider of VDDA, stops on the signed-off
+circuit with 'timestep too small' at node iref 4.6 us into the VDDL ramp,
+where the floating shifters switch and VDDA drew up to 1.0 mA in the first
+version.
