@@ -19,7 +19,8 @@ rtrim3 trim3  0      1k
 rtrim2 trim2  0      1k
 rtrim1 trim1  0      1k
 rtrim0 trim0  0      1k
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb
+xdet   safe present vdda vddl 0  welstep_detect
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe
 +      vdda vddl 0  welstep_ref
 
 * The array's gates stand on the two bias lines

@@ -67,7 +67,8 @@ vddl   vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 }
 set reference {
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb
+xdet   safe present vdda vddl 0  welstep_detect
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe
 +      vdda vddl 0  welstep_ref
 }
 set trim_zero {
@@ -114,8 +115,8 @@ xsmall gsmall vbp vbc vdda  welstep_unit
 $units
 rd     dset   d   1k
 rle    leset  lenable  1k
-xdrvs  gsmall osmall d lenable vdda vddl 0  welstep_driver
-xdrvl  glarge olarge d lenable vdda vddl 0  welstep_driver
+xdrvs  gsmall osmall d lenable safe present vdda vddl 0  welstep_driver
+xdrvl  glarge olarge d lenable safe present vdda vddl 0  welstep_driver
 vout   out    0  1.0
 vosmall out   osmall  0
 volarge out   olarge  0
@@ -155,7 +156,7 @@ $trim_zero
 vtests tests  0  {vddl}
 rtest  tests  test  1k
 $reference
-xpath  iout sense atb testh testhb atben vdda vddl 0  welstep_testpath
+xpath  iout sense atb testh testhb atben safe vdda vddl 0  welstep_testpath
 vatben atbens 0  {vddl}
 ratben atbens atben  1k
 ratb   atb    0  10meg

@@ -80,7 +80,7 @@ xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
   let t_off = up + 20e-6
   let t_down = up + 50e-6
   let t_end = up + 60e-6
-  tran 50n $&t_end 0 200n
+  tran 50n $&t_end 0 100n
   meas tran i_high   max i(vout) from=0      to=$&t_load
   meas tran i_low    min i(vout) from=0      to=$&t_load
   meas tran i_absent avg i(vdda) from=15u    to=20u

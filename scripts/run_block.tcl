@@ -44,7 +44,7 @@ proc welstep::block_deck {body corner seed root} {
     # A sign-off deck of the analog core gets the leaf netlists that signoff
     # would supply
     if {[string match {*$ROOT/spice/welstep.spice*} $body]} {
-        foreach leaf {xschem/welstep_unit xschem/welstep_ref xschem/welstep_driver
+        foreach leaf {xschem/welstep_unit xschem/welstep_detect xschem/welstep_ref xschem/welstep_driver
                       xschem/welstep_testpath xschem/welstep_comp} {
             lappend deck ".include $root/build/$leaf.spice"
         }

@@ -7,24 +7,25 @@
 .subckt welstep_core iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
 + d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp vdda vddl vss
 
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb
+xdet   safe present vdda vddl vss  welstep_detect
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe
 +      vdda vddl vss  welstep_ref
 xarray g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda vss  welstep_array
 
-xdrv0  g0   iout  d0   le  vdda  vddl  vss  welstep_driver
-xdrv1  g1   iout  d1   le  vdda  vddl  vss  welstep_driver
-xdrv2  g2   iout  d2   le  vdda  vddl  vss  welstep_driver
-xdrv3  g3   iout  d3   le  vdda  vddl  vss  welstep_driver
-xdrv4  g4   iout  d4   le  vdda  vddl  vss  welstep_driver
-xdrv5  g5   iout  d5   le  vdda  vddl  vss  welstep_driver
-xdrv6  g6   iout  d6   le  vdda  vddl  vss  welstep_driver
-xdrv7  g7   iout  d7   le  vdda  vddl  vss  welstep_driver
-xdrv8  g8   iout  d8   le  vdda  vddl  vss  welstep_driver
-xdrv9  g9   iout  d9   le  vdda  vddl  vss  welstep_driver
-xdrv10 g10  iout  d10  le  vdda  vddl  vss  welstep_driver
-xdrv11 g11  iout  d11  le  vdda  vddl  vss  welstep_driver
+xdrv0  g0   iout  d0   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv1  g1   iout  d1   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv2  g2   iout  d2   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv3  g3   iout  d3   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv4  g4   iout  d4   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv5  g5   iout  d5   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv6  g6   iout  d6   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv7  g7   iout  d7   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv8  g8   iout  d8   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv9  g9   iout  d9   le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv10 g10  iout  d10  le  safe  present  vdda  vddl  vss  welstep_driver
+xdrv11 g11  iout  d11  le  safe  present  vdda  vddl  vss  welstep_driver
 
-xtest  iout sense atb testh testhb atb_en vdda vddl vss  welstep_testpath
+xtest  iout sense atb testh testhb atb_en safe vdda vddl vss  welstep_testpath
 xcomp  vthr sense comp ibias testh testhb vdda vddl vss  welstep_comp
 
 * ------------------------------------------------------------- wire loads ---
@@ -35,6 +36,8 @@ xwsense sense  vss   cparasitic  C=80f
 xwibias ibias  vss   cparasitic  C=60f
 xwtest  testh  vss   cparasitic  C=60f
 xwtestb testhb vss   cparasitic  C=60f
+xwsafe  safe   vss   cparasitic  C=150f
+xwpres  present vss  cparasitic  C=150f
 
 .ends welstep_core
 

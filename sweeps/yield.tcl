@@ -30,6 +30,7 @@ set units       128
 # 128 unit schematics on one reference block, drains at 1.0 V, over the
 # sixteen trim codes. Seed 0 is the corner without mismatch.
 set body "Welstep unit spread on one reference block
+.include \$ROOT/build/xschem/welstep_detect.spice
 .include \$ROOT/build/xschem/welstep_ref.spice
 .include \$ROOT/build/xschem/welstep_unit.spice
 * The sign-off options, without which the trim sweep stalls near code 10
@@ -39,7 +40,8 @@ vddl   vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 [welstep::trim_sources 8]
 rtest  test  0  1k
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb vdda vddl 0  welstep_ref
+xdet   safe present vdda vddl 0  welstep_detect
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe vdda vddl 0  welstep_ref
 "
 set probes {}
 for {set index 0} {$index < $units} {incr index} {

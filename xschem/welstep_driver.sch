@@ -9,6 +9,8 @@ C {iopin.sym} -400 -300 0 0 {name=l1 lab=g}
 C {iopin.sym} -400 -280 0 0 {name=l2 lab=iout}
 C {ipin.sym} -400 -260 0 0 {name=l3 lab=d}
 C {ipin.sym} -400 -240 0 0 {name=l4 lab=le}
+C {ipin.sym} -400 -160 0 0 {name=p_safe lab=safe}
+C {ipin.sym} -400 -140 0 0 {name=p_present lab=present}
 C {iopin.sym} -400 -220 0 0 {name=l5 lab=vdda}
 C {iopin.sym} -400 -200 0 0 {name=l6 lab=vddl}
 C {iopin.sym} -400 -180 0 0 {name=l7 lab=vss}
@@ -75,6 +77,8 @@ C {lab_pin.sym} 2420 -100 0 1 {name=l47 lab=vddl}
 T {Keeper gate} 2500 -110 0 0 0.2 0.2 {}
 T {Shift to VDDA, dh follows the latched d} 0 100 0 0 0.3 0.3 {}
 C {welstep_shift.sym} 200 250 0 0 {name=XS1}
+C {lab_pin.sym} 100 270 0 0 {name=l94 lab=safe}
+C {lab_pin.sym} 100 230 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 100 250 0 0 {name=l48 lab=dlb}
 C {lab_pin.sym} 300 230 0 1 {name=l49 lab=dhb}
 C {lab_pin.sym} 300 270 0 1 {name=l50 lab=dh}
@@ -144,3 +148,10 @@ C {lab_pin.sym} 1220 1080 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1220 1020 0 1 {name=l92 lab=g}
 C {lab_pin.sym} 1220 1050 0 1 {name=l93 lab=vdda}
 T {Small dump, less reverse kick in the overlap} 1300 1040 0 0 0.2 0.2 {}
+T {Output switch off while VDDA comes up} 0 1250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1350 0 0 {name=MF l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1350 0 0 {name=l98 lab=present}
+C {lab_pin.sym} 20 1380 0 1 {name=l99 lab=go}
+C {lab_pin.sym} 20 1320 0 1 {name=l100 lab=vdda}
+C {lab_pin.sym} 20 1350 0 1 {name=l101 lab=vdda}
+T {present sits at VSS from the first millivolts of VDDA, so go follows VDDA before the shifter has resolved. Twice MG3, so it wins while both shifter outputs are still high} 100 1340 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=trim0}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=test}
 C {opin.sym} -400 -220 0 0 {name=p10 lab=testh}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=testhb}
+C {ipin.sym} -400 -120 0 0 {name=p_safe lab=safe}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=vdda}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=vddl}
 C {iopin.sym} -400 -140 0 0 {name=p14 lab=vss}
@@ -256,6 +257,8 @@ C {lab_pin.sym} 1020 600 0 0 {name=l188 lab=vdda}
 T {Switch} 1040 590 0 0 0.15 0.15 {}
 T {TRIM and TEST to VDDA levels} 1400 140 0 0 0.2 0.2 {}
 C {welstep_shift.sym} 1500 200 0 0 {name=XS3}
+C {lab_pin.sym} 1400 220 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 1400 180 0 0 {name=l225 lab=safe}
 C {lab_pin.sym} 1400 200 0 0 {name=l190 lab=trim3}
 C {lab_pin.sym} 1600 180 0 0 {name=l191 lab=t3}
 C {lab_pin.sym} 1600 220 0 0 {name=l192 lab=t3b}
@@ -263,6 +266,8 @@ C {lab_pin.sym} 1480 140 0 0 {name=l193 lab=vdda}
 C {lab_pin.sym} 1520 140 0 0 {name=l194 lab=vddl}
 C {lab_pin.sym} 1500 260 0 0 {name=l195 lab=vss}
 C {welstep_shift.sym} 1500 360 0 0 {name=XS2}
+C {lab_pin.sym} 1400 380 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 1400 340 0 0 {name=l227 lab=safe}
 C {lab_pin.sym} 1400 360 0 0 {name=l197 lab=trim2}
 C {lab_pin.sym} 1600 340 0 0 {name=l198 lab=t2}
 C {lab_pin.sym} 1600 380 0 0 {name=l199 lab=t2b}
@@ -270,6 +275,8 @@ C {lab_pin.sym} 1480 300 0 0 {name=l200 lab=vdda}
 C {lab_pin.sym} 1520 300 0 0 {name=l201 lab=vddl}
 C {lab_pin.sym} 1500 420 0 0 {name=l202 lab=vss}
 C {welstep_shift.sym} 1500 520 0 0 {name=XS1}
+C {lab_pin.sym} 1400 540 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 1400 500 0 0 {name=l229 lab=safe}
 C {lab_pin.sym} 1400 520 0 0 {name=l204 lab=trim1}
 C {lab_pin.sym} 1600 500 0 0 {name=l205 lab=t1}
 C {lab_pin.sym} 1600 540 0 0 {name=l206 lab=t1b}
@@ -277,6 +284,8 @@ C {lab_pin.sym} 1480 460 0 0 {name=l207 lab=vdda}
 C {lab_pin.sym} 1520 460 0 0 {name=l208 lab=vddl}
 C {lab_pin.sym} 1500 580 0 0 {name=l209 lab=vss}
 C {welstep_shift.sym} 1500 680 0 0 {name=XS0}
+C {lab_pin.sym} 1400 700 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 1400 660 0 0 {name=l231 lab=safe}
 C {lab_pin.sym} 1400 680 0 0 {name=l211 lab=trim0}
 C {lab_pin.sym} 1600 660 0 0 {name=l212 lab=t0}
 C {lab_pin.sym} 1600 700 0 0 {name=l213 lab=t0b}
@@ -284,6 +293,8 @@ C {lab_pin.sym} 1480 620 0 0 {name=l214 lab=vdda}
 C {lab_pin.sym} 1520 620 0 0 {name=l215 lab=vddl}
 C {lab_pin.sym} 1500 740 0 0 {name=l216 lab=vss}
 C {welstep_shift.sym} 1500 840 0 0 {name=XST}
+C {lab_pin.sym} 1400 860 0 0 {name=l232 lab=vss}
+C {lab_pin.sym} 1400 820 0 0 {name=l233 lab=safe}
 C {lab_pin.sym} 1400 840 0 0 {name=l218 lab=test}
 C {lab_pin.sym} 1600 820 0 0 {name=l219 lab=testh}
 C {lab_pin.sym} 1600 860 0 0 {name=l220 lab=testhb}

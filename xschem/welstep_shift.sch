@@ -8,9 +8,11 @@ T {welstep_shift   Level shifter from VDDL to VDDA} -400 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -300 0 0 {name=l1 lab=in}
 C {opin.sym} -400 -280 0 0 {name=l2 lab=out}
 C {opin.sym} -400 -260 0 0 {name=l3 lab=outb}
-C {iopin.sym} -400 -240 0 0 {name=l4 lab=vdda}
-C {iopin.sym} -400 -220 0 0 {name=l5 lab=vddl}
-C {iopin.sym} -400 -200 0 0 {name=l6 lab=vss}
+C {ipin.sym} -400 -240 0 0 {name=l47 lab=set}
+C {ipin.sym} -400 -220 0 0 {name=l48 lab=clear}
+C {iopin.sym} -400 -200 0 0 {name=l4 lab=vdda}
+C {iopin.sym} -400 -180 0 0 {name=l5 lab=vddl}
+C {iopin.sym} -400 -160 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MI1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 20 -170 0 1 {name=l8 lab=inb}
@@ -71,3 +73,16 @@ C {lab_pin.sym} 1220 170 0 1 {name=l44 lab=outb}
 C {lab_pin.sym} 1220 230 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l46 lab=vss}
 T {Matches MB2} 1300 190 0 0 0.2 0.2 {}
+T {Safe state while VDDL is absent} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MF1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 500 0 0 {name=l49 lab=set}
+C {lab_pin.sym} 620 470 0 1 {name=l50 lab=xb}
+C {lab_pin.sym} 620 530 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 620 500 0 1 {name=l52 lab=vss}
+T {Pulls xb low, so out is high. Overrides MP1 more than tenfold} 700 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=MF2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 500 0 0 {name=l53 lab=clear}
+C {lab_pin.sym} 1220 470 0 1 {name=l54 lab=x}
+C {lab_pin.sym} 1220 530 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 500 0 1 {name=l56 lab=vss}
+T {Pulls x low, so out is low. Matches MF1} 1300 490 0 0 0.2 0.2 {}

@@ -20,6 +20,12 @@ T {out} 75 -25 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=outb dir=out}
 L 4 80 20 100 20 {}
 T {outb} 75 15 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=set dir=in}
+L 4 -100 20 -80 20 {}
+T {set} -75 15 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=clear dir=in}
+L 4 -100 -20 -80 -20 {}
+T {clear} -75 -25 0 0 0.2 0.2 {}
 B 5 -22.5 -62.5 -17.5 -57.5 {name=vdda dir=inout}
 L 4 -20 -60 -20 -40 {}
 T {vdda} -25 -35 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {iopin.sym} -400 -260 0 0 {name=l3 lab=atb}
 C {ipin.sym} -400 -240 0 0 {name=l4 lab=en}
 C {ipin.sym} -400 -220 0 0 {name=l5 lab=enb}
 C {ipin.sym} -400 -200 0 0 {name=l6 lab=atb_en}
+C {ipin.sym} -400 -120 0 0 {name=p_safe lab=safe}
 C {iopin.sym} -400 -180 0 0 {name=l7 lab=vdda}
 C {iopin.sym} -400 -160 0 0 {name=l8 lab=vddl}
 C {iopin.sym} -400 -140 0 0 {name=l9 lab=vss}
@@ -52,6 +53,8 @@ C {lab_pin.sym} 1800 -170 0 1 {name=l31 lab=vss}
 T {8.0 kOhm at res_typ, 30.9 squares} 1900 -210 0 0 0.2 0.2 {}
 T {Sense to test bus, closed while atb_en is high} 0 100 0 0 0.3 0.3 {}
 C {welstep_shift.sym} 200 250 0 0 {name=XS1}
+C {lab_pin.sym} 100 270 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 100 230 0 0 {name=l59 lab=safe}
 C {lab_pin.sym} 100 250 0 0 {name=l32 lab=atb_en}
 C {lab_pin.sym} 300 230 0 1 {name=l33 lab=ah}
 C {lab_pin.sym} 300 270 0 1 {name=l34 lab=ahb}

@@ -20,7 +20,7 @@ vin     src    0  pulse(0 {vddl} 1u 0.1n 0.1n 1u 2u)
 rin     src    in  2k
 
 * ------------------------------------------------------------------ dut ---
-xdut    in  out  outb  vdda  vddl  0  welstep_shift
+xdut    in  out  outb  0  0  vdda  vddl  0  welstep_shift
 
 * ----------------------------------------------------------------- load ---
 * One gate-drive input of the driver on each output

@@ -53,9 +53,9 @@ rle     lesrc  le  2k
 xg1   g1  vbp  vbc  varray  group32
 xg2   g2  vbp  vbc  varray  group32
 xg3   g3  vbp  vbc  varray  group32
-xd1   g1  o1   d    le  vdda  vddl  0  welstep_driver
-xd2   g2  o2   d    le  vdda  vddl  0  welstep_driver
-xd3   g3  o3   d    le  vdda  vddl  0  welstep_driver
+xd1   g1  o1   d    le  0  vdda  vdda  vddl  0  welstep_driver
+xd2   g2  o2   d    le  0  vdda  vdda  vddl  0  welstep_driver
+xd3   g3  o3   d    le  0  vdda  vdda  vddl  0  welstep_driver
 
 * ----------------------------------------------------------- wire loads ---
 * As estimated for the segment groups and the logic lines at the top level

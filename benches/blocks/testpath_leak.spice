@@ -24,9 +24,9 @@ vbus    buss   0    0
 rbus    buss   aen  2k
 
 * ------------------------------------------------------------------ dut ---
-x02     o02  s02  b02  en  enb  aen  vdda  vddl  0  welstep_testpath
-x10     o10  s10  b10  en  enb  aen  vdda  vddl  0  welstep_testpath
-x20     o20  s20  b20  en  enb  aen  vdda  vddl  0  welstep_testpath
+x02     o02  s02  b02  en  enb  aen  0  vdda  vddl  0  welstep_testpath
+x10     o10  s10  b10  en  enb  aen  0  vdda  vddl  0  welstep_testpath
+x20     o20  s20  b20  en  enb  aen  0  vdda  vddl  0  welstep_testpath
 cb02    b02  0    100p
 cb10    b10  0    100p
 cb20    b20  0    100p

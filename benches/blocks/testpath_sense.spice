@@ -37,8 +37,8 @@ rclose  iclose 0       50meg
 cclose  iclose 0       20p
 
 * ------------------------------------------------------------------ dut ---
-xopen   iopen   sopen   bopen   en  enb  aoff  vdda  vddl  0  welstep_testpath
-xclose  iclose  sclose  bclose  en  enb  aon   vdda  vddl  0  welstep_testpath
+xopen   iopen   sopen   bopen   en  enb  aoff  0  vdda  vddl  0  welstep_testpath
+xclose  iclose  sclose  bclose  en  enb  aon   0  vdda  vddl  0  welstep_testpath
 
 * ----------------------------------------------------------- tester bus ---
 cbopen  bopen   0  100p
