@@ -9,6 +9,7 @@ module welstep_reset_tb;
   localparam time PERIOD  = 2000;   // ns, 500 kHz
   localparam time POWERED = 1;      // ns, inputs take their levels
   localparam int  CHIPS   = 6;
+  localparam int  STEADY  = 6;
 
   // ---------------------------------------------------------- input sets ---
   // Each chip powers up with its own inputs while RST_N is low. A stopped
@@ -34,6 +35,27 @@ module welstep_reset_tb;
   int    unknown = 0;
   string moment;
   event  sample;
+
+  // -------------------------------------------------------------- counting ---
+  task automatic count(input logic [11:0] bits, input int width, input string chip,
+                       input string when, input string name);
+    for (int bit_index = 0; bit_index < width; bit_index++) begin
+      checks++;
+      if ($isunknown(bits[bit_index])) begin
+        unknown++;
+        $display("UNKNOWN at %0d ns, %s, %s: %s[%0d]", $time, chip, when, name, bit_index);
+      end
+    end
+  endtask
+
+  task automatic count_real(input real value, input string chip, input string when,
+                            input string name);
+    checks++;
+    if (value != value) begin
+      unknown++;
+      $display("UNKNOWN at %0d ns, %s, %s: %s is NaN", $time, chip, when, name);
+    end
+  endtask
 
   // ---------------------------------------------------------------- chips ---
   for (genvar chip = 0; chip < CHIPS; chip++) begin : chips
@@ -66,35 +88,160 @@ module welstep_reset_tb;
     end
 
     // Each output bit, the model's driver latches and its two currents
-    task automatic count(input logic [11:0] bits, input int width, input string name);
-      for (int bit_index = 0; bit_index < width; bit_index++) begin
-        checks++;
-        if ($isunknown(bits[bit_index])) begin
-          unknown++;
-          $display("UNKNOWN at %0d ns, chip %0d, %s: %s[%0d]", $time, chip, moment, name, bit_index);
-        end
-      end
-    endtask
-
-    task automatic count_real(input real value, input string name);
-      checks++;
-      if (value != value) begin
-        unknown++;
-        $display("UNKNOWN at %0d ns, chip %0d, %s: %s is NaN", $time, chip, moment, name);
-      end
-    endtask
-
     always @(sample) begin
-      count(d, 12, "d");
-      count(le, 1, "le");
-      count(sdo, 1, "sdo");
-      count(done, 1, "done");
-      count(atb_en, 1, "atb_en");
-      count(comp, 1, "comp");
-      count(model.latched, 12, "driver latch");
-      count_real(i_iout, "i_iout");
-      count_real(v_sense, "v_sense");
+      string name;
+      name = $sformatf("chip %0d", chip);
+      count(d, 12, name, moment, "d");
+      count(le, 1, name, moment, "le");
+      count(sdo, 1, name, moment, "sdo");
+      count(done, 1, name, moment, "done");
+      count(atb_en, 1, name, moment, "atb_en");
+      count(comp, 1, name, moment, "comp");
+      count(model.latched, 12, name, moment, "driver latch");
+      count_real(i_iout, name, moment, "i_iout");
+      count_real(v_sense, name, moment, "v_sense");
     end
+  end
+
+  // ------------------------------------------------------- steady chips ---
+  // Every input holds its level from time 0 and the clock never runs, as a
+  // chip testbench sets them in normal mode. Each way of setting a level at
+  // time 0 gives the RTL's clears a different start, so each gets two chips,
+  // TEST low and TEST high. The stopped clock and START take both levels.
+  localparam int  INITIALISER   = 0;
+  localparam int  INITIAL_BLOCK = 1;
+  localparam int  CONTINUOUS    = 2;
+  localparam time LOAD_WIDTH    = 500;   // ns
+
+  string settings [3] = '{"initialiser", "initial block", "continuous assignment"};
+
+  string steady_moment;
+  event  steady_sample;
+  event  release_reset;
+  event  first_load;
+  logic  steady_finished = 1'b0;
+
+  for (genvar chip = 0; chip < STEADY; chip++) begin : steady
+    localparam int   SETTING = chip / 2;
+    localparam logic TESTING = chip % 2;
+    localparam logic STOPPED = (SETTING % 2) ^ TESTING;
+
+    if (SETTING == INITIALISER) begin : inputs
+      logic       clk   = STOPPED;
+      logic       rst_n = 1'b0;
+      logic       test  = TESTING;
+      logic       start = STOPPED;
+      logic       load  = 1'b0;
+      logic [7:0] code  = 8'd100;
+
+      always @(release_reset)
+        rst_n = 1'b1;
+
+      always @(first_load) begin
+        load = 1'b1;
+        #(LOAD_WIDTH) load = 1'b0;
+      end
+    end else if (SETTING == INITIAL_BLOCK) begin : inputs
+      logic       clk;
+      logic       rst_n;
+      logic       test;
+      logic       start;
+      logic       load;
+      logic [7:0] code;
+
+      initial begin
+        clk   = STOPPED;
+        rst_n = 1'b0;
+        test  = TESTING;
+        start = STOPPED;
+        load  = 1'b0;
+        code  = 8'd100;
+      end
+
+      always @(release_reset)
+        rst_n = 1'b1;
+
+      always @(first_load) begin
+        load = 1'b1;
+        #(LOAD_WIDTH) load = 1'b0;
+      end
+    end else if (SETTING == CONTINUOUS) begin : inputs
+      // Two-state variables hold 0 from time 0 without any assignment
+      bit         released;
+      bit         loading;
+      wire        clk   = STOPPED;
+      wire        rst_n = released;
+      wire        test  = TESTING;
+      wire        start = STOPPED;
+      wire        load  = loading;
+      wire  [7:0] code  = 8'd100;
+
+      always @(release_reset)
+        released = 1'b1;
+
+      always @(first_load) begin
+        loading = 1'b1;
+        #(LOAD_WIDTH) loading = 1'b0;
+      end
+    end
+
+    logic [11:0] d;
+    logic        le;
+    logic        sdo;
+    logic        done;
+    logic        atb_en;
+    logic        comp;
+    real         i_iout;
+    real         v_sense;
+    real         v_atb;
+
+    welstep_ctrl ctrl (
+      .clk(inputs.clk), .rst_n(inputs.rst_n), .test(inputs.test), .start(inputs.start),
+      .load(inputs.load), .code(inputs.code), .comp(comp), .d(d), .le(le), .sdo(sdo),
+      .done(done), .atb_en(atb_en)
+    );
+
+    welstep_model model (
+      .v_vdda(3.3), .v_vddl(1.2), .i_iref(10.0e-6), .v_iout(1.0), .v_vthr(1.0),
+      .trim(4'd0), .test(inputs.test), .atb_en(atb_en), .d(d), .le(le),
+      .i_iout(i_iout), .v_sense(v_sense), .v_atb(v_atb), .comp(comp)
+    );
+
+    always @(steady_sample) begin
+      string name;
+      name = $sformatf("%s, TEST %0d", settings[SETTING], TESTING);
+      count(d, 12, name, steady_moment, "d");
+      count(le, 1, name, steady_moment, "le");
+      count(sdo, 1, name, steady_moment, "sdo");
+      count(done, 1, name, steady_moment, "done");
+      count(atb_en, 1, name, steady_moment, "atb_en");
+      count(comp, 1, name, steady_moment, "comp");
+      count(model.latched, 12, name, steady_moment, "driver latch");
+      count_real(i_iout, name, steady_moment, "i_iout");
+      count_real(v_sense, name, steady_moment, "v_sense");
+    end
+  end
+
+  task automatic check_steady(input string name);
+    steady_moment = name;
+    -> steady_sample;
+    #(1);
+  endtask
+
+  initial begin
+    #(PERIOD);
+    check_steady("RST_N low from time 0 for a period");
+    -> release_reset;
+    #(1);
+    check_steady("RST_N just released");
+    #(PERIOD);
+    check_steady("a period after release");
+    -> first_load;
+    #(LOAD_WIDTH / 2);
+    check_steady("LOAD high for the first load");
+    #(LOAD_WIDTH);
+    check_steady("after the first load");
+    steady_finished = 1'b1;
   end
 
   // ------------------------------------------------------------ sequence ---
@@ -152,6 +299,7 @@ module welstep_reset_tb;
       check_at($sformatf("%0d quarter periods after the second release", quarter + 1));
     end
 
+    wait (steady_finished);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown);
     $finish;
