@@ -19,13 +19,16 @@ module welstep_ctrl (
   output logic        atb_en
 );
 
+  logic       reset_n;
   logic       clear_n;
+  logic       searching;
   logic       clk_n;
   logic       start_meta;
   logic       start_sync;
   logic       start_last;
   logic       start_rise;
   logic       busy;
+  logic       finished;
   logic       pulse_en;
   logic [3:0] step;
   logic [2:0] position;
@@ -40,12 +43,24 @@ module welstep_ctrl (
   logic       loaded_clear_n;
   logic       hold;
 
+  // ---------------------------------------------------------------- clears ---
+  // The clears are formed in always_comb, which runs once at time 0 after
+  // every other process has started. A RST_N held low from time 0 then still
+  // gives the flip-flops the falling edge that clears them, as the cells'
+  // level-sensitive clears do in the gate netlist.
+  always_comb reset_n = rst_n;
+
   // TEST low clears the search at once, so a stopped clock cannot hold it
-  assign clear_n = rst_n & test;
+  always_comb clear_n = rst_n & test;
+
+  // Every output takes search state through an AND with TEST. TEST low
+  // clears that state anyway, but no output of normal mode then waits on
+  // the clear in a simulation.
+  assign searching = busy & test;
 
   // ---------------------------------------------------------- start sync ---
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       start_meta <= 1'b0;
       start_sync <= 1'b0;
       start_last <= 1'b0;
@@ -68,24 +83,24 @@ module welstep_ctrl (
 
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
-      busy <= 1'b0;
-      done <= 1'b0;
-      step <= 4'd0;
-      sar  <= 8'd0;
+      busy     <= 1'b0;
+      finished <= 1'b0;
+      step     <= 4'd0;
+      sar      <= 8'd0;
     end else if (!busy) begin
       if (start_go) begin
-        busy <= 1'b1;
-        done <= 1'b0;
-        step <= 4'd0;
-        sar  <= 8'h80;
+        busy     <= 1'b1;
+        finished <= 1'b0;
+        step     <= 4'd0;
+        sar      <= 8'h80;
       end
     end else begin
       step <= step + 4'd1;
       if (!step[3])
         sar <= sar_next;
       if (step == 4'd15) begin
-        busy <= 1'b0;
-        done <= 1'b1;
+        busy     <= 1'b0;
+        finished <= 1'b1;
       end
     end
 
@@ -94,15 +109,15 @@ module welstep_ctrl (
   // high with code 0 on d until LOAD rises, so le never falls where d
   // changes. armed is cleared one edge after the ninth pulse, not at DONE,
   // so that it never switches in the same step as busy.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
       armed <= 1'b1;
     else if (start_go)
       armed <= 1'b1;
-    else if (busy && step == 4'd8)
+    else if (searching && step == 4'd8)
       armed <= 1'b0;
 
-  assign loaded_clear_n = rst_n & ~busy;
+  always_comb loaded_clear_n = rst_n & ~searching;
 
   always_ff @(posedge load or negedge loaded_clear_n)
     if (!loaded_clear_n)
@@ -126,10 +141,14 @@ module welstep_ctrl (
     else
       pulse_en <= busy ? ~step[3] : start_rise;
 
-  assign le = (clk & pulse_en) | (~busy & (hold | load));
+  // le is formed in one procedural step from TEST itself. Icarus settles a
+  // continuous assignment gate by gate, and searching follows TEST a delta
+  // later, so either gave a TEST edge inside a pulse a zero-width fall of le
+  // while d moved to code 0.
+  always_comb le = (clk & pulse_en & test) | (~(busy & test) & (hold | load));
 
   // ------------------------------------------------------------- decoder ---
-  assign shown = busy ? sar : (hold ? 8'd0 : code);
+  assign shown = searching ? sar : (hold ? 8'd0 : code);
 
   assign d[4:0] = shown[4:0];
 
@@ -137,7 +156,8 @@ module welstep_ctrl (
     assign d[5 + segment] = shown[7:5] > 3'(segment);
 
   // ------------------------------------------------------------- outputs ---
-  assign sdo    = busy & step[3] & sar[position];
+  assign sdo    = searching & step[3] & sar[position];
+  assign done   = finished & test;
   assign atb_en = test & ~busy;
 
 endmodule
