@@ -148,7 +148,7 @@ module welstep_model #(
   real array_current;
   real path_current;
 
-  always @(draws or steered or trim or test or i_iref or v_vdda or v_iout) begin
+  always @(draws or steered or trim or test or atb_en or i_iref or v_vdda or v_iout) begin
     unit = UNIT_CURRENT * reference_share * (i_iref / REFERENCE_CURRENT)
            / (1.0 + TRIM_GAIN * $signed(trim));
 
