@@ -15,7 +15,9 @@ cd $root
 
 set testbench tests/ctrl/welstep_logic_tb.sv
 set reset     tests/ctrl/welstep_reset_tb.sv
+set chip      tests/ctrl/welstep_chip_tb.sv
 set model     model/welstep_model.sv
+set view      model/welstep.sv
 set rtl       rtl/welstep_ctrl.sv
 
 # ---------------------------------------------------------------- compile ---
@@ -41,18 +43,9 @@ proc simulate {name image names marker} {
     if {[catch {exec vvp -n $image > $log 2>@1} message]} {
         error "vvp failed on $name, see $log: $message"
     }
-    set counts [welstep::read_summary $log $names]
+    set counts [welstep::read_testbench $log $names $marker]
 
-    set channel [open $log r]
-    set lines [regexp -all -inline -line "^$marker at .*$" [read $channel]]
-    close $channel
-    set count [dict get $counts [lindex $names end]]
-    if {[llength $lines] != $count} {
-        error "$name counts $count but printed [llength $lines] lines of $marker"
-    }
-    if {[dict get $counts checks] == 0} {
-        error "$name made no check"
-    }
+    set lines [welstep::marked_lines $log $marker]
     foreach line [lrange $lines 0 19] {
         puts "$name: $line"
     }
@@ -69,18 +62,26 @@ set logic [simulate logic_rtl $image {checks failures} FAIL]
 set image [compile reset_rtl welstep_reset_tb [list $reset $model $rtl] -Wall]
 set reset_rtl [simulate reset_rtl $image {checks unknown_outputs} UNKNOWN]
 
+set image [compile chip_rtl welstep_chip_tb [list $chip $view $model $rtl] -Wall]
+set chip_rtl [simulate chip_rtl $image {chip_checks chip_failures} FAIL]
+
 # The netlist and its cell copies come from make. The testbench comes first,
 # so the netlist takes its timescale.
 if {![info exists ::env(PDK_ROOT)]} {
     error "PDK_ROOT is not set, so the kit's flip-flop primitives can't be found"
 }
 set primitives $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
-set gates [list $reset $model build/ctrl/welstep_ctrl.v build/ctrl/sg13g2_functional.v $primitives]
-set image [compile reset_gates welstep_reset_tb $gates -Wno-timescale]
+set netlist [list build/ctrl/welstep_ctrl.v build/ctrl/sg13g2_functional.v $primitives]
+set image [compile reset_gates welstep_reset_tb [list $reset $model {*}$netlist] -Wno-timescale]
 set reset_gates [simulate reset_gates $image {checks unknown_outputs} UNKNOWN]
+
+set image [compile chip_gates welstep_chip_tb [list $chip $view $model {*}$netlist] -Wno-timescale]
+set chip_gates [simulate chip_gates $image {chip_checks chip_failures} FAIL]
 
 # ---------------------------------------------------------------- figures ---
 puts "failures = [dict get $logic failures]"
 puts "checks = [dict get $logic checks]"
 puts "unknown_outputs = [expr {[dict get $reset_rtl unknown_outputs] + [dict get $reset_gates unknown_outputs]}]"
 puts "reset_checks = [expr {[dict get $reset_rtl checks] + [dict get $reset_gates checks]}]"
+puts "chip_failures = [expr {[dict get $chip_rtl chip_failures] + [dict get $chip_gates chip_failures]}]"
+puts "chip_checks = [expr {[dict get $chip_rtl chip_checks] + [dict get $chip_gates chip_checks]}]"

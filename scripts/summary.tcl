@@ -35,3 +35,30 @@ proc welstep::read_summary {path names} {
     close $channel
     welstep::summary $text $names
 }
+
+# Lines of a testbench's output that begin with "MARKER at"
+proc welstep::marked_lines {path marker} {
+    if {![file readable $path]} {
+        error "no testbench output at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp -all -inline -line "^$marker at .*$" $text
+}
+
+# Reads the summary as read_summary does. The first name counts the checks,
+# which must not be 0, and the last counts the lines that begin with
+# MARKER, which must agree with it.
+proc welstep::read_testbench {path names marker} {
+    set counts [welstep::read_summary $path $names]
+    set lines [welstep::marked_lines $path $marker]
+    set count [dict get $counts [lindex $names end]]
+    if {[llength $lines] != $count} {
+        error "[file tail $path] counts $count but printed [llength $lines] lines of $marker"
+    }
+    if {[dict get $counts [lindex $names 0]] == 0} {
+        error "[file tail $path] made no check"
+    }
+    return $counts
+}

@@ -55,6 +55,39 @@ test broken-6 {a missing output file fails} -body {
     summary_case no_such_summary.txt failures
 } -returnCodes error -match glob -result {no testbench output at *no_such_summary.txt}
 
+# ------------------------------------------------------- testbench output ---
+test testbench-1 {chip testbench counts with its one failure line} -body {
+    welstep::read_testbench [file join $cases chip_summary_ok.txt] {chip_checks chip_failures} FAIL
+} -result {chip_checks 31 chip_failures 1}
+
+test testbench-2 {reset test counts its unknown lines} -body {
+    welstep::read_testbench [file join $cases reset_summary_ok.txt] {checks unknown_outputs} UNKNOWN
+} -result {checks 6882 unknown_outputs 1}
+
+test testbench-3 {the failure lines are returned in order} -body {
+    llength [welstep::marked_lines [file join $cases chip_summary_uncounted.txt] FAIL]
+} -result 2
+
+test testbench-4 {more failure lines than the count fails} -body {
+    welstep::read_testbench [file join $cases chip_summary_uncounted.txt] {chip_checks chip_failures} FAIL
+} -returnCodes error -result {chip_summary_uncounted.txt counts 1 but printed 2 lines of FAIL}
+
+test testbench-5 {a testbench that made no check fails} -body {
+    welstep::read_testbench [file join $cases chip_summary_no_checks.txt] {chip_checks chip_failures} FAIL
+} -returnCodes error -result {chip_summary_no_checks.txt made no check}
+
+test testbench-6 {the wrong marker finds no line and fails} -body {
+    welstep::read_testbench [file join $cases chip_summary_ok.txt] {chip_checks chip_failures} UNKNOWN
+} -returnCodes error -result {chip_summary_ok.txt counts 1 but printed 0 lines of UNKNOWN}
+
+test testbench-7 {a run cut off before its summary fails} -body {
+    welstep::read_testbench [file join $cases logic_summary_missing.txt] {checks failures} FAIL
+} -returnCodes error -result {no summary line for failures}
+
+test testbench-8 {a missing output file fails} -body {
+    welstep::read_testbench [file join $cases no_such_chip.txt] {chip_checks chip_failures} FAIL
+} -returnCodes error -match glob -result {no testbench output at *no_such_chip.txt}
+
 # ----------------------------------------------------------------- bench ---
 # A copy of the bench with no testbench sources beside it must stop
 test bench-1 {the bench fails with its sources missing} -setup {
