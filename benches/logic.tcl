@@ -1,5 +1,5 @@
 # ============================================================================
-# logic.tcl   Logic testbench and reset test in Icarus
+# logic.tcl   Logic, reset and chip testbenches in Icarus
 # ============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]

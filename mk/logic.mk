@@ -1,9 +1,9 @@
 # ============================================================================
-# logic.mk   Logic testbench and reset test by hand
+# logic.mk   Logic, reset and chip testbenches by hand
 # ============================================================================
 
 .PHONY: logic
 
-# The reset test also runs on the gate netlist
+# The reset and chip testbenches also run on the gate netlist
 logic: ctrl
 	tclsh benches/logic.tcl
