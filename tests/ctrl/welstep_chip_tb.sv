@@ -181,7 +181,7 @@ module welstep_chip_tb;
   end
 
   // ------------------------------------------------------------------ run ---
-  int  values [6] = '{1, 31, 32, 128, 254, 255};
+  int  ramp_codes [6] = '{1, 31, 32, 128, 254, 255};
   real sensed_low;
   real sensed_high;
   real per_code;
@@ -204,8 +204,8 @@ module welstep_chip_tb;
     ramp(100);
 
     case_name = "normal-mode ramps";
-    foreach (values[index])
-      ramp(values[index]);
+    foreach (ramp_codes[index])
+      ramp(ramp_codes[index]);
     check(done === 1'b0 && sdo === 1'b0, "DONE and SDO low after the loads");
 
     // Test mode: IOUT keeps only its capacitor, and the tester reads ATB at
