@@ -23,7 +23,16 @@ ttrwcs   tt   3.3       1.2       25 C         wcs        Sense resistor high, t
 ttrbcs   tt   3.3       1.2       25 C         bcs        Sense resistor low, tt devices
 ffrwcs   ff   3.0       1.08      -40 C        wcs        Sense resistor high, fast devices
 ssrbcs   ss   3.0       1.08      -40 C        bcs        Sense resistor low, slow devices
+sfhot    sf   3.0       1.08      85 C         typ        Comparator pair headroom (S6)
+sfcold   sf   3.6       1.08      -40 C        typ        Skewed devices, cold
+fshot    fs   3.0       1.08      85 C         typ        Skewed devices, hot
+fscold   fs   3.6       1.08      -40 C        typ        Skewed devices, cold
 =======  ===  ========  ========  ===========  =========  ===============================
+
+The kit's skewed MOS corners are mos_sf (slow NMOS, fast PMOS) and mos_fs
+(fast NMOS, slow PMOS). They are taken with typical resistors and
+capacitors, because they are run on the comparator alone, which contains no
+kit resistor.
 
 Every run was made on the netlisted schematics, with no mismatch, by
 ``tclsh scripts/run_block.tcl DECK CORNER``. The analog core's compliance deck
@@ -91,6 +100,41 @@ out with SENSE 2.3 V (mV)               low                                     
 Return from SENSE 0 V (ns)                                                       161     172
 ======================================  =======  ======  ======  ======  ======  ======  ======
 
+The comparator's four benches (comp_dc, comp_delay, comp_overrange and
+comp_supply) were also run at the four skewed crossings. The block is biased
+by its bench stand-in of 5 uA, SENSE is fed through 8 kOhm and VTHR through
+1 kOhm, and out drives one sg13g2_inv_1. The offset and headroom figures are
+the worst over common modes of 0.5, 1.0, 1.5 and 1.6 V, and the pair's
+headroom is smallest at 0.5 V at every crossing. The figures are listed in
+the following table.
+
+=====================================  ==============  =======  ======  ======  ======  ======
+Figure                                 Bench           Limit    sfhot   sfcold  fshot   fscold
+=====================================  ==============  =======  ======  ======  ======  ======
+Systematic offset (mV)                 comp_dc         1        0.269   0.106   0.015   0.082
+Output swing at 1 mV either side (%)   comp_dc                  100     100     100     100
+Pair VGS - VTH (mV)                    comp_dc         100      20      39      21      41
+Tail saturation voltage (mV)           comp_dc         150      140     98      141     99
+Pair VDS above saturation (mV)         comp_dc         above 0  9.7     208     112     312
+Tail VDS above saturation (mV)         comp_dc         above 0  648     1150    596     1097
+ibias pin voltage (V)                  comp_dc                  0.93    0.97    0.88    0.92
+Delay, out rising, CM 0.5 V (ns)       comp_delay      400      25      20      26      22
+Delay, out rising, CM 1.6 V (ns)       comp_delay      400      59      47      68      54
+Delay, out falling, CM 0.5 V (ns)      comp_delay      400      203     165     209     165
+Delay, out falling, CM 1.6 V (ns)      comp_delay      400      211     166     209     166
+Supply current enabled (uA)            comp_supply              17.1    17.4    17.1    17.4
+VDDL current enabled (nA)              comp_supply              0.39    0.01    2.1     0.05
+Supply current disabled (nA)           comp_supply     10       0.48    0.09    0.34    0.12
+out while disabled (mV)                comp_supply     low      0.0     0.0     0.0     0.0
+Wake-up after en rises (ns)            comp_supply              251     247     260     265
+out with SENSE 2.3 V, VTHR 0.5 V (mV)  comp_overrange  low      0.0     0.0     0.0     0.0
+out with SENSE 0 V, VTHR 0.5 V (mV)    comp_overrange  high     1080    1080    1080    1080
+Recovery from SENSE 2.3 V (ns)         comp_overrange           17      10      10      10
+Recovery from SENSE 0 V (ns)           comp_overrange           204     167     214     164
+=====================================  ==============  =======  ======  ======  ======  ======
+
+Each of these 16 runs took 1.1 to 3.9 CPU seconds.
+
 3. Findings
 ===========
 
@@ -99,6 +143,17 @@ figures are the fight ratio of 3.57 at the cross corner, against a sizing
 margin of 3, and the comparator's falling delay of 218 ns at sshot, which
 still leaves most of the 2 us period. The compliance stretch to 2.4 V is
 missed at the hot corners, as it is at the sign-off corners.
+
+The comparator's thinnest margin is at sfhot with a common mode of 0.5 V,
+where the input pair keeps only 9.7 mV above saturation. Slow NMOS raise the
+mirror load's gate voltage, which sets the pair's drain, while fast PMOS
+lower the pair's own gate-source voltage. The first stage loses gain there,
+so the offset at that common mode rises to 0.27 mV from under 0.01 mV at the
+others. The output still swings fully for 1 mV either side, and the falling
+decision at that common mode shows a single clean edge of out. A lower
+threshold or a further loss of headroom at this pairing would put the pair
+into triode. No sign-off corner pairs skewed devices, so the case is listed
+here.
 
 With the sense resistor at bcs and devices at tt or ss, SENSE at code 208 is
 1.486 to 1.499 V, so a threshold of 1.5 V maps to codes 209 and 210. The

@@ -19,6 +19,10 @@ set welstep::block_corners {
     ttrbcs {tt res_bcs cap_typ 3.3 1.2  25}
     ffrwcs {ff res_wcs cap_typ 3.0 1.08 -40}
     ssrbcs {ss res_bcs cap_typ 3.0 1.08 -40}
+    sfhot  {sf res_typ cap_typ 3.0 1.08 85}
+    sfcold {sf res_typ cap_typ 3.6 1.08 -40}
+    fshot  {fs res_typ cap_typ 3.0 1.08 85}
+    fscold {fs res_typ cap_typ 3.6 1.08 -40}
 }
 
 proc welstep::block_deck {body corner seed root} {

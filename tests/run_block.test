@@ -7,6 +7,12 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts run_block.tcl]
+
+# The kit's own libraries, read before the decks' root is replaced
+set kit_models {}
+if {[info exists ::env(PDK_ROOT)]} {
+    set kit_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+}
 set ::env(PDK_ROOT) /kit
 
 set body "Title line\n.lib cornerMOShv.lib mos_tt\n.include \$ROOT/build/cell.spice\nvdd vdd 0 {vdd}\n.end"
@@ -49,5 +55,36 @@ test block-6 {a deck of the analog core gets the leaf netlists} -body {
 test block-7 {a block deck gets no core netlists} -body {
     lsearch -all -inline [split [welstep::block_deck $body tt 0 /project] \n] {.include*}
 } -result {{.include /project/build/cell.spice}}
+
+test block-8 {a skewed crossing takes the kit's sf models with typical passives} -body {
+    lrange [split [welstep::block_deck $body sfhot 0 /project] \n] 1 7
+} -result {{.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_sf} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_sf} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ} {.option num_threads=1 seed=1} {.temp 85} {.param vdd=3.0 vddl=1.08}}
+
+test block-9 {the cold fs crossing runs at the highest VDDA} -body {
+    lrange [split [welstep::block_deck $body fscold 0 /project] \n] 1 7
+} -result {{.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_fs} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_fs} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ} {.option num_threads=1 seed=1} {.temp -40} {.param vdd=3.6 vddl=1.08}}
+
+# A corner that the kit lacks would only show as an ngspice error in a run
+test block-10 {every corner names sections that the kit's libraries hold} -body {
+    if {$kit_models eq ""} {
+        error "PDK_ROOT is not set, so the kit's libraries can't be read"
+    }
+    set missing {}
+    dict for {corner settings} $welstep::block_corners {
+        lassign $settings process resistor capacitor
+        foreach {library section} [list \
+                cornerMOSlv.lib mos_$process cornerMOSlv.lib mos_${process}_mismatch \
+                cornerMOShv.lib mos_$process cornerMOShv.lib mos_${process}_mismatch \
+                cornerRES.lib $resistor cornerCAP.lib $capacitor] {
+            set channel [open [file join $kit_models $library] r]
+            set text [read $channel]
+            close $channel
+            if {![regexp -line -nocase "^\\.lib\\s+$section\\s*\$" $text]} {
+                lappend missing "$corner: $section in $library"
+            }
+        }
+    }
+    set missing
+} -result {}
 
 cleanupTests
