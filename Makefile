@@ -12,7 +12,7 @@ ARRAY    := signoff/welstep_array.toml
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists sim blocks check test signoff pending clean
+.PHONY: all netlists sim blocks noise check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists ctrl
@@ -48,6 +48,12 @@ blocks: netlists
 	for deck in benches/blocks/*.spice; do \
 	    tclsh scripts/run_block.tcl $$deck $(CORNER) || exit 1; \
 	done
+
+# Output current noise at tt, outside sign-off. The resistor deck shows
+# first that the kit's rppd makes noise in .noise.
+noise: netlists
+	tclsh scripts/run_block.tcl benches/noise/rppd_noise.spice tt
+	tclsh scripts/run_block.tcl benches/noise/core_noise.spice tt
 
 # ------------------------------------------------------------------ tests ---
 test: all $(BUILD)/ctrl/welstep_ctrl_tb.vvp
