@@ -2,6 +2,7 @@
 # Makefile   Welstep netlists, logic, tests and sign-off
 # ============================================================================
 
+PDK_ROOT ?= /opt/pdk
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := welstep_unit welstep_shift welstep_ref welstep_driver welstep_testpath welstep_comp
@@ -10,6 +11,7 @@ SYMBOLS  := $(wildcard xschem/*.sym)
 CONFIG   := signoff/welstep.toml
 ARRAY    := signoff/welstep_array.toml
 
+export PDK_ROOT
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists sim blocks noise check test signoff pending clean
