@@ -14,8 +14,8 @@ vdda  vdda  0  {vdd}
 vddl  vddl  0  {vddl}
 
 * -------------------------------------------------------------- reference ---
-* Bench sink of 10 uA with 1 GOhm of output resistance. It is the noise
-* input, so the figures leave out the bench's own noise.
+* Bench sink of 10 uA with 1 GOhm of output resistance. The ideal source
+* is noiseless, so a real bench adds its own noise times iref_gain.
 ibench iref  0  dc 10u  ac 1
 rbench iref  0  1g
 
