@@ -147,13 +147,13 @@ missed at the hot corners, as it is at the sign-off corners.
 The comparator's thinnest margin is at sfhot with a common mode of 0.5 V,
 where the input pair keeps only 9.7 mV above saturation. Slow NMOS raise the
 mirror load's gate voltage, which sets the pair's drain, while fast PMOS
-lower the pair's own gate-source voltage. The first stage loses gain there,
-so the offset at that common mode rises to 0.27 mV from under 0.01 mV at the
-others. The output still swings fully for 1 mV either side, and the falling
-decision at that common mode shows a single clean edge of out. A lower
-threshold or a further loss of headroom at this pairing would put the pair
-into triode. No sign-off corner pairs skewed devices, so the case is listed
-here.
+lower the pair's own gate-source voltage. Near triode the pair's output
+resistance falls, and the offset at that common mode rises to 0.27 mV from
+under 0.01 mV at the others. The output still swings fully for 1 mV either
+side, and the falling decision at that common mode shows a single clean edge
+of out. A lower threshold or a further loss of headroom at this pairing would
+put the pair into triode. No sign-off corner pairs skewed devices, so the
+case is listed here.
 
 With the sense resistor at bcs and devices at tt or ss, SENSE at code 208 is
 1.486 to 1.499 V, so a threshold of 1.5 V maps to codes 209 and 210. The
