@@ -135,10 +135,33 @@ Recovery from SENSE 0 V (ns)           comp_overrange           204     167     
 
 Each of these 16 runs took 1.1 to 3.9 CPU seconds.
 
+The VDDL-present detector is run by benches/blocks/detect.spice, which
+ramps VDDL to 1.32 V in 100 us and back with its outputs loaded as in the
+core. Its figures are listed in the following table.
+
+====================================  ======  ======  ======  ======  ======  ======  ======
+Figure                                Limit   tt      slow    fast    cross   ffhot   sshot
+====================================  ======  ======  ======  ======  ======  ======  ======
+VDDL where the override releases (V)  < 1.08  0.709   0.777   0.631   0.799   0.603   0.692
+VDDL where it asserts again (V)               0.599   0.686   0.506   0.704   0.481   0.560
+Hysteresis (mV)                               110     91      126     95      122     132
+VDDA current with VDDL up (nA)        < 1000  254     236     273     358     184     157
+VDDA current with VDDL at 0 (nA)              0.004   0.004   0.034   0.004   0.027   0.005
+====================================  ======  ======  ======  ======  ======  ======  ======
+
+The power-up deck benches/power_up.spice was run once with VDDL rising over
+1 ms in place of 10 us, at the slow corner (ss, -40 C, VDDA 3.0 V, VDDL
+1.08 V), by ``signoff sim signoff/welstep.toml power_up --corner slow --at
+ramp=1m`` on the schematic. The override released at VDDL = 0.767 V, where
+VDDA drew 302 uA for a moment (34 uA beyond the 268 uA with VDDL absent),
+and IOUT moved by 0.003 uA at most during the ramp. Averaged over 1 us, IOUT
+stayed within 0.029 LSB from the VDDA ramp to the first load, the same as
+with the 10 us ramp. The run took 154 CPU seconds.
+
 3. Findings
 ===========
 
-No block stopped working and no row was missed at a crossing. The weakest
+No block stopped working and no row was missed at a crossing. The VDDL-present detector releases 0.28 V or more below the lowest VDDL, at the cross corner, and draws 0.36 uA at most. The weakest
 figures are the fight ratio of 3.57 at the cross corner, against a sizing
 margin of 3, and the comparator's falling delay of 218 ns at sshot, which
 still leaves most of the 2 us period. The compliance stretch to 2.4 V is
