@@ -319,3 +319,44 @@ bench as committed, with IOUT on a divider of VDDA, stops on the signed-off
 circuit with 'timestep too small' at node iref 4.6 us into the VDDL ramp,
 where the floating shifters switch and VDDA drew up to 1.0 mA in the first
 version.
+
+31. Test path closed while VDDA passed 1.0 to 1.5 V
+===================================================
+
+With the VDDL-present detector in place, the power_up bench at tt still saw
+IOUT sink 96.5 uA while VDDA rose from 1.0 to 1.56 V. The detector's
+pull-up carries nanoamperes below 1.5 V of VDDA, so its sense node lagged
+the ramp and the override stayed off while the TEST shifter came up with
+its PMOS T-switches closed. A 100 fF MIM capacitor from the sense node to
+VDDA now lifts it with the ramp, and the override holds from about 0.6 V of
+VDDA on.
+
+32. Both switches of a driver on below 0.65 V of VDDA
+=====================================================
+
+At the fast corner, with IOUT held equal to VDDA early in the ramp, IOUT
+sank up to 30 uA for 0.2 us at VDDA = 0.55 to 0.65 V, and with IOUT on a
+divider of VDDA it sourced 0.8 uA there. Before a shifter's latch resolves,
+both of its internal nodes are low, so both of its buffered outputs follow
+VDDA. The driver's gate logic then pulled both switch gates low, and the
+output and dump switches conducted together, before the detector's override
+could act. A PMOS from VDDA to the output switch's gate, gated by the
+detector's present output, which sits at VSS from the first millivolts of
+VDDA, now holds the output switch off until VDDL is present. It is twice as
+wide as the gate's pull-down, so it wins while the shifter is unresolved.
+The bench holds IOUT on a divider of VDDA, 1.0 V at the corner's supply,
+because above VDDA the switches' drain junctions conduct whatever their
+gates do (section 3 of the datasheet gives the limit).
+
+33. Power-up row read the switch gates' displacement current
+============================================================
+
+Once the output switches were held off, the largest IOUT current before the
+first load was 0.65 to 0.71 uA at the three corners, for about 50 ns near
+0.78 V of VDDA. It is the displacement current of the T-switch gates, whose
+level shifter resolves there and couples about 35 fC into IOUT through the
+large PMOS T-switch. No current flows on, and 35 fC moves a 20 pF load by
+1.8 mV. The power_up row now reads the largest IOUT current averaged over
+1 us windows (0.025 to 0.029 LSB), and the bench prints the peak beside it.
+The same bench had stopped on the signed-off circuit with 'timestep too
+small' at 200 ns of largest step, so it now runs at 100 ns.
