@@ -156,7 +156,7 @@ ramp=1m`` on the schematic. The override released at VDDL = 0.767 V, where
 VDDA drew 302 uA for a moment (34 uA beyond the 268 uA with VDDL absent),
 and IOUT moved by 0.003 uA at most during the ramp. Averaged over 1 us, IOUT
 stayed within 0.029 LSB from the VDDA ramp to the first load, the same as
-with the 10 us ramp. The run took 154 CPU seconds.
+with the 10 us ramp. The run took 295 CPU seconds.
 
 3. Findings
 ===========

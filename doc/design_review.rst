@@ -4,9 +4,12 @@ Welstep design review
 
 Before design work, readers who had only the specification and the plan
 worked concrete cases through it, and the plan was fixed. A second
-reading of the plan added S1. The first whole circuit was then read as
+reading of the plan added P1. The first whole circuit was then read as
 netlists, benches and waveforms, which added V1 to V7, and the plan revised
-from them was read once more, which added W1 to W5. Each row gives the
+from them was read once more, which added W1 to W5. The signed-off
+design, with its drawn array, was read as netlists, benches, layout script
+and extraction, which added S1 to S9, and the plan for the modes that follow
+was read against it, which added M1 to M5. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Status says whether that test or run exists and what it
 showed. Figures from the clean-clone run and the array row simulate the
@@ -122,7 +125,7 @@ array's extraction, and the others are from the schematic.
      - model row at every corner
      - met, 0.021 to 0.026 LSB at the worst code (255) at tt, slow and
        fast
-   * - S1
+   * - P1
      - The tester's ATB wiring (100 pF) stays on SENSE during the search. At
        the slow corner 15% of each step remains after 2 us, and a search at
        VTHR = 0.65 V returns 63 for code 74
@@ -261,3 +264,142 @@ array's extraction, and the others are from the schematic.
        the plan's table is corrected from it
      - CI wall time on a clean clone
      - 25.1 minutes on 8 cores, both configurations SIGNOFF PASS
+   * - S1
+     - VDDA ramped to 3.3 V at tt with VDDL at 0, IREF sinking 10 uA and
+       IOUT at 1.0 V. The TEST shifter closed the T-switches, so IOUT sank
+       96.5 uA into the sense resistor, the trim switches closed, the
+       driver latches came up at random, and VDDA drew 601 uA, mostly
+       crowbar current in shifter buffers with floating inputs
+     - serious
+     - welstep_detect, a VDDL-present detector on VDDA with no bias from
+       IREF, overrides every level shifter (test path open, trim at code 0,
+       every group to the dump) and holds each output switch off while
+       VDDL is below 0.48 to 0.80 V
+     - rows power_up, power_up_supply and power_down at every corner;
+       fault detect_gate_supply; one 1 ms VDDL ramp at the slow corner in
+       the crossings
+     - fixed; IOUT within 0.029 LSB (1 us average), 12.8 to 14.9 uA beyond
+       the array while VDDL is absent, 0.17 to 0.29 uA after power-down, on
+       the schematic
+   * - S2
+     - Two units of different segments swapped in the layout script. LVS
+       passes, the group counts hold and no row moves, because no bench
+       applies a gradient
+     - moderate
+     - A test that reads the drawn placement and holds every group's
+       centroid and the systematic DNL under a 1% linear and a 1% bowl
+       gradient, with a swapped copy that it fails
+     - the placement test
+     - not built yet; it comes with the array redrawn for the unit of both
+       ranges
+   * - S3
+     - A 1% bowl gradient along the array's short side gives 0.064 LSB of
+       DNL, against 0.012 for a round bowl, because units are ranked by
+       physical radius on a 10.6 by 2.7 um pitch
+     - moderate
+     - Rank units by distance normalised to the array's width and height
+     - the placement test's gradient figures
+     - not built yet; it comes with the redrawn array
+   * - S4
+     - Neighbouring segment tracks couple 132 to 151 fF, four to five times
+       each segment node's capacitance to VDDA, and the tracks stop at
+       their group's last unit
+     - moderate
+     - Tracks the full height with a VDDA or VSS shield between segment
+       tracks
+     - glitch impulse of the settling bench on the redrawn array
+     - not built yet; it comes with the redrawn array
+   * - S5
+     - Every unit's supply and each VBP and VBC finger join their straps
+       through single vias, so one open via leaves 17 gates floating
+     - moderate
+     - Two cuts for every via in the supply, VBP and VBC paths
+     - DRC and LVS of the redrawn array
+     - not built yet; it comes with the redrawn array
+   * - S6
+     - sf, 85 C, VDDA = 3.0 V, common mode 0.5 V: the comparator's pair
+       keeps only 9.7 mV above saturation, and no corner or crossing paired
+       skewed devices
+     - moderate
+     - None needed. The pair still decides, with 0.27 mV of offset and a
+       clean single edge
+     - comparator block benches at the sfhot, sfcold, fshot and fscold
+       crossings, recorded in doc/crossings.rst
+     - run once, no block failed; offsets 0.015 to 0.27 mV, falling
+       decision 166 to 211 ns
+   * - S7
+     - The extraction merges the n-well into one node, which ties the
+       units' sources together through their well ties, so the array's DC
+       row sees 8 uV of spread where the straps alone give 59 uV
+     - minor
+     - None at this size (under 0.0002 LSB); the datasheet says that the
+       row cannot see the straps' drop
+     - datasheet, section 8
+     - stated
+   * - S8
+     - A chip's testbench held TEST low and RST_N low from time 0 with CLK
+       stopped, then loaded code 100 through the model. The clears act only
+       on an edge, so d stayed unknown and the model sourced no current
+     - serious for the chip's simulations
+     - The clears are formed in always_comb, which runs at time 0, and every
+       output takes search state through an AND with TEST. model/welstep.sv
+       is the model view with the IP's pins
+     - reset test with every input held from time 0 three ways, on the RTL
+       and the gates; chip testbench tests/ctrl/welstep_chip_tb.sv, row
+       logic_chip
+     - fixed; before the fix 548 unknowns of 7812 on the RTL and 15
+       failures of 17 chip checks, after it 0 and 0 of 62; code 100
+       charges 10 pF to 1.0 V in 100.5 ns (100.0 ideal)
+   * - S9
+     - VDDL up, VDDA held at 0, IOUT held at 1.0 V. VDDL draws nanoamperes,
+       but IOUT drives 4.2 mA at tt into the unpowered VDDA rail through
+       the drain junctions of the PMOS switches
+     - minor, the physics of a PMOS output
+     - The datasheet gives every pin's limits and says that IOUT above VDDA
+       by a diode drop back-powers VDDA
+     - datasheet, section 3; row vddl_only at tt
+     - VDDL draws 0.003 uA at tt (0.17 uA at fast, run once outside
+       sign-off), and IOUT drives 4.7 mA into VDDA at tt (6.9 mA at fast)
+   * - M1
+     - Low range at -40 C on a unit whose overdrive is lowered for the
+       2.4 V headroom: sigma(I)/I rises, and a block Monte Carlo of the
+       signed-off unit at 125 nA gave 1.59 to 1.62%
+     - serious
+     - The unit is sized once, at 125 nA and -40 C, for 1.5% or less
+     - low_dnl at every corner, make yield in the low range, a block
+       Monte Carlo of the unit at 125 nA
+     - not built yet; the low range is listed in signoff/pending
+   * - M2
+     - Low range: the cascode bias generator's diode keeps its width, so the
+       source ends 0.03 to 0.17 V into triode
+     - serious
+     - The generator's diode width switches with RANGE
+     - low_compliance at 85 C; the source's margin in both ranges in the
+       datasheet
+     - not built yet
+   * - M3
+     - RANGE flips at code 255 and VBP must move 0.23 to 0.3 V with 14 pF on
+       it, which takes about 2.2 us, not 1 us
+     - serious
+     - Range changes have their own limit of 5 us into a load to VSS
+     - range_change and sink_change each way at every corner
+     - not built yet
+   * - M4
+     - IREF at 0 (the power-down) with VDDL asleep: a detector biased from
+       IREF forces nothing, and S1 returns
+     - serious
+     - The detector takes no bias from IREF: an hv NMOS gated by VDDL
+       against a long PMOS pull-up, 0.16 to 0.36 uA
+     - power_down row with IREF and VDDL at 0 at every corner; a 1 ms VDDL
+       ramp at the slow corner
+     - fixed; see S1
+   * - M5
+     - The modes add 100 to 135 CPU minutes, which takes CI to 42 to 47
+       minutes on 8 cores
+     - serious
+     - The cuts come first: the supply bench co-simulates its logic and
+       takes the logic's own current from a short transistor run, the
+       TEST-drop rows move to a short bench of their own
+     - clean-clone wall time on 8 cores and each bench's CPU time in the
+       README
+     - CI_PLACEHOLDER
