@@ -35,6 +35,12 @@ is transparent while le is high, shifts it to VDDA and steers its group to
 IOUT or to VSS with make-before-break PMOS switches, so all groups move on
 the same le edge.
 
+A VDDL-present detector on VDDA, which takes no bias from IREF, holds the
+core in a safe state while VDDL is below about half its minimum. It forces
+every level shifter to a defined state, so the test path is open, the trim
+is at code 0 and every group goes to the dump, and it holds each output
+switch off. Once VDDL is up, reset takes over (section 3.1).
+
 The blocks are listed in the following table. Leaf cells are xschem
 schematics, the levels above them are SPICE, and the logic is SystemVerilog
 synthesised to sg13g2_stdcell.
@@ -42,6 +48,7 @@ synthesised to sg13g2_stdcell.
 ================  ===========================  ===================================================
 Block             Source                       Contents
 ================  ===========================  ===================================================
+welstep_detect    xschem/welstep_detect.sch    VDDL-present detector on VDDA
 welstep_ref       xschem/welstep_ref.sch       Cascoded diode, cascode bias, trim, level shifters
 welstep_unit      xschem/welstep_unit.sch      One source and one cascode
 welstep_array     layout/welstep_array.tcl     255 units and 68 dummies, drawn common-centroid
@@ -53,34 +60,41 @@ welstep           spice/welstep.spice          Top level with estimated wire loa
 ================  ===========================  ===================================================
 
 The integrator places xschem/welstep.sym and includes spice/welstep.spice.
-The real-number model, model/welstep_model.sv, stands in for the analog core
-beside welstep_ctrl in the chip's simulations (section 6).
+For the chip's simulations, model/welstep.sv is the model view of the whole
+IP with the same pins, and model/welstep_model.sv stands in for the analog
+core beside welstep_ctrl (section 6).
 
 2. Pins
 =======
 
-The pins of welstep are listed in the following table.
+The pins of welstep are listed in the following table. IOUT, VTHR and ATB
+are expected to reach pads of the chip, and the other signal pins to stay
+on chip. The IP carries no ESD protection of its own, so the chip's pad
+ring must provide it on every pin that reaches a pad.
 
-=========  ==================  ====================================================
-Pin        Level               Function
-=========  ==================  ====================================================
-VDDA       3.0 to 3.6 V        Array, reference, drivers, test path, comparator
-VDDL       1.08 to 1.32 V      Logic, driver inputs, comparator output stage
-VSS        0 V                 Ground and dump of unselected current
-IREF       about VDDA - 1.2 V  Reference input, 10 uA sunk to VSS
-IOUT       0.2 to 2.0 V        Current output, 1 uA per code
-CODE[7:0]  VDDL                Code, taken while LOAD is high
-LOAD       VDDL                Load strobe
-TRIM[3:0]  VDDL                Full-scale trim, two's complement
-TEST       VDDL                Test mode, closes the test path, powers COMP
-START      VDDL                Search start on its rising edge, synchronised to CLK
-CLK        VDDL                500 kHz test clock
-RST_N      VDDL                Active-low reset
-VTHR       0.5 to 1.5 V        Threshold applied by the tester
-ATB        analog              Analog test bus, the sensed voltage outside a search
-SDO        VDDL                Trip code, MSB first
-DONE       VDDL                Search done
-=========  ==================  ====================================================
+=========  ==================  ===  ====================================================
+Pin        Level               Pad  Function
+=========  ==================  ===  ====================================================
+VDDA       3.0 to 3.6 V        yes  Array, reference, drivers, test path, comparator
+VDDL       1.08 to 1.32 V      yes  Logic, driver inputs, comparator output stage
+VSS        0 V                 yes  Ground and dump of unselected current
+IREF       about VDDA - 1.2 V  no   Reference input, 10 uA sunk to VSS
+IOUT       0.2 to 2.0 V        yes  Current output, 1 uA per code
+CODE[7:0]  VDDL                no   Code, taken while LOAD is high
+LOAD       VDDL                no   Load strobe
+TRIM[3:0]  VDDL                no   Full-scale trim, two's complement
+TEST       VDDL                no   Test mode, closes the test path, powers COMP
+START      VDDL                no   Search start on its rising edge, synchronised to CLK
+CLK        VDDL                no   500 kHz test clock
+RST_N      VDDL                no   Active-low reset
+VTHR       0.5 to 1.5 V        yes  Threshold applied by the tester
+ATB        analog              yes  Analog test bus, the sensed voltage outside a search
+SDO        VDDL                no   Trip code, MSB first
+DONE       VDDL                no   Search done
+=========  ==================  ===  ====================================================
+
+The supplies reach the chip's own rails, which may come from pads or from
+on-chip regulators.
 
 3. Operating conditions
 =======================
@@ -102,6 +116,56 @@ IOUT load in test mode  20 pF, no DC path  The sense resistor shares the node
 CLK                     500 kHz            Test mode only
 VTHR                    0.5 to 1.5 V
 ======================  =================  ==================================
+
+3.1 Power sequence and power-down
+---------------------------------
+
+VDDA and VDDL may come up and go down in any order. While VDDL is below
+0.48 to 0.80 V (the detector's thresholds over the corners, with 90 to
+130 mV of hysteresis), welstep_detect holds the test path open, the trim at
+code 0, every group on the dump and every output switch off, so IOUT
+carries no current and VDDA draws the array's 255 uA into VSS and 13 to
+15 uA beyond it. RST_N must be held low while VDDL comes up. Reset then
+holds le high with code 0, as in normal operation, so IOUT stays at zero
+until the first load. VDDL may go down at any time while VDDA stays up, and
+the same safe state follows.
+
+Taking IREF's sink away is the IP's power-down. Every unit source then turns
+off, and 30 us after IREF and VDDL are gone VDDA draws 0.17 to 0.29 uA. With
+VDDA at 0 and VDDL up, VDDL draws nanoamperes.
+
+IOUT must stay within the limits of section 3.2 while VDDA ramps. Above
+VDDA by a diode drop, IOUT forward-biases the drain junctions of the output
+switches, whose wells are on VDDA, and back-powers the VDDA rail. With VDDA
+held at 0 and IOUT at 1.0 V, IOUT drives 4.7 mA into VDDA at tt and 6.9 mA
+at fast. While VDDA is below about 0.8 V the switches are not yet under
+control, so an IOUT held near VDDA during the ramp can pass current through
+them.
+
+3.2 Absolute maximum ratings
+----------------------------
+
+The limits below must never be exceeded. The supplies are rated at the top
+of the specification's range, because the kit's thin-oxide devices are
+1.2 V devices and its thick-oxide devices are 3.3 V devices, and no stress
+data beyond that range was used. The ratings are listed in the following
+table.
+
+=========================  ===============  ===============  ==============================
+Pin                        Against          Minimum          Maximum
+=========================  ===============  ===============  ==============================
+VDDA                       VSS              -0.3 V           3.6 V
+VDDL                       VSS              -0.3 V           1.32 V
+VDDL                       VDDA             any              any, no sequence required
+IOUT, VTHR, ATB, IREF      VSS and VDDA     VSS - 0.3 V      VDDA + 0.3 V
+CODE, LOAD, TRIM, TEST     VSS and VDDL     VSS - 0.3 V      VDDL + 0.3 V
+START, CLK, RST_N          VSS and VDDL     VSS - 0.3 V      VDDL + 0.3 V
+SDO, DONE (outputs)        VSS and VDDL     VSS - 0.3 V      VDDL + 0.3 V
+Temperature, operating                      -40 C            85 C
+=========================  ===============  ===============  ==============================
+
+The IP has no ESD protection, so these limits hold during handling only
+through the chip's pad ring.
 
 4. Electrical characteristics
 =============================
@@ -217,6 +281,58 @@ tt in test mode with the clock running, averaged over the first search period
 with the logic on transistors. The 10 uA that the reference diode carries to
 IREF is part of it.
 
+4.5 Power states
+----------------
+
+The power_up bench ramps VDDA from 0 in 10 us with VDDL at 0, IREF's sink
+on and IOUT held at 1.0 V in proportion to VDDA, as a sensor bias divider
+on VDDA would hold it. VDDL then ramps in 10 us with RST_N low, RST_N
+rises, and code 255, on the bus throughout, is loaded. IREF's sink and
+VDDL are then taken away. The bench runs the whole circuit with the
+co-simulated logic on the schematic. Its figures are listed in the
+following table, from `signoff sim signoff/welstep.toml power_up` at each
+corner.
+
+=====================================================  ======  ======  ======
+Figure                                                 tt      slow    fast
+=====================================================  ======  ======  ======
+Largest IOUT current over 1 us, before the first load  0.025   0.029   0.027
+Peak IOUT current, before the first load (uA)          0.71    0.65    0.68
+VDDA current beyond 255 uA, VDDL absent (uA)           14.0    12.8    14.9
+VDDA current after power-down (uA)                     0.23    0.17    0.29
+Full scale after the first load (uA)                   254.94  253.78  255.78
+=====================================================  ======  ======  ======
+
+The peak is the displacement current of the T-switch gates, about 35 fC in
+50 ns near 0.78 V of VDDA, where their level shifter resolves. On a 20 pF
+load it is 1.8 mV. The power-down current is read 30 to 40 us after IREF and
+VDDL fall, while the reference diode's gate charge still leaks away. One
+1 ms VDDL ramp at the slow corner gave the same figures (doc/crossings.rst).
+
+4.6 Output noise
+----------------
+
+The output current noise was computed by .noise at tt on the schematic
+analog core, with code 255 held through transparent latches, the test path
+off and IOUT held at 1.0 V, by benches/noise/core_noise.spice (`make
+noise`). The bench current at IREF is noiseless in the deck, so a bench's
+own noise adds at the current gain listed below. The figures are listed in
+the following table.
+
+===========================================  ============
+Figure                                       Value
+===========================================  ============
+Current noise density at 1 kHz               83.4 pA/rtHz
+Current noise density at 100 kHz             26.1 pA/rtHz
+Integrated noise, 10 Hz to 1 MHz             20.3 nA rms
+Current gain from IREF to IOUT               25.5
+===========================================  ============
+
+Most of the noise comes from welstep_ref, which the array copies with a gain
+of 25.5, and at 1 kHz the flicker noise of the reference diode dominates.
+The kit's rppd makes thermal noise in .noise: benches/noise/rppd_noise.spice
+gives 11.411 nV/rtHz for 7907 Ohm, against 11.410 from 4kTR.
+
 5. Test mode
 ============
 
@@ -303,28 +419,63 @@ find none at 20 uV steps. The 0.15 mV of the hysteresis row comes from a
 An off driver leaks 1 pA at tt and 23 pA at fast, and the off test path
 13 pA at tt and 0.36 nA at fast.
 
+model/welstep.sv (module welstep) is the model view of the whole IP. It
+holds welstep_ctrl and welstep_model under the pins of the subckt welstep,
+in the same order, so that a chip's simulation can place the IP as one
+module. Every voltage is taken against VSS, which has no port. The ports
+are listed in the following table.
+
+=========================  ===========  ==========  ==========================================
+Port                       Type         Pin         Function
+=========================  ===========  ==========  ==========================================
+v_iout                     input real   IOUT        Voltage set by the chip's load (V)
+i_iout                     output real  IOUT        Current that leaves the pin (A)
+i_iref                     input real   IREF        Current sunk from the pin (A), 10 uA
+v_vthr                     input real   VTHR        Threshold (V)
+v_atb                      output real  ATB         Sensed voltage while TEST is high and no search runs (V)
+code, load, trim, test     input logic  as named    As the pins
+start, clk, rst_n          input logic  as named    As the pins
+sdo, done                  output       SDO, DONE   As the pins
+v_vdda, v_vddl             input real   VDDA, VDDL  Supplies (V)
+=========================  ===========  ==========  ==========================================
+
+The model does not follow the supplies down: the power states of section
+3.1 are shown on transistors only.
+
 7. Logic
 ========
 
-welstep_ctrl is verified in Icarus around the model, and the gate-level
-netlist runs in every whole-circuit bench through d_cosim. The testbenches
-are listed in the following table.
+welstep_ctrl is simulated in Icarus, on its RTL and on its synthesised gate
+netlist, with the real-number model of section 6 in place of the analog
+core, and the gate netlist also runs in every whole-circuit bench through
+d_cosim. The flip-flops' clears are formed in always_comb blocks, which run
+once at time 0 after every other process has started, so a RST_N held low
+from time 0 clears the RTL as the cells' clears do in the gates. Every
+output takes search state through an AND with TEST, so normal mode never
+waits on the search's clear. The cell models have no delay, so these
+testbenches check function and not timing. The testbenches are listed in the
+following table.
 
-==============================  =============  ======  ====================================================================================================
-Testbench                       Runs on        Checks  Cases
-==============================  =============  ======  ====================================================================================================
-tests/ctrl/welstep_logic_tb.sv  RTL and model  2976    57 searches against the model's code, 256 loads, START held, TEST dropped, LOAD and reset mid-search
-tests/ctrl/welstep_reset_tb.sv  RTL and gates  13764   Every output after reset, inputs at several levels
-tests/ctrl/welstep_ctrl_tb.sv   RTL and gates  1370    Decoder, load timing, search, shift-out
-==============================  =============  ======  ====================================================================================================
+==============================  ===================  ======  ====================================================================================================
+Testbench                       Runs on              Checks  Cases
+==============================  ===================  ======  ====================================================================================================
+tests/ctrl/welstep_logic_tb.sv  RTL and model        2976    57 searches against the model's code, 256 loads, START held, TEST dropped, LOAD and reset mid-search
+tests/ctrl/welstep_reset_tb.sv  RTL and gates        15624   Every output and driver latch after reset, with inputs unknown for 1 ns and with inputs held from time 0 three ways, TEST low and high, CLK stopped, up to the first load
+tests/ctrl/welstep_chip_tb.sv   model view, RTL      62      Inputs held from time 0 with CLK stopped, seven loads that charge 10 pF on IOUT against I t / C within 0.5% and 1 ns, one search read on SDO and ATB
+                                and gates
+tests/ctrl/welstep_ctrl_tb.sv   RTL and gates        1370    Decoder, load timing, search, shift-out, d never changing where le falls
+==============================  ===================  ======  ====================================================================================================
+
+In the chip testbench, code 100 charges 10 pF to 1.0 V in 100.5 ns (100.0 ns
+ideal, 0.5 ns of it the driver delay), from the model at its tt parameters.
 
 The kit's stock OpenROAD flow places and routes welstep_ctrl from one
 script (scripts/flow.tcl, `make flow`), with the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners repaired together and a 5% derate. The
-clock is 2000 ns, with 400 ns input and output budgets. The flow places 191
-standard cells (2562 um2, 20 flip-flops and 12 clock-tree cells) in a
-5274 um2 core on a 108.84 um square die. The worst setup slack is 598.2 ns,
-at the slow corner, and the worst hold slack 0.119 ns, at the fast corner.
+clock is 2000 ns, with 400 ns input and output budgets. The flow places 184
+standard cells (2489 um2, 20 flip-flops) in a 4899 um2 core on a 107.54 um
+square die. The worst setup slack is 598.2 ns, at the slow corner, and the
+worst hold slack 0.116 ns, at the fast corner.
 The router leaves no violation.
 
 Two paths are not timed by the flow. The register that LOAD clocks has no
@@ -345,6 +496,11 @@ made of point-symmetric pairs about the centre, where the single B0 unit
 sits, so each group's centroid is the centre of the array. DRC is clean and
 LVS matches in the array's own sign-off, and the planted strap to the wrong
 group is caught by LVS. doc/blocks/welstep_array.rst describes the wiring.
+
+Magic's extraction merges the n-well into one node, which ties every unit's
+source to the others through its well tie. The array's DC row therefore
+cannot see the drop along its VDDA straps: it reads 8 uV of spread where the
+straps alone give 59 uV. At this size the drop is under 0.0002 LSB.
 
 .. image:: welstep_array.png
 
@@ -383,26 +539,32 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy
 of the project, and the row named must then fail. The faults are listed in
 the following table.
 
-==================  ======================================================  ===================
+==================  ======================================================  ======================
 Patch               Slip                                                    Caught by
-==================  ======================================================  ===================
+==================  ======================================================  ======================
 unit_source_length  Unit source 5 um long in the schematic in place of 6    model, every corner
 comp_shared_bias    Comparator's second-stage load on the tail's bias line  comp_decision_fall
+detect_gate_supply  Detector's sense NMOS gated by VDDA in place of VDDL    power_up, every corner
 sar_keep_inverted   SAR keeps a bit while COMP is low                       logic_bench
 wrong_group_strap   One T1 unit's drain strapped to the T2 track            lvs of the array
-==================  ======================================================  ===================
+==================  ======================================================  ======================
 
 By hand, the comparator fault gave a falling decision of 2991 to 3000 ns
 (the whole window, with the output chattering) at tt, slow and fast, and the
-SAR fault gave 66 failures of the logic testbench.
+SAR fault gave 66 failures of the logic testbench. The detector fault gave
+96.5 LSB on the power_up row at tt by hand, with 415 uA beyond the array
+while VDDL was absent.
 
 11. Not shown
 =============
 
-Welstep has no feedback amplifier, so no stability row applies, and no
-self-biased block, since every bias comes from IREF, so no start-up row
-applies. Noise is not given. ngspice has no periodic noise analysis and its
-devices are silent in transient, and no .noise estimate was made.
+Welstep has no feedback amplifier, so no stability row applies. Every bias
+of the signal path comes from IREF. The VDDL-present detector draws its own
+current through a pull-up with its gate at VSS, which needs no start-up
+loop, and the power_up row shows that it takes hold during the VDDA ramp.
+The noise of section 4.6 is a .noise estimate at one operating point,
+because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 The following items are open and stand in signoff/pending.
 
