@@ -34,7 +34,10 @@ The block diagram is shown below.
 ```
 
 The bench sinks 10 uA from IREF. The reference diode turns it into the gate
-bias VBP of the units, and a copy of it sets the cascode bias VBC. Each of
+bias VBP of the units, and a copy of it sets the cascode bias VBC. A
+VDDL-present detector on VDDA holds the test path open, the trim at code 0
+and every group on the dump while VDDL is absent, so the supplies may come
+up in any order, and taking IREF away powers the IP down. Each of
 the twelve drivers holds its bit in a latch that is transparent while le is
 high, shifts it to VDDA, and steers its group to IOUT or to VSS with
 make-before-break PMOS switches. In test mode an 8 kOhm sense resistor shares
@@ -87,6 +90,18 @@ the datasheet. The kit's stock OpenROAD flow places 191 standard cells
 
 ## 3. Build and check
 
+On a fresh clone with the IHP SG13G2 kit under /opt/pdk, which the Makefile
+takes as PDK_ROOT when the environment sets none, the first commands are:
+
+```
+make            # netlists, logic, co-simulation and the drawn array
+make sim        # the whole circuit at tt
+make check      # everything that CI runs
+```
+
+Set PDK_ROOT to the folder that holds ihp-sg13g2 where the kit lies
+elsewhere.
+
 The project needs the machine's `signoff` command, which judges every row of
 the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that all that failed stands in signoff/pending, which lists every
@@ -97,16 +112,18 @@ unmet row and every part not built yet.
 | `make` | Netlists the xschem leaf cells, synthesises welstep_ctrl to sg13g2_stdcell, builds its co-simulation and its SPICE netlist, and draws the array in Magic |
 | `make sim` | Runs the whole circuit at tt (the function bench) and prints its figures |
 | `make blocks CORNER=tt` | Runs the block benches of benches/blocks at one corner (a corner or crossing of scripts/run_block.tcl), outside sign-off |
-| `make logic` | Runs the logic testbench around the model on the RTL and the reset test on the RTL and the gates |
+| `make logic` | Runs the logic testbench around the model on the RTL, and the reset test and the chip testbench on the RTL and the gates |
 | `make flow` | Runs the kit's stock OpenROAD flow on welstep_ctrl in build/flow and prints its slack, violations, area and cell count |
 | `make yield` | Runs the block Monte Carlo and the model's DNL, INL and trim sweep over 1000 mismatch samples at tt, slow and fast, about 20 CPU minutes |
-| `make plots` | Writes the datasheet's plots from `signoff sim` runs at tt, about 15 minutes on 2 cores |
+| `make plots` | Writes the datasheet's plots from `signoff sim` runs at tt, about 15 minutes on 2 cores. It needs gnuplot (Debian's gnuplot-nox) and stops at once when gnuplot is missing |
+| `make noise` | Checks that the kit's rppd makes noise in .noise, then runs the analog core's output current noise at tt, outside sign-off, about 18 CPU seconds |
 | `make layout-picture` | Writes doc/welstep_array.png from the drawn array |
 | `make check` | Runs the tcltest cases and the logic testbenches, prints signoff/pending, and runs `signoff run` on signoff/welstep.toml and signoff/welstep_array.toml |
 
 The tools are the machine's ngspice, xschem, Magic, KLayout, netgen, Yosys,
 Icarus Verilog, OpenROAD with the stock flow under FLOW_HOME, gnuplot for the
-plots, and Tcl, with the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs
+plots (`apt-get install gnuplot-nox`, which a fresh machine lacks and CI does
+not need), and Tcl, with the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs
 the Debian packages that it uses and calls `make check`.
 
 Each bench's CPU time is ngspice's analysis time, one thread a run, from the
@@ -148,11 +165,11 @@ the run took 27.0 minutes (1619 s), with the supply bench at 915 s.
 
 | Folder | Contents |
 |---|---|
-| xschem | Leaf cells (welstep_unit, welstep_ref, welstep_shift, welstep_driver, welstep_testpath, welstep_comp) and the symbol of the top level, welstep.sym, which the integrator places with spice/welstep.spice |
+| xschem | Leaf cells (welstep_unit, welstep_detect, welstep_ref, welstep_shift, welstep_driver, welstep_testpath, welstep_comp) and the symbol of the top level, welstep.sym, which the integrator places with spice/welstep.spice |
 | spice | welstep_array (written by scripts/array_netlist.tcl), the analog core, the co-simulated logic with its boundary cells, and the top level welstep with its estimated wire loads |
 | layout | welstep_array.tcl, the Magic script that draws the array |
 | rtl | welstep_ctrl (decoder, load timing, search and shift-out) and welstep_logic, its wrapper for d_cosim |
-| model | welstep_model, the real-number model of the analog core |
+| model | welstep_model, the real-number model of the analog core, and welstep, the model view with the IP's pins |
 | flow | The stock flow's settings, constraints and hooks for welstep_ctrl |
 | benches | Sign-off decks, their Tcl posts, the trim, model and logic commands, and block benches in benches/blocks |
 | sweeps | The yield sweep of the model and its testbench |
