@@ -21,12 +21,13 @@ $(BUILD)/ctrl/welstep_ctrl.v: rtl/welstep_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p $(@D)
 	BUILD=$(BUILD) TMPDIR=/tmp yosys -q -l $(BUILD)/ctrl/synth.log -c scripts/synth_ctrl.tcl
 
-$(BUILD)/ctrl/welstep_ctrl.spice: $(BUILD)/ctrl/welstep_ctrl.v scripts/verilog_to_spice.tcl
-	tclsh scripts/verilog_to_spice.tcl -ports "$(CTRL_PORTS)" $< $(CTRL_CELLS) $@
+$(BUILD)/ctrl/welstep_ctrl.spice: $(BUILD)/ctrl/welstep_ctrl.v scripts/ctrl_spice.tcl $(CTRL_CELLS)
+	BUILD=$(BUILD) CTRL_PORTS="$(CTRL_PORTS)" yosys -q -l $(BUILD)/ctrl/spice.log -c scripts/ctrl_spice.tcl
+	grep -q '^\.subckt welstep_ctrl ' $@
 
 # ------------------------------------------------------------------ tests ---
 ctrl-test: $(BUILD)/ctrl/welstep_ctrl_tb.vvp
-	tclsh tests/verilog_to_spice.test
+	tclsh tests/ctrl_spice.test
 	vvp -n $<
 
 $(BUILD)/ctrl/welstep_ctrl_tb.vvp: rtl/welstep_ctrl.sv tests/ctrl/welstep_ctrl_tb.sv
