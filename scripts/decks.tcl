@@ -1,8 +1,10 @@
 # ============================================================================
-# decks.tcl   Shared deck parts and Icarus runs of the commands
+# decks.tcl   Shared deck parts and runs of the command benches
 # ============================================================================
 
 namespace eval welstep {}
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # ------------------------------------------------------------- trim sweep ---
 # TRIM[3:0] from the swept source vtrim, as the offset-binary code
@@ -35,4 +37,64 @@ proc welstep::run_icarus {folder name sources} {
     if {$status} {
         error "vvp failed on $name: $message"
     }
+}
+
+# ---------------------------------------------------------- command decks ---
+# Writes FOLDER/NAME.spice from the plain deck SOURCE: its title line, the
+# corner's header and the bench's cells, then the rest with $ROOT filled in.
+# A d_cosim image is linked into the folder under its own name, because
+# ngspice lowers the case of the path in sim_args. Returns NAME.
+proc welstep::command_deck {root folder source header netlist} {
+    set channel [open [file join $root $source] r]
+    set text [read $channel]
+    close $channel
+    set title [lindex [split $text \n] 0]
+    if {[string trim $title] eq "" || [string index $title 0] eq "."} {
+        error "$source has no title line"
+    }
+    set body [string map [list {$ROOT} $root] [join [lrange [split $text \n] 1 end] \n]]
+
+    foreach {match path} [regexp -all -inline {sim_args\s*=\s*\[\s*"([^"]+)"} $body] {
+        if {![file exists $path]} {
+            error "$source: no compiled logic at $path"
+        }
+        set link [file join $folder [file tail $path]]
+        file delete $link
+        file link -symbolic $link $path
+        set body [string map [list $match [string map [list $path ./[file tail $path]] $match]] $body]
+    }
+
+    set name [file rootname [file tail $source]]
+    set channel [open [file join $folder $name.spice] w]
+    puts $channel "$title\n.include $header\n.include $netlist\n.option num_threads=1\n$body"
+    close $channel
+    return $name
+}
+
+# Starts ngspice on FOLDER/NAME.spice in the background, its log in NAME.log
+proc welstep::start_ngspice {folder name} {
+    set here [pwd]
+    cd $folder
+    set channel [open |[list ngspice -b $name.spice >& $name.log] w]
+    cd $here
+    return $channel
+}
+
+# Waits for the run and returns its log. A run that stopped, reported an
+# error or lost a measure fails.
+proc welstep::finish_ngspice {folder name channel} {
+    set status [catch {close $channel} message]
+    set path [file join $folder $name.log]
+    if {![file readable $path]} {
+        error "ngspice left no log for $name"
+    }
+    set log [welstep::read_text $path]
+    if {$status} {
+        error "ngspice failed on $name: $message"
+    }
+    set problem [welstep::log_problem $log]
+    if {$problem ne ""} {
+        error "ngspice reported on $name: $problem"
+    }
+    return $log
 }

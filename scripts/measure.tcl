@@ -481,3 +481,68 @@ proc welstep::trip_point {times input output level direction from to} {
     }
     welstep::value_at $times $input $found
 }
+
+# ----------------------------------------------------------- ngspice logs ---
+proc welstep::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The first line of an ngspice log that makes its figures worthless, or ""
+proc welstep::log_problem {log} {
+    set patterns {
+        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {error:}
+        {Timestep too small}
+        {simulation\(s\) aborted}
+        {doAnalyses}
+        {^\s*\.?meas\S*\s+\S+\s+\S+.*failed}
+        {Undefined parameter}
+        {Unable to open}
+    }
+    foreach line [split $log \n] {
+        foreach pattern $patterns {
+            if {[regexp -nocase -- $pattern $line] && ![regexp {^\s*Warning} $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return ""
+}
+
+# The number that a log printed as 'NAME = NUMBER', which must appear once
+proc welstep::printed {log name} {
+    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $log]
+    if {[llength $found] == 0} {
+        error "the log prints no $name"
+    }
+    if {[llength $found] > 2} {
+        error "the log prints $name [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        error "$name is '$value', not a number"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------- supply ---
+# Supply figures of the whole circuit, with its logic co-simulated, and of
+# the logic alone on transistors. Every current is drawn from its supply,
+# so a negative one is a sign slip.
+proc welstep::supply_figures {whole_log logic_log} {
+    set figures [dict create]
+    foreach {log name} [list $whole_log vdda_ua $whole_log vddl_ua $logic_log logic_ua] {
+        set value [welstep::printed $log $name]
+        if {$value < 0} {
+            error "$name is $value, a current that flows into its supply"
+        }
+        dict set figures $name $value
+    }
+    dict with figures {
+        dict set figures extra_ua [expr {$vdda_ua + $vddl_ua + $logic_ua - 255}]
+    }
+    return $figures
+}

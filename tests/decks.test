@@ -38,5 +38,60 @@ test icarus-2 {a missing source fails} -body {
     welstep::run_icarus $folder missing [list [file join $cases no_such_bench.sv]]
 } -returnCodes error -match glob -result {iverilog failed on missing*}
 
+# ---------------------------------------------------------- command decks ---
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+set root [makeDirectory decks_root]
+file mkdir [file join $root benches] [file join $root build]
+file copy -force [file join $cases command_deck.spice] [file join $root benches]
+set image [file join $root build logic.vvp]
+write_lines $image {}
+
+test command-1 {the title stays first, then the header, the cells and the body} -body {
+    welstep::command_deck $root $folder benches/command_deck.spice /h/header.spice /n/cells.spice
+    lrange [split [welstep::read_text [file join $folder command_deck.spice]] \n] 0 4
+} -result {{Two-resistor divider for the command deck cases} {.include /h/header.spice} {.include /n/cells.spice} {.option num_threads=1} {}}
+
+test command-2 {ROOT is filled in and the image is linked into the folder} -body {
+    welstep::command_deck $root $folder benches/command_deck.spice /h/header.spice /n/cells.spice
+    set text [welstep::read_text [file join $folder command_deck.spice]]
+    list [string match "*.include $root/spice/parts.spice*" $text] \
+         [expr {[string first {sim_args=["./logic.vvp"]} $text] >= 0}] \
+         [file readlink [file join $folder logic.vvp]]
+} -result [list 1 1 $image]
+
+test command-3 {a missing image fails} -body {
+    file delete $image
+    welstep::command_deck $root $folder benches/command_deck.spice /h/header.spice /n/cells.spice
+} -cleanup {
+    write_lines $image {}
+} -returnCodes error -match glob -result {*no compiled logic at*}
+
+test command-4 {a deck without a title line fails} -body {
+    write_lines [file join $root benches untitled.spice] {{.include x.spice} {.end}}
+    welstep::command_deck $root $folder benches/untitled.spice /h/header.spice /n/cells.spice
+} -returnCodes error -result {benches/untitled.spice has no title line}
+
+# ---------------------------------------------------------------- ngspice ---
+test ngspice-1 {a run is waited for and its log returned} -body {
+    write_lines [file join $folder divider.spice] {
+        {Divider} {vin in 0 1.0} {r1 in mid 1k} {r2 mid 0 3k}
+        {.control} {op} {let half = v(mid)} {print half} {.endc} {.end}}
+    set channel [welstep::start_ngspice $folder divider]
+    format %.4f [welstep::printed [welstep::finish_ngspice $folder divider $channel] half]
+} -result 0.7500
+
+test ngspice-2 {a run that stops fails} -body {
+    write_lines [file join $folder broken.spice] {
+        {Broken} {vin in 0 1.0} {r1 in mid 1k} {.control} {tran 1n 1u} {meas tran late find v(mid) at=2u} {print late} {.endc} {.end}}
+    set channel [welstep::start_ngspice $folder broken]
+    welstep::finish_ngspice $folder broken $channel
+} -returnCodes error -match glob -result {ngspice * on broken*}
+
 removeDirectory decks_run
+removeDirectory decks_root
 cleanupTests

@@ -412,4 +412,57 @@ test groups-2 {a sweep without its last group fails} -body {
     welstep::group_codes [file join $cases groups_short.txt]
 } -returnCodes error -result {the sweep holds 12 points, not 13}
 
+# ----------------------------------------------------------- ngspice logs ---
+set log [welstep::read_text [file join $cases ngspice_run.log]]
+
+test printed-1 {a printed figure is read} -body {
+    list [welstep::printed $log vdda_ua] [welstep::printed $log vddl_ua]
+} -result {2.836210e+02 2.151300e-01}
+
+test printed-2 {the analysis time is read} -body {
+    welstep::printed $log {Total analysis time \(seconds\)}
+} -result 61.25
+
+test printed-3 {a figure that the log lacks fails} -body {
+    welstep::printed $log logic_ua
+} -returnCodes error -result {the log prints no logic_ua}
+
+test printed-4 {a garbled figure fails} -body {
+    welstep::printed [string map {2.836210e+02 2.83.6} $log] vdda_ua
+} -returnCodes error -result {vdda_ua is '2.83.6', not a number}
+
+test printed-5 {a figure printed twice fails} -body {
+    welstep::printed "$log\nvdda_ua = 1.0\n" vdda_ua
+} -returnCodes error -result {the log prints vdda_ua 2 times}
+
+test problem-1 {a clean log has no problem} -body {
+    welstep::log_problem $log
+} -result {}
+
+test problem-2 {an error, a stop and a failed measure are each found} -body {
+    list [welstep::log_problem "$log\nError: no such vector v(sense)\n"] \
+         [welstep::log_problem "$log\ndoAnalyses: TRAN:  Timestep too small; time = 5.1e-06\n"] \
+         [welstep::log_problem "$log\nmeas tran vddl_avg avg i(vddl) from=5u to=9u failed!\n"]
+} -result {{Error: no such vector v(sense)} {doAnalyses: TRAN:  Timestep too small; time = 5.1e-06} {meas tran vddl_avg avg i(vddl) from=5u to=9u failed!}}
+
+# ----------------------------------------------------------------- supply ---
+set logic_log [welstep::read_text [file join $cases ngspice_logic.log]]
+
+test supply-1 {the supply figure adds both supplies and the logic, less the array} -body {
+    set figures [welstep::supply_figures $log $logic_log]
+    lmap name {vdda_ua vddl_ua logic_ua extra_ua} {format %.4f [dict get $figures $name]}
+} -result {283.6210 0.2151 0.6356 29.4718}
+
+test supply-2 {the logic's log must hold the logic's figure} -body {
+    welstep::supply_figures $log $log
+} -returnCodes error -result {the log prints no logic_ua}
+
+test supply-3 {a current into its supply is a sign slip and fails} -body {
+    welstep::supply_figures [string map {"vddl_ua = 2.151300e-01" "vddl_ua = -2.151300e-01"} $log] $logic_log
+} -returnCodes error -result {vddl_ua is -2.151300e-01, a current that flows into its supply}
+
+test supply-4 {a garbled figure fails} -body {
+    welstep::supply_figures $log [string map {6.356322e-01 6.35.6} $logic_log]
+} -returnCodes error -result {logic_ua is '6.35.6', not a number}
+
 cleanupTests
