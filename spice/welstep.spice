@@ -133,8 +133,8 @@ xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp atb_en vss  welstep_logic_w
 .ends welstep
 
 * ----------------------------------------------- top level, logic on cells ---
-* The synthesised logic on transistors. The supply bench uses it, because
-* it alone counts the logic's own VDDL current.
+* The synthesised logic on transistors. The TEST-drop bench uses it, because
+* the race between le and the d lines needs real gate delays.
 .subckt welstep_transistor_logic iout iref vthr atb code7 code6 code5 code4 code3
 + code2 code1 code0 load trim3 trim2 trim1 trim0 test start clk rst_n sdo done
 + vdda vddl vss
