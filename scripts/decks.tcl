@@ -45,9 +45,7 @@ proc welstep::run_icarus {folder name sources} {
 # A d_cosim image is linked into the folder under its own name, because
 # ngspice lowers the case of the path in sim_args. Returns NAME.
 proc welstep::command_deck {root folder source header netlist} {
-    set channel [open [file join $root $source] r]
-    set text [read $channel]
-    close $channel
+    set text [welstep::read_text [file join $root $source]]
     set title [lindex [split $text \n] 0]
     if {[string trim $title] eq "" || [string index $title 0] eq "."} {
         error "$source has no title line"

@@ -512,7 +512,8 @@ proc welstep::log_problem {log} {
     return ""
 }
 
-# The number that a log printed as 'NAME = NUMBER', which must appear once
+# The number that a log printed as 'NAME = NUMBER', which must appear once.
+# NAME is read as a regular expression.
 proc welstep::printed {log name} {
     set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $log]
     if {[llength $found] == 0} {
@@ -541,8 +542,7 @@ proc welstep::supply_figures {whole_log logic_log} {
         }
         dict set figures $name $value
     }
-    dict with figures {
-        dict set figures extra_ua [expr {$vdda_ua + $vddl_ua + $logic_ua - 255}]
-    }
+    set drawn [tcl::mathop::+ {*}[dict values $figures]]
+    dict set figures extra_ua [expr {$drawn - 255}]
     return $figures
 }
