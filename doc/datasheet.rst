@@ -176,9 +176,11 @@ of `.ci/run` (`make check`), which took 25.1 minutes on 8 cores and ended
 SIGNOFF PASS for both configurations. Every bench that holds the array
 simulates the array's capacitance-only extraction, with the other analog
 blocks as schematic netlists and their estimated wire loads, so a figure
-marked "extracted" below is the drawn array with schematic periphery. The whole-circuit benches run the
-synthesised logic in Icarus through d_cosim, with kit cells on transistors
-where it meets the analog core. The dnl, trip and trim benches run 8, 2 and
+marked "extracted" below is the drawn array with schematic periphery. The
+whole-circuit benches run the synthesised logic in Icarus through d_cosim,
+with kit cells on transistors where it meets the analog core. The TEST-drop
+bench runs the logic on transistors, and the supply figure adds the VDDL
+current of welstep_ctrl alone on transistors. The dnl, trip and trim benches run 8, 2 and
 4 fixed-seed mismatch samples, and the worst sample is given.
 
 The rows of the specification are listed in the following table.
@@ -344,8 +346,8 @@ ignored while a search runs. In each of eight periods the logic sets the
 trial bit, raises le for half a period, and samples COMP on the next rising
 edge. A bit is kept while SENSE stays below VTHR. A ninth le pulse loads the
 result, so the held code equals the reported one, and the code is then
-shifted out on SDO, MSB first, before DONE rises. LOAD is ignored from START
-until DONE. TEST low clears the search at once, and le is then held high with
+shifted out on SDO, MSB first, before DONE rises. LOAD is ignored from the
+first trial bit, three rising CLK edges after START, until DONE. TEST low clears the search at once, and le is then held high with
 code 0 until LOAD next rises, as after reset.
 
 The timing of a search is listed in the following table, in periods of CLK.
@@ -483,7 +485,7 @@ clock in the constraints, so its path to le and d is left untimed, and
 OpenSTA finds no clock-gating check at the gate that forms le from CLK and
 pulse_en. Their function is exercised by the testbenches and the
 co-simulated benches, whose cell models have no delay, so their timing is
-not checked. The supply bench, with the logic on transistors, runs them
+not checked. The TEST-drop bench, with the logic on transistors, runs them
 with real delays once, at tt.
 
 8. Layout

@@ -302,6 +302,40 @@ deck (53 s in place of about 85). The array's configuration runs on four
 cores at the lowest priority. The next clean-clone run took 25.1 minutes,
 with the supply bench at 899 s and the faults at 91 s.
 
+27. Logic unknown with its inputs held from time 0
+==================================================
+
+A chip's testbench tied TEST low and held RST_N low from time 0 with CLK
+stopped. The RTL's clears act only on an edge, so busy, done, armed and
+loaded stayed unknown. The reset test's new cases gave 548 unknowns in 7812
+checks on the RTL and none on the gates. The initialiser and
+continuous-assignment cases failed at every moment with TEST low and high,
+in d, le, SDO, DONE and the driver latches, and in atb_en with TEST high.
+The initial-block cases passed only because Icarus happened to start the
+always blocks first. The chip testbench failed 15 of 17 checks, and code
+100 never reached 1.0 V. Gating the search state with TEST alone left 406
+unknowns, because armed and loaded still lacked their clear before the
+first load. The clears are now formed in always_comb, and every search
+output is gated with TEST, which leaves no unknown on the RTL or the gates.
+
+28. Zero-width fall of le when TEST gated the pulse
+===================================================
+
+With TEST added to the pulse term of le as a continuous assignment, the
+logic testbench counted a fifth le pulse after TEST fell inside the fourth.
+The ctrl testbench also saw d change in the step where le fell. Icarus
+settles a continuous assignment gate by gate, and searching follows TEST a
+delta later, so le fell for zero time while d moved to code 0. le is now
+formed in one always_comb from TEST itself.
+
+29. ATB of the model held at 0 after a search
+=============================================
+
+The chip testbench read code 0 on ATB after a search that reported 120.
+The model updated v_atb only when its current inputs changed, and atb_en
+was not among them. After DONE the settled IOUT left the model with no
+event, so ATB stayed at 0 V. atb_en is now in the model's sensitivity list.
+
 30. Output loaded by the sense resistor while VDDL is absent
 ============================================================
 
@@ -360,3 +394,21 @@ large PMOS T-switch. No current flows on, and 35 fC moves a 20 pF load by
 1 us windows (0.025 to 0.029 LSB), and the bench prints the peak beside it.
 The same bench had stopped on the signed-off circuit with 'timestep too
 small' at 200 ns of largest step, so it now runs at 100 ns.
+
+34. le read as an operator in a deck
+====================================
+
+In the supply bench's deck of the logic alone, `wrdata v(le)` failed with
+a syntax error, because ngspice reads le as the less-or-equal operator in
+an expression. The node is named lenable in that deck.
+
+35. TEST-drop bench spent its time on input edges
+=================================================
+
+With the logic on transistors every input edge costs 150 to 800 time
+points, while waiting costs almost nothing. The first cut of the TEST-drop
+bench loaded code 255 before the search for its scale and kept 20 pF on
+IOUT, and it took 489 s at tt. The code-255 load alone cost about 980 of
+its 5656 points. The bench now takes its scale from the search's first
+trial (code 128) and leaves IOUT and ATB open, as test mode allows, and it
+takes 4363 points and 376 s.

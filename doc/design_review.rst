@@ -47,8 +47,8 @@ array's extraction, and the others are from the schematic.
        slow corner
      - serious
      - IOUT carries no DC load in test mode. The trip and supply benches load
-       it with 20 pF only
-     - benches/trip.spice and benches/supply.spice
+       it with 20 pF only, and the TEST-drop bench leaves it open
+     - benches/trip.spice, benches/supply.spice and benches/test_drop.spice
      - done
    * - R4
      - START held high restarts the search, TEST falling mid-search leaves
@@ -58,7 +58,7 @@ array's extraction, and the others are from the schematic.
        search runs, TEST low clears the search asynchronously, LOAD is ignored
        from START to DONE
      - Icarus runs tests/ctrl/welstep_ctrl_tb.sv and, around the model,
-       tests/ctrl/welstep_logic_tb.sv (row logic_bench); the supply bench
+       tests/ctrl/welstep_logic_tb.sv (row logic_bench); the TEST-drop bench
        drops TEST inside an le pulse of a search on the whole circuit and
        then loads code 100 (rows test_drop_hold and test_drop_reload)
      - both Icarus runs pass, logic_bench with 0 failures in 2976 checks;
@@ -206,8 +206,9 @@ array's extraction, and the others are from the schematic.
        and CI took 69 minutes
      - serious
      - The gate-level logic runs in Icarus through d_cosim, with kit cells
-       on transistors at the boundary. Only the supply bench keeps the
-       logic on transistors, because it counts the logic's own current
+       on transistors at the boundary. Only the TEST-drop bench keeps the
+       logic on transistors, and the supply bench adds the logic's own
+       current from welstep_ctrl alone on transistors
      - CI wall time and each bench's CPU time in the README
      - trip runs of 244 to 407 CPU s at tt, slow and fast; 28.0
        minutes for the clean-clone run
@@ -219,12 +220,13 @@ array's extraction, and the others are from the schematic.
      - welstep_ctrl holds le high with code 0 from reset, and from TEST
        falling mid-search, until LOAD next rises or a search starts
      - row reset_current at every corner; rows test_drop_hold and
-       test_drop_reload at tt, where the supply bench drops TEST inside the
-       second le pulse of a search on transistor logic; an assertion in the Icarus
+       test_drop_reload at tt, where the TEST-drop bench drops TEST inside
+       the first le pulse of a search on transistor logic; an assertion in the Icarus
        testbench that d never changes in the step where le falls, run on
        the RTL and on the synthesised gates
      - the testbench reports 18 failures on the first logic and none now;
-       held code 0.001 and reload 99.99 at tt
+       held code 0.013 and reload 99.885 at tt (signoff sim); with armed
+       cleared by a search in a copy, the held code read 140
    * - W2
      - Once the array is drawn, a fault planted in its netlist patches a
        file that no bench simulates

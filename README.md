@@ -53,8 +53,9 @@ the other analog blocks as schematic netlists and their estimated wire loads.
 signoff's own table labels these rows 'on the schematic', because the other
 blocks are schematic, and its note lists every block taken from a netlist,
 which leaves out the array. The whole-circuit benches run the synthesised
-logic in Icarus through d_cosim, except the supply bench, which runs it on
-transistors. The dnl, trip and trim benches run fixed-seed mismatch samples
+logic in Icarus through d_cosim, except the TEST-drop bench, which runs it
+on transistors. The supply bench adds the VDDL current of welstep_ctrl alone
+on transistors. The dnl, trip and trim benches run fixed-seed mismatch samples
 (8, 2 and 4), and the worst sample is given.
 
 | Row | Limit | tt | slow | fast |
@@ -173,7 +174,7 @@ the run took 27.0 minutes (1619 s), with the supply bench at 915 s.
 | flow | The stock flow's settings, constraints and hooks for welstep_ctrl |
 | benches | Sign-off decks, their Tcl posts, the trim, model and logic commands, and block benches in benches/blocks |
 | sweeps | The yield sweep of the model and its testbench |
-| scripts | Measurement procedures, model fits, synthesis, the functional cell models, the Verilog-to-SPICE conversion, the flow script and its report readers, and the plot and layout-picture generators |
+| scripts | Measurement procedures, model fits, synthesis, the functional cell models, the SPICE netlist of the synthesised logic from Yosys, the flow script and its report readers, and the plot and layout-picture generators |
 | tests | tcltest cases with their inputs in tests/cases, the logic testbenches in tests/ctrl, and the planted faults in tests/faults |
 | doc | Datasheet and its plots, design review, design notes, crossings and block notes |
 | signoff | The two sign-off configurations, the copy of the locked limits, and the pending list |
