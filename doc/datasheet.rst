@@ -172,7 +172,7 @@ through the chip's pad ring.
 
 The figures in this section come from `signoff run` of
 signoff/welstep.toml and signoff/welstep_array.toml in one clean-clone run
-of `.ci/run` (`make check`), which took 25.1 minutes on 8 cores and ended
+of `.ci/run` (`make check`), which took 19.1 minutes on 8 cores and ended
 SIGNOFF PASS for both configurations. Every bench that holds the array
 simulates the array's capacitance-only extraction, with the other analog
 blocks as schematic netlists and their estimated wire loads, so a figure
@@ -181,39 +181,44 @@ whole-circuit benches run the synthesised logic in Icarus through d_cosim,
 with kit cells on transistors where it meets the analog core. The TEST-drop
 bench runs the logic on transistors, and the supply figure adds the VDDL
 current of welstep_ctrl alone on transistors. The dnl, trip and trim benches run 8, 2 and
-4 fixed-seed mismatch samples, and the worst sample is given.
+4 fixed-seed mismatch samples, and the worst sample is given. The
+detector's devices take their own mismatch draws, so each seeded sample now
+gives the array other unit mismatches than in the run before the detector
+was added.
 
 The rows of the specification are listed in the following table.
 
 ===========================================  =============  ===============  ======  ======  ================
 Row                                          Limit          tt               slow    fast    Source
 ===========================================  =============  ===============  ======  ======  ================
-DNL, untrimmed, 8 samples                    0.6 LSB        0.102            0.113   0.093   extracted
-INL, endpoint fit, 8 samples                 1.0 LSB        0.101            0.109   0.096   extracted
+DNL, untrimmed, 8 samples                    0.6 LSB        0.126            0.137   0.117   extracted
+INL, endpoint fit, 8 samples                 1.0 LSB        0.138            0.150   0.128   extracted
 DNL stretch                                  0.35 LSB       met              met     met     extracted
 Code-255 change, 0.2 to 2.0 V, VDDA 3.0 V    1 LSB          0.009            0.009   0.009   extracted
 Same to 2.4 V (stretch)                      1 LSB          1.23             1.48    1.05    extracted
-Settling, 0 to 255, 5 kOhm and 20 pF         2000 ns        572              572     578     extracted
-Settling, 127 to 128                         2000 ns        2.3              2.7     2.2     extracted
+Settling, 0 to 255, 5 kOhm and 20 pF         2000 ns        572              572     579     extracted
+Settling, 127 to 128                         2000 ns        2.3              2.8     2.2     extracted
 Full scale, whole circuit, VDDL 1.2 V        252.45-257.55  254.94                           extracted
 Full scale, VDDL 1.08 V, VDDA 3.0 and 3.6 V  247.35-262.65  254.93-254.95    253.78  255.78  extracted
-Supply beyond the array, test mode           100 uA         31.4                             extracted
-Trip code against prediction, 2 samples      2 codes        0                1       0       extracted
+Supply beyond the array, test mode           100 uA         31.9                             extracted
+Trip code against prediction, 2 samples      2 codes        1                0       0       extracted
 Model against transistors, every code        0.3 LSB        0.023            0.021   0.026   model, extracted
-Full-scale error before trim, 4 samples      reported       -0.22 to +0.17%                  extracted
-Full-scale error after trim, 4 samples       reported       -0.22 to +0.06%                  extracted
+Full-scale error before trim, 4 samples      reported       -0.27 to +0.20%                  extracted
+Full-scale error after trim, 4 samples       reported       -0.27 to +0.09%                  extracted
 Area of the drawn array                      reported       12328 um2                        layout
 Logic testbench failures                     0              0                                RTL
 Unknown outputs after reset                  0              0                                RTL, gates
 Worst setup slack, slow and fast Liberty     0 ns           598.2                            routed
-Worst hold slack, slow and fast Liberty      0 ns           0.119                            routed
+Worst hold slack, slow and fast Liberty      0 ns           0.116                            routed
 Violations left by the router                0              0                                routed
 ===========================================  =============  ===============  ======  ======  ================
 
 The project's own rows are listed in the following table. The array row runs
 on the array alone, on its extraction with wire resistance, biased from kit
 devices in its bench. The comparator rows bias welstep_comp from welstep_ref,
-both schematic.
+both schematic. The TEST-drop rows take their code scale from the search's
+first trial (code 128) in the same run, and the power rows are described in
+section 4.5.
 
 =============================================  =========  ======  ======  ======  ============
 Row                                            Limit      tt      slow    fast    Source
@@ -221,11 +226,16 @@ Row                                            Limit      tt      slow    fast  
 DNL of the drawn array alone, 2 samples        0.6 LSB    0.074   0.079   0.070   extracted RC
 Output from 1 us after RST_N falls, CODE 255   0.5 LSB    1.3e-5  9.0e-6  6.1e-5  extracted
 Code walk, each driver input on its own        0.5 LSB    0.013                   extracted
-Code held after TEST falls inside an le pulse  0.5 codes  0.001                   extracted
-Code 100 loaded after that                     0.5 codes  0.014                   extracted
-Comparator decision at 2 mV, output rising     1000 ns    85      88      83      schematic
+Code held after TEST falls inside an le pulse  0.5 codes  0.013                   extracted
+Code 100 loaded after that                     0.5 codes  0.115                   extracted
+Comparator decision at 2 mV, output rising     1000 ns    86      88      83      schematic
 Comparator decision at 2 mV, output falling    1000 ns    322     303     338     schematic
 Comparator hysteresis                          1.5 mV     0.144   0.148   0.145   schematic
+IOUT to the first load, 1 us average           0.5 LSB    0.025   0.029   0.027   extracted
+VDDA beyond the array, VDDL at 0 (uA)          20 uA      14.0    12.8    14.9    extracted
+VDDA after IREF and VDDL are taken away (uA)   1 uA       0.23    0.17    0.29    extracted
+VDDL with VDDA held at 0 (uA)                  1 uA       0.003                   extracted
+Chip testbench failures                        0          0                       model view
 =============================================  =========  ======  ======  ======  ============
 
 4.1 Transfer and linearity
@@ -265,9 +275,9 @@ step into the load's 100 ns time constant, is listed in the following table.
 =================================  ===  ====  ====
 Figure                             tt   slow  fast
 =================================  ===  ====  ====
-Settling after 31 to 32 (ns)       1.9  2.2   1.8
-Glitch impulse, 127 to 128 (pV s)  607  569   635
-Glitch impulse, 31 to 32 (pV s)    710  667   749
+Settling after 31 to 32 (ns)       1.8  2.3   1.7
+Glitch impulse, 127 to 128 (pV s)  613  577   640
+Glitch impulse, 31 to 32 (pV s)    716  670   752
 =================================  ===  ====  ====
 
 The plot shows the tt run (`make doc/welstep_settling.png`, no mismatch),
@@ -278,10 +288,14 @@ with the 127-to-128 step enlarged.
 4.4 Supply current
 ------------------
 
-The supply current beyond the 255 uA steered through the array is 31.4 uA at
-tt in test mode with the clock running, averaged over the first search period
-with the logic on transistors. The 10 uA that the reference diode carries to
-IREF is part of it.
+The supply current beyond the 255 uA steered through the array is 31.9 uA at
+tt in test mode with the clock running, averaged over the first search
+period. It is the VDDA and VDDL current of the whole circuit, with the logic
+co-simulated in Icarus, plus the 0.66 uA that welstep_ctrl alone on
+transistors draws with the same clock and search. The kit cells at the
+logic's boundary and the wire loads are counted in both runs, which puts the
+figure about 0.14 uA high. The 10 uA that the reference diode carries to
+IREF and the detector's 0.25 uA are part of it.
 
 4.5 Power states
 ----------------

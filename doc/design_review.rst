@@ -265,7 +265,8 @@ array's extraction, and the others are from the schematic.
      - Each bench's CPU time at each corner is recorded in the README and
        the plan's table is corrected from it
      - CI wall time on a clean clone
-     - 25.1 minutes on 8 cores, both configurations SIGNOFF PASS
+     - 19.1 minutes on 8 cores in the latest clean-clone run, both
+       configurations SIGNOFF PASS
    * - S1
      - VDDA ramped to 3.3 V at tt with VDDL at 0, IREF sinking 10 uA and
        IOUT at 1.0 V. The TEST shifter closed the T-switches, so IOUT sank
@@ -404,4 +405,7 @@ array's extraction, and the others are from the schematic.
        TEST-drop rows move to a short bench of their own
      - clean-clone wall time on 8 cores and each bench's CPU time in the
        README
-     - CI_PLACEHOLDER
+     - the supply bench's longest run fell from 915 s to 98 s, the
+       TEST-drop bench takes 420 s and is the longest single run, and the
+       clean-clone run took 19.1 minutes on 8 cores (107 CPU minutes), both
+       configurations SIGNOFF PASS; README section 3 lists every bench

@@ -60,34 +60,47 @@ on transistors. The dnl, trip and trim benches run fixed-seed mismatch samples
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| DNL, untrimmed, 8 samples | 0.6 LSB | 0.102 | 0.113 | 0.093 |
-| INL, endpoint fit, 8 samples | 1.0 LSB | 0.101 | 0.109 | 0.096 |
+| DNL, untrimmed, 8 samples | 0.6 LSB | 0.126 | 0.137 | 0.117 |
+| INL, endpoint fit, 8 samples | 1.0 LSB | 0.138 | 0.150 | 0.128 |
 | DNL stretch | 0.35 LSB | met | met | met |
 | Code-255 current change, 0.2 to 2.0 V, VDDA = 3.0 V, worst of -40 and 85 C | 1 LSB | 0.009 | 0.009 | 0.009 |
 | The same to 2.4 V (stretch) | 1 LSB | 1.23, missed | 1.48, missed | 1.05, missed |
-| Settling after 0 to 255 into 5 kOhm and 20 pF | 2000 ns | 572 | 572 | 578 |
-| Settling after 127 to 128 | 2000 ns | 2.3 | 2.7 | 2.2 |
+| Settling after 0 to 255 into 5 kOhm and 20 pF | 2000 ns | 572 | 572 | 579 |
+| Settling after 127 to 128 | 2000 ns | 2.3 | 2.8 | 2.2 |
 | Full-scale current, whole circuit, VDDL = 1.2 V | 252.45 to 257.55 uA | 254.94 | | |
 | Full-scale current, whole circuit, VDDL = 1.08 V, VDDA = 3.0 and 3.6 V | 247.35 to 262.65 uA | 254.93 to 254.95 | 253.78 to 253.80 | 255.76 to 255.78 |
-| Supply current beyond the array, test mode | 100 uA | 31.4 | | |
-| Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 0 | 1 | 0 |
+| Supply current beyond the array, test mode | 100 uA | 31.9 | | |
+| Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 1 | 0 | 0 |
 | Model against transistors, every code, IOUT = 1.0 V | 0.3 LSB | 0.023 | 0.021 | 0.026 |
-| Full-scale error before trim, 4 samples | reported | -0.22 to +0.17% | | |
-| Full-scale error after trim, 4 samples | reported | -0.22 to +0.06% | | |
+| Full-scale error before trim, 4 samples | reported | -0.27 to +0.20% | | |
+| Full-scale error after trim, 4 samples | reported | -0.27 to +0.09% | | |
 | Area of the drawn array | reported | 12328 um2 | | |
 | Failures of the logic testbench around the model | 0 | 0 | | |
 | Unknown outputs after reset in Icarus | 0 | 0 | | |
 | Worst setup slack, slow and fast Liberty, 5% derate | 0 ns | 598.2 | | |
-| Worst hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.119 | | |
+| Worst hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.116 | | |
 | Violations left by the router | 0 | 0 | | |
+
+The power states are rows of the project's own, from the same run.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| IOUT from the VDDA ramp with VDDL at 0 to the first load, 1 us average | 0.5 LSB | 0.025 | 0.029 | 0.027 |
+| VDDA current beyond the array while VDDL is at 0 | 20 uA | 14.0 | 12.8 | 14.9 |
+| VDDA current after IREF and VDDL are taken away | 1 uA | 0.23 | 0.17 | 0.29 |
+| VDDL current with VDDA held at 0 | 1 uA | 0.003 | | |
+| Failures of the chip testbench around the top-level model view | 0 | 0 | | |
 
 The model row compares the real-number model, whose parameters come from
 schematic block runs at each corner, with the extracted array and the
-schematic drivers. The logic rows come from Icarus on the RTL (and, for the
-reset test, the gates too), and the flow rows from the routed welstep_ctrl.
-The project's own rows, the planted faults and the long model sweeps are in
-the datasheet. The kit's stock OpenROAD flow places 191 standard cells
-(2562 um2) of welstep_ctrl in a 5274 um2 core on a 108.84 um square die.
+schematic drivers. The logic rows come from Icarus on the RTL and the gates,
+and the flow rows from the routed welstep_ctrl. The rows that hold mismatch
+samples (dnl, inl, trip, trim) moved from the previous run although the
+array did not change: the detector added devices, so each seeded sample
+draws a different set of unit mismatches. The project's other rows, the
+planted faults and the long model sweeps are in the datasheet. The kit's
+stock OpenROAD flow places 184 standard cells (2489 um2) of welstep_ctrl in
+a 4899 um2 core on a 107.54 um square die.
 
 ## 3. Build and check
 
@@ -133,34 +146,33 @@ shared the eight cores. The times are listed in the following table.
 
 | Bench | Circuit | Runs | tt (s) | slow (s) | fast (s) |
 |---|---|---|---|---|---|
-| dnl | analog core, 13 operating points | 24 | 32 to 65 | 49 to 69 | 28 to 56 |
-| compliance | analog core, DC sweep of IOUT | 6 | 9 to 12 | 9 to 11 | 11 to 14 |
-| settling | analog core, 24 us transient | 3 | 188 | 163 | 192 |
-| trim | analog core, 16 trim codes (wall time of the command) | 4 | 82 to 97 | | |
-| function | whole circuit, co-simulated logic, 13 us | 7 | 50 to 59 | 52 to 81 | 58 to 85 |
-| supply | whole circuit, logic on transistors, 16 us | 1 | 899 | | |
-| trip | whole circuit, co-simulated logic, 59.5 us | 12 | 267 to 307 | 277 to 359 | 302 to 334 |
-| reset | whole circuit, co-simulated logic, 12 us | 3 | 69 | 77 | 74 |
-| codes | whole circuit, co-simulated logic, 14 us | 1 | 315 | | |
-| comp_decision | reference and comparator, transients | 3 | 24 | 30 | 37 |
-| comp_hysteresis | reference and comparator, slow ramps | 3 | 29 | 39 | 32 |
-| model | seven decks at once, then Icarus (wall time of the command) | 3 | 53 | 49 | 46 |
-| logic | Icarus, RTL and gates (wall time) | 1 | 19 | | |
-| flow | stock OpenROAD flow, one thread (wall time) | 1 | 158 | | |
-| array_dc | drawn array alone, resistive extraction, lowest priority | 6 | 31 to 32 | 39 to 45 | 25 to 31 |
+| dnl | analog core, 13 operating points | 24 | 20 to 32 | 23 to 37 | 21 to 33 |
+| compliance | analog core, DC sweep of IOUT | 6 | 6 | 6 | 6 to 7 |
+| settling | analog core, 24 us transient | 3 | 103 | 106 | 110 |
+| trim | analog core, 16 trim codes (wall time of the command) | 4 | 47 to 55 | | |
+| function | whole circuit, co-simulated logic, 13 us | 7 | 47 to 50 | 46 to 53 | 50 to 61 |
+| supply | whole circuit, co-simulated logic, 7 us, beside welstep_ctrl alone on transistors, 7 us | 1 | 28 and 98 (101 wall) | | |
+| test_drop | whole circuit, logic on transistors, 7.95 us | 1 | 420 | | |
+| trip | whole circuit, co-simulated logic, 59.5 us | 12 | 172 to 219 | 166 to 211 | 191 to 232 |
+| reset | whole circuit, co-simulated logic, 12 us | 3 | 47 | 47 | 50 |
+| codes | whole circuit, co-simulated logic, 14 us | 1 | 222 | | |
+| power_up | whole circuit, co-simulated logic, supply ramps, 90 us | 3 | 80 | 78 | 76 |
+| vddl_only | whole circuit, co-simulated logic, VDDA at 0, 20 us | 1 | 20 | | |
+| comp_decision | reference and comparator, transients | 3 | 20 | 24 | 22 |
+| comp_hysteresis | reference and comparator, slow ramps | 3 | 28 | 25 | 24 |
+| model | seven decks at once, then Icarus (wall time of the command) | 3 | 39 | 41 | 33 |
+| logic | Icarus, RTL and gates (wall time) | 1 | 11 | | |
+| flow | stock OpenROAD flow, one thread (wall time) | 1 | 89 | | |
+| array_dc | drawn array alone, resistive extraction, lowest priority | 6 | 29 to 31 | 40 to 41 | 21 to 23 |
 
 The array's configuration runs on four cores at the lowest priority, beside
-the whole circuit's. The three planted faults of signoff/welstep.toml took
-91 s after its rows, and the array's took 11 s. The whole `.ci/run` took
-25.1 minutes of wall time on 8 cores (1503 s, 150 CPU minutes), and both
-signoff/welstep.toml and signoff/welstep_array.toml ended SIGNOFF PASS. On
-2 cores the same work would take about 80 minutes, an estimate from these
-times that was not run.
-
-The tree was run once more on a clean clone after the dnl post, the model
-bench and the transfer plot were given one shared reader of the group sweep.
-Every figure came out the same, both configurations ended SIGNOFF PASS, and
-the run took 27.0 minutes (1619 s), with the supply bench at 915 s.
+the whole circuit's, and its drc, pex and lvs took 612, 604 and 94 s of
+wall time there. The four planted faults of signoff/welstep.toml took 148 s
+after its rows, and the array's took 8 s. The longest single run is the
+TEST-drop bench at 420 s. The whole `.ci/run` took 19.1 minutes of wall time
+on 8 cores (1147 s, 107 CPU minutes), and both signoff/welstep.toml and
+signoff/welstep_array.toml ended SIGNOFF PASS. On 2 cores the same work
+would take about 60 minutes, an estimate from these times that was not run.
 
 ## 4. Files
 
