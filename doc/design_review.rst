@@ -225,7 +225,7 @@ array's extraction, and the others are from the schematic.
        testbench that d never changes in the step where le falls, run on
        the RTL and on the synthesised gates
      - the testbench reports 18 failures on the first logic and none now;
-       held code 0.013 and reload 99.885 at tt (signoff sim); with armed
+       held code 0.013 and reload 99.885 at tt in the clean-clone run; with armed
        cleared by a search in a copy, the held code read 140
    * - W2
      - Once the array is drawn, a fault planted in its netlist patches a
