@@ -245,7 +245,7 @@ The transfer curve is the current of every code at IOUT = 1.0 V, built from
 code 0 and each group alone, which is exact with the output held. The plot
 shows the first mismatch sample at tt (`make doc/welstep_transfer.png`, from
 `signoff sim signoff/welstep.toml dnl --corner tt --samples 2`). Its worst
-DNL is -0.059 LSB at code 224 and its worst INL 0.096 LSB at code 181. The
+DNL is 0.084 LSB at code 64 and its worst INL 0.138 LSB at code 103. The
 steps at the segment boundaries are the segments' own errors, and the finer
 pattern is the binary groups'.
 
