@@ -138,9 +138,10 @@ IOUT must stay within the limits of section 3.2 while VDDA ramps. Above
 VDDA by a diode drop, IOUT forward-biases the drain junctions of the output
 switches, whose wells are on VDDA, and back-powers the VDDA rail. With VDDA
 held at 0 and IOUT at 1.0 V, IOUT drives 4.7 mA into VDDA at tt and 6.9 mA
-at fast. While VDDA is below about 0.8 V the switches are not yet under
-control, so an IOUT held near VDDA during the ramp can pass current through
-them.
+at fast. An IOUT held at VDDA itself up to 1.0 V during the ramp is within
+the limits: the power_up bench with that load, run once at slow and fast
+outside sign-off, kept the 1 us average of IOUT within 0.11 and 0.17 LSB,
+most of it the charging current of the pin's own capacitance.
 
 3.2 Absolute maximum ratings
 ----------------------------

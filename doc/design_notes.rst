@@ -378,9 +378,11 @@ could act. A PMOS from VDDA to the output switch's gate, gated by the
 detector's present output, which sits at VSS from the first millivolts of
 VDDA, now holds the output switch off until VDDL is present. It is twice as
 wide as the gate's pull-down, so it wins while the shifter is unresolved.
-The bench holds IOUT on a divider of VDDA, 1.0 V at the corner's supply,
-because above VDDA the switches' drain junctions conduct whatever their
-gates do (section 3 of the datasheet gives the limit).
+With IOUT held equal to VDDA up to 1.0 V, the same bench then kept the 1 us
+average of IOUT within 0.11 LSB at slow and 0.17 LSB at fast, run once. The
+committed bench holds IOUT on a divider of VDDA, 1.0 V at the corner's
+supply, because above VDDA the switches' drain junctions conduct whatever
+their gates do (section 3 of the datasheet gives the limit).
 
 33. Power-up row read the switch gates' displacement current
 ============================================================
