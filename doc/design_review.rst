@@ -406,6 +406,7 @@ array's extraction, and the others are from the schematic.
      - clean-clone wall time on 8 cores and each bench's CPU time in the
        README
      - the supply bench's longest run fell from 915 s to 98 s, the
-       TEST-drop bench takes 420 s and is the longest single run, and the
+       TEST-drop bench takes 420 s and is the longest simulation, the
+       array's maximal DRC step took 598 s at the lowest priority, and the
        clean-clone run took 19.1 minutes on 8 cores (107 CPU minutes), both
        configurations SIGNOFF PASS; README section 3 lists every bench

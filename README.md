@@ -167,9 +167,11 @@ shared the eight cores. The times are listed in the following table.
 
 The array's configuration runs on four cores at the lowest priority, beside
 the whole circuit's, and its drc, pex and lvs took 612, 604 and 94 s of
-wall time there. The four planted faults of signoff/welstep.toml took 148 s
-after its rows, and the array's took 8 s. The longest single run is the
-TEST-drop bench at 420 s. The whole `.ci/run` took 19.1 minutes of wall time
+wall time there. Within them, KLayout's maximal rule set (one thread)
+reported 598 s and the resistive extraction 518 s, the longest single steps
+of the run, because the simulations starve them of the cores. The four
+planted faults of signoff/welstep.toml took 148 s after its rows, and the
+array's took 8 s. The longest simulation is the TEST-drop bench at 420 s. The whole `.ci/run` took 19.1 minutes of wall time
 on 8 cores (1147 s, 107 CPU minutes), and both signoff/welstep.toml and
 signoff/welstep_array.toml ended SIGNOFF PASS. On 2 cores the same work
 would take about 60 minutes, an estimate from these times that was not run.
