@@ -535,19 +535,22 @@ trim bench. The results of `make yield` are listed in the following table.
 =======================================  ===============  ===============  ===============
 Figure                                   tt               slow             fast
 =======================================  ===============  ===============  ===============
-Unit sigma(I)/I, block runs              0.611%           0.676%           0.563%
-Reference share of the full-scale sigma  0.189%           0.209%           0.174%
-Worst DNL of 1000 samples (LSB)          0.188            0.208            0.174
-Median DNL (LSB)                         0.075            0.083            0.069
-Worst INL (LSB)                          0.188            0.208            0.173
+Unit sigma(I)/I, block runs              0.600%           0.664%           0.553%
+Reference share of the full-scale sigma  0.249%           0.270%           0.233%
+Worst DNL of 1000 samples (LSB)          0.185            0.205            0.170
+Median DNL (LSB)                         0.074            0.082            0.068
+Worst INL (LSB)                          0.184            0.204            0.170
 Samples over 0.6 LSB DNL or 1.0 LSB INL  0                0                0
 Samples over the 0.35 LSB stretch        0                0                0
-Full-scale error before trim             -0.68 to +0.56%  -1.19 to +0.17%  -0.30 to +0.85%
+Full-scale error before trim             -0.87 to +0.77%  -1.39 to +0.38%  -0.49 to +1.05%
 Full-scale error after trim              -0.28 to +0.28%  -0.29 to +0.29%  -0.27 to +0.27%
 =======================================  ===============  ===============  ===============
 
 Every sample met both limits at every corner. After trim the error is within
-half a trim step, as the bisection allows.
+half a trim step, as the bisection allows. The block runs hold the detector
+since it was added, so each seed draws other mismatches than before. The
+reference share, estimated from 16 seeds, moved from 0.17 to 0.21% to 0.23
+to 0.27%, within the spread that 16 samples give a sigma.
 
 10. Planted faults
 ==================
