@@ -550,7 +550,8 @@ Every sample met both limits at every corner. After trim the error is within
 half a trim step, as the bisection allows. The block runs hold the detector
 since it was added, so each seed draws other mismatches than before. The
 reference share, estimated from 16 seeds, moved from 0.17 to 0.21% to 0.23
-to 0.27%, within the spread that 16 samples give a sigma.
+to 0.27%, by about 30%, where a sigma estimated from 16 samples has a
+standard error of about 18%.
 
 10. Planted faults
 ==================
