@@ -53,13 +53,18 @@ g          1.2 to 2.1 V      Group node, drains of 1 to 32 cascoded units
 iout       0.2 to 2.4 V      Output pin node
 d          VDDL              Data, 1 steers the group to iout
 le         VDDL              Latch enable, transparent while high
+safe       VDDA              High while VDDL is absent, sets the shifter
+present    VDDA              Low while VDDL is absent, holds MS1 off
 vdda       3.0 to 3.6 V      Shifter, gate drive and switch wells
 vddl       1.08 to 1.32 V    Latch and shifter input inverter
 vss        0 V               Ground and dump
 =========  ================  ==================================================
 
-welstep_shift has the ports in, out, outb, vdda, vddl and vss, in that order.
-in is at VDDL levels, and out and outb are at VDDA levels.
+welstep_shift has the ports in, out, outb, set, clear, vdda, vddl and vss, in
+that order. in is at VDDL levels, and the others are at VDDA levels. set
+forces out high and clear forces out low, whatever in does. The driver ties
+set to safe and clear to VSS, so while VDDL is absent its group goes to the
+dump.
 
 3. Devices
 ==========
@@ -85,6 +90,9 @@ MG5 to MG8  hv    as MG1 to MG4        The same gate for gd and MS2
 MS1         hv    12u / 0.4u (4)       Output switch, 32 mV at 32 uA, 2.0 V,
                                        ss, 85 C, VDDA 3.0 V
 MS2         hv    2u / 0.4u (1)        Dump switch, keeps g at most 1.87 V
+MF          hv    2u / 0.4u            Pull-up of go while VDDL is absent,
+                                       twice MG3 so it wins while the
+                                       shifter is unresolved
 ==========  ====  ===================  =====================================
 
 The devices of welstep_shift are given in the following table.
@@ -99,6 +107,8 @@ MP1, MP2  hv    0.3u / 3u            Long weak loads
 MB1, MB3  hv    1u / 0.4u            Output buffers, small so that the
                                      core nodes stay light
 MB2, MB4  hv    0.5u / 0.45u         Output buffers
+MF1, MF2  hv    0.5u / 0.45u         set and clear overrides, more than
+                                     ten times MP1
 ========  ====  ===================  =================================
 
 4. Operation
@@ -110,7 +120,10 @@ change freely. In test mode d and le can rise on the same clock edge. The
 latch is then transparent and the output follows d with the same delay.
 
 The latch has no reset. After power-up its content is unknown until the
-first le pulse, so the logic must raise le once after reset.
+first le pulse, so the logic must raise le once after reset. While VDDL is
+absent, welstep_detect raises safe, which sets the shifter so that the
+group goes to the dump, and holds present low, which holds MS1 off through
+MF from the first millivolts of VDDA, before the shifter has resolved.
 
 While the latched d is low, MS2 carries the group current to VSS and g settles
 where MS2 conducts it, 1.58 to 1.87 V over the corners. While d is high, g is

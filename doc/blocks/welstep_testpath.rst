@@ -42,6 +42,7 @@ atb        analog            Analog test bus pin
 en         VDDA              testh, closes the output switch when high
 enb        VDDA              testhb, the complement of en
 atb_en     VDDL              Closes the bus switch when high
+safe       VDDA              High while VDDL is absent, opens the bus switch
 vdda       3.0 to 3.6 V      Shifter, gates and bus switch wells
 vddl       1.08 to 1.32 V    Shifter input inverter
 vss        0 V               Ground

@@ -128,7 +128,7 @@ unmet row and every part not built yet.
 | `make blocks CORNER=tt` | Runs the block benches of benches/blocks at one corner (a corner or crossing of scripts/run_block.tcl), outside sign-off |
 | `make logic` | Runs the logic testbench around the model on the RTL, and the reset test and the chip testbench on the RTL and the gates |
 | `make flow` | Runs the kit's stock OpenROAD flow on welstep_ctrl in build/flow and prints its slack, violations, area and cell count |
-| `make yield` | Runs the block Monte Carlo and the model's DNL, INL and trim sweep over 1000 mismatch samples at tt, slow and fast, about 20 CPU minutes |
+| `make yield` | Runs the block Monte Carlo and the model's DNL, INL and trim sweep over 1000 mismatch samples at tt, slow and fast, about 14 CPU minutes |
 | `make plots` | Writes the datasheet's plots from `signoff sim` runs at tt, about 15 minutes on 2 cores. It needs gnuplot (Debian's gnuplot-nox) and stops at once when gnuplot is missing |
 | `make noise` | Checks that the kit's rppd makes noise in .noise, then runs the analog core's output current noise at tt, outside sign-off, about 18 CPU seconds |
 | `make layout-picture` | Writes doc/welstep_array.png from the drawn array |
