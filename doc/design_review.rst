@@ -329,7 +329,9 @@ array's extraction, and the others are from the schematic.
      - comparator block benches at the sfhot, sfcold, fshot and fscold
        crossings, recorded in doc/crossings.rst
      - run once, no block failed; offsets 0.015 to 0.27 mV, falling
-       decision 166 to 211 ns
+       decision 166 to 211 ns; at fshot the pair keeps 112 mV above
+       saturation, less than the 210 to 314 mV that the finding gave for
+       the other pairings
    * - S7
      - The extraction merges the n-well into one node, which ties the
        units' sources together through their well ties, so the array's DC
