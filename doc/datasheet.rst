@@ -574,7 +574,10 @@ By hand, the comparator fault gave a falling decision of 2991 to 3000 ns
 (the whole window, with the output chattering) at tt, slow and fast, and the
 SAR fault gave 66 failures of the logic testbench. The detector fault gave
 96.5 LSB on the power_up row at tt by hand, with 415 uA beyond the array
-while VDDL was absent.
+while VDDL was absent. It reruns the 90 us power_up transient, about 80 s a
+corner, rather than a short DC deck, because with VDDL at 0 the level
+shifters' latches have no drive, and an operating point would leave them
+where the solver happens to put them.
 
 11. Not shown
 =============

@@ -57,6 +57,22 @@ module welstep_reset_tb;
     end
   endtask
 
+  // Every output bit, the model's driver latches and its two currents
+  task automatic count_outputs(input logic [11:0] d, input logic le, input logic sdo,
+                               input logic done, input logic atb_en, input logic comp,
+                               input logic [11:0] latched, input real i_iout,
+                               input real v_sense, input string chip, input string when);
+    count(d, 12, chip, when, "d");
+    count(le, 1, chip, when, "le");
+    count(sdo, 1, chip, when, "sdo");
+    count(done, 1, chip, when, "done");
+    count(atb_en, 1, chip, when, "atb_en");
+    count(comp, 1, chip, when, "comp");
+    count(latched, 12, chip, when, "driver latch");
+    count_real(i_iout, chip, when, "i_iout");
+    count_real(v_sense, chip, when, "v_sense");
+  endtask
+
   // ---------------------------------------------------------------- chips ---
   for (genvar chip = 0; chip < CHIPS; chip++) begin : chips
     logic [11:0] d;
@@ -91,15 +107,8 @@ module welstep_reset_tb;
     always @(sample) begin
       string name;
       name = $sformatf("chip %0d", chip);
-      count(d, 12, name, moment, "d");
-      count(le, 1, name, moment, "le");
-      count(sdo, 1, name, moment, "sdo");
-      count(done, 1, name, moment, "done");
-      count(atb_en, 1, name, moment, "atb_en");
-      count(comp, 1, name, moment, "comp");
-      count(model.latched, 12, name, moment, "driver latch");
-      count_real(i_iout, name, moment, "i_iout");
-      count_real(v_sense, name, moment, "v_sense");
+      count_outputs(d, le, sdo, done, atb_en, comp, model.latched, i_iout, v_sense,
+                    name, moment);
     end
   end
 
@@ -210,15 +219,8 @@ module welstep_reset_tb;
     always @(steady_sample) begin
       string name;
       name = $sformatf("%s, TEST %0d", settings[SETTING], TESTING);
-      count(d, 12, name, steady_moment, "d");
-      count(le, 1, name, steady_moment, "le");
-      count(sdo, 1, name, steady_moment, "sdo");
-      count(done, 1, name, steady_moment, "done");
-      count(atb_en, 1, name, steady_moment, "atb_en");
-      count(comp, 1, name, steady_moment, "comp");
-      count(model.latched, 12, name, steady_moment, "driver latch");
-      count_real(i_iout, name, steady_moment, "i_iout");
-      count_real(v_sense, name, steady_moment, "v_sense");
+      count_outputs(d, le, sdo, done, atb_en, comp, model.latched, i_iout, v_sense,
+                    name, steady_moment);
     end
   end
 
