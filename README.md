@@ -176,6 +176,12 @@ on 8 cores (1147 s, 107 CPU minutes), and both signoff/welstep.toml and
 signoff/welstep_array.toml ended SIGNOFF PASS. On 2 cores the same work
 would take about 60 minutes, an estimate from these times that was not run.
 
+After a change to the reset testbench alone, a second clean-clone run gave
+the same figures for every row, and both configurations ended SIGNOFF PASS,
+in 14.6 minutes (874 s, 88 CPU minutes). The TEST-drop bench took 252 s and
+the maximal DRC rule set 501 s there, so the times above vary by a third
+with the machine's load.
+
 ## 4. Files
 
 | Folder | Contents |
