@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := welstep_unit welstep_shift welstep_detect welstep_ref welstep_driver welstep_testpath welstep_comp
+LEAVES   := welstep_unit welstep_shift welstep_mode welstep_detect welstep_ref welstep_driver welstep_testpath welstep_comp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SYMBOLS  := $(wildcard xschem/*.sym)
 CONFIG   := signoff/welstep.toml

@@ -31,6 +31,12 @@ rd10 ones d10  1k
 rd11 ones d11  1k
 rle  ones  lenable  1k
 
+* RANGE through 1 kOhm, latched with the code. The 1 uA range unless a
+* row sets range.
+.param range = 0
+vrange rangein 0  {range * vddl}
+rdrange rangein drange 1k
+
 rtrim3 trim3 0  1k
 rtrim2 trim2 0  1k
 rtrim1 trim1 0  1k
@@ -45,7 +51,7 @@ vout  iout  0  1.0
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
-+     d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lenable comp vdda vddl 0  welstep_core
++     d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange lenable comp vdda vddl 0  welstep_core
 ccomp comp 0 5f
 
 .control

@@ -3,13 +3,15 @@
 * ============================================================================
 
 * ------------------------------------------------------------ analog core ---
-* Every analog block and its wiring. The logic drives d0 to d11 and le.
+* Every analog block and its wiring. The logic drives d0 to d11, drange
+* and le.
 .subckt welstep_core iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
-+ d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp vdda vddl vss
++ d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le comp vdda vddl vss
 
 xdet   safe present vdda vddl vss  welstep_detect
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe
-+      vdda vddl vss  welstep_ref
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb
++      rangeh rangehb safe vdda vddl vss  welstep_ref
+xmode  drange le rangeh rangehb safe vdda vddl vss  welstep_mode
 xarray g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda vss  welstep_array
 
 xdrv0  g0   iout  d0   le  safe  present  vdda  vddl  vss  welstep_driver
@@ -38,12 +40,15 @@ xwtest  testh  vss   cparasitic  C=60f
 xwtestb testhb vss   cparasitic  C=60f
 xwsafe  safe   vss   cparasitic  C=150f
 xwpres  present vss  cparasitic  C=150f
+xwrng   rangeh  vss  cparasitic  C=100f
+xwrngb  rangehb vss  cparasitic  C=100f
 
 .ends welstep_core
 
 * ---------------------------------------------------------- logic wiring ---
 * Logic to the twelve drivers, routed along the array edge
-.subckt welstep_logic_wires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp atb_en vss
+.subckt welstep_logic_wires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le comp
++ atb_en vss
 xwd0    d0     vss   cparasitic  C=40f
 xwd1    d1     vss   cparasitic  C=40f
 xwd2    d2     vss   cparasitic  C=40f
@@ -56,6 +61,7 @@ xwd8    d8     vss   cparasitic  C=40f
 xwd9    d9     vss   cparasitic  C=40f
 xwd10   d10    vss   cparasitic  C=40f
 xwd11   d11    vss   cparasitic  C=40f
+xwdr    drange vss   cparasitic  C=40f
 xwle    le     vss   cparasitic  C=120f
 xwcomp  comp   vss   cparasitic  C=20f
 xwatben atb_en vss   cparasitic  C=20f
@@ -68,8 +74,8 @@ xwatben atb_en vss   cparasitic  C=20f
 * transistors where the logic meets the core, so every analog block sees a
 * real driver and a real load.
 .subckt welstep_logic clk rst_n test start load code7 code6 code5 code4 code3
-+ code2 code1 code0 comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le sdo done
-+ atb_en vddl vss
++ code2 code1 code0 range comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le
++ sdo done atb_en vddl vss
 
 * COMP drives eight inputs in the netlist (six a21oi_1, a nand3_1 and a
 * nand3b_1). Eight a21oi_1 inputs stand in for them.
@@ -86,17 +92,20 @@ xrxinv comp_rx comp_n  vddl  vss  sg13g2_inv_1
 * ------------------------------------------------------------- bridges ---
 * A single threshold at VDDL/2, because an unknown band lets a slow clock
 * edge pass an x that the flip-flop models take as a second edge
-ain  [clk rst_n test start load code7 code6 code5 code4 code3 code2 code1 code0 comp_rx]
-+    [dclk drst_n dtest dstart dload dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dcomp]
+ain  [clk rst_n test start load code7 code6 code5 code4 code3 code2 code1 code0 range
++    comp_rx]
++    [dclk drst_n dtest dstart dload dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
++    drange_in dcomp]
 +    welstep_logic_in
 .model welstep_logic_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p)
 
-alogic [dclk drst_n dtest dstart dload dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dcomp]
-+      [dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dle dsdo ddone datb_en]
+alogic [dclk drst_n dtest dstart dload dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
++      drange_in dcomp]
++      [dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 ddrange dle dsdo ddone datb_en]
 +      welstep_gates
 
-aout [dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dle dsdo ddone datb_en]
-+    [ad11 ad10 ad9 ad8 ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 ale asdo adone aatb_en]
+aout [dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 ddrange dle dsdo ddone datb_en]
++    [ad11 ad10 ad9 ad8 ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 adrange ale asdo adone aatb_en]
 +    welstep_logic_out
 .model welstep_logic_out dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2}
 +      t_rise=50p t_fall=50p)
@@ -115,6 +124,7 @@ xbd8   d8      ad8      vddl  vss  sg13g2_buf_1
 xbd9   d9      ad9      vddl  vss  sg13g2_buf_1
 xbd10  d10     ad10     vddl  vss  sg13g2_buf_1
 xbd11  d11     ad11     vddl  vss  sg13g2_buf_1
+xbdr   drange  adrange  vddl  vss  sg13g2_buf_1
 xble   le      ale      vddl  vss  sg13g2_buf_1
 xbsdo  sdo     asdo     vddl  vss  sg13g2_buf_1
 xbdone done    adone    vddl  vss  sg13g2_buf_1
@@ -124,14 +134,15 @@ xbatb  atb_en  aatb_en  vddl  vss  sg13g2_buf_1
 
 * -------------------------------------------------------------- top level ---
 .subckt welstep iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+ load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl vss
++ range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl vss
 
 xcore  iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
-+      d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp vdda vddl vss  welstep_core
++      d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le comp vdda vddl vss  welstep_core
 xlogic clk rst_n test start load code7 code6 code5 code4 code3 code2 code1 code0
-+      comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le sdo done atb_en
++      range comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le sdo done atb_en
 +      vddl vss  welstep_logic
-xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp atb_en vss  welstep_logic_wires
+xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le comp atb_en vss
++      welstep_logic_wires
 
 .ends welstep
 
@@ -139,14 +150,15 @@ xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp atb_en vss  welstep_logic_w
 * The synthesised logic on transistors. The TEST-drop bench uses it, because
 * the race between le and the d lines needs real gate delays.
 .subckt welstep_transistor_logic iout iref vthr atb code7 code6 code5 code4 code3
-+ code2 code1 code0 load trim3 trim2 trim1 trim0 test start clk rst_n sdo done
-+ vdda vddl vss
++ code2 code1 code0 range load trim3 trim2 trim1 trim0 test start clk rst_n sdo
++ done vdda vddl vss
 
 xcore  iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
-+      d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp vdda vddl vss  welstep_core
++      d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le comp vdda vddl vss  welstep_core
 xctrl  clk rst_n test start load code7 code6 code5 code4 code3 code2 code1 code0
-+      comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le sdo done atb_en
++      range comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le sdo done atb_en
 +      vddl vss  welstep_ctrl
-xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 le comp atb_en vss  welstep_logic_wires
+xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le comp atb_en vss
++      welstep_logic_wires
 
 .ends welstep_transistor_logic
