@@ -61,13 +61,23 @@ noise: netlists
 test: all $(BUILD)/ctrl/welstep_ctrl_tb.vvp
 	tclsh tests/all.tcl
 
-# The drawn array's configuration runs beside the whole circuit's, on four
-# cores at the lowest priority, so that it takes the cores that the long
-# whole-circuit runs leave idle. Its report follows once both are done.
+# On eight cores or more the drawn array's configuration runs beside the
+# whole circuit's, on four cores at the lowest priority, so that it takes
+# the cores that the long whole-circuit runs leave idle. On fewer cores the
+# whole circuit's runs would starve it past signoff's time-outs, so the two
+# configurations run one after the other on every core. The array's report
+# follows once both are done.
+CORES := $(shell nproc)
+
 signoff: all
-	nice -n 19 signoff run -j 4 $(ARRAY) > $(BUILD)/signoff_array.log 2>&1 & drawn=$$!; \
-	signoff run $(CONFIG); whole=$$?; \
-	wait $$drawn; array=$$?; \
+	if [ $(CORES) -ge 8 ]; then \
+	    nice -n 19 signoff run -j 4 $(ARRAY) > $(BUILD)/signoff_array.log 2>&1 & drawn=$$!; \
+	    signoff run $(CONFIG); whole=$$?; \
+	    wait $$drawn; array=$$?; \
+	else \
+	    signoff run -j $(CORES) $(CONFIG); whole=$$?; \
+	    signoff run -j $(CORES) $(ARRAY) > $(BUILD)/signoff_array.log 2>&1; array=$$?; \
+	fi; \
 	cat $(BUILD)/signoff_array.log; \
 	test $$whole -eq 0 -a $$array -eq 0
 
