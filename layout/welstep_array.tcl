@@ -4,41 +4,68 @@
 # Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/
 #        ihp-sg13g2.magicrc layout/welstep_array.tcl, run in the output folder
 
-# ---------------------------------------------------------------- floorplan ---
+# -------------------------------------------------------------------- unit ---
+# Widths and lengths of xschem/welstep_unit.sch, in um
+set source_w     3.0
+set source_l     6.0
+set cascode_w    2.0
+set cascode_l    2.0
+
+# --------------------------------------------------------------- floorplan ---
 # 17 columns by 15 rows of units, with a ring of dummies around them.
 # Coordinates are in um, from the centre of the source device of unit (0, 0).
-set columns     17
-set rows        15
-set pitch_x     10.6
-set pitch_y     2.7
+set columns      17
+set rows         15
 
 set groups {
     b0 1   b1 2   b2 4   b3 8   b4 16
     t1 32  t2 32  t3 32  t4 32  t5 32  t6 32  t7 32
 }
 
-# Cascode centre, from the source centre
-set cascode_x   5.10
-set cascode_y  -0.5
+# The offsets below follow the kit generator's device outline, which puts
+# the source's gate contact on top and the cascode's below.
+set source_half  [expr {$source_l / 2}]
+set cascode_half [expr {$cascode_l / 2}]
+set cascode_x    [expr {$source_half + 1.1 + $cascode_half}]
+set drain_x      [expr {$cascode_x + $cascode_half + 0.19}]
+set tie_x        [expr {-$source_half - 0.7}]
+set supply_x     [expr {-$source_half - 0.19}]
+set pitch_x      [expr {$source_l + $cascode_l + 2.6}]
+set pitch_y      [expr {$source_w + 1.1}]
 
-# Group tracks on Metal4, over the source gate of every column
-set track_first -2.255
-set track_pitch  0.41
+# Metal2 bias straps, 0.215 um clear of the source's contact stubs
+set vbp_bottom   [expr {$source_w / 2 + 0.09}]
+set vbp_top      [expr {$vbp_bottom + 0.22}]
+set vbc_top      [expr {-$source_w / 2 - 0.28}]
+set vbc_bottom   [expr {$vbc_top - 0.22}]
+
+# The cascode sits low enough for its gate stub to reach the VBC strap
+set cascode_y    [expr {$vbc_top + 0.18 + $cascode_w / 2}]
+set drain_y      [expr {$cascode_y + 0.1}]
+
+# Group and shield tracks on Metal4, over the source gate of every column
+set track_first  [expr {-$source_half + 0.35}]
+set track_pitch  0.43
 
 # Group buses on Metal3 below the array
-set bus_first   -2.5
-set bus_pitch    0.7
+set bus_first    [expr {-$pitch_y / 2 - 0.5}]
+set bus_pitch    1.4
 
 # Bias spines on Metal3, left of the ring
-set vbp_spine   -5.0
-set vbc_spine   -5.7
+set vbp_spine    [expr {-$source_half - 2.0}]
+set vbc_spine    [expr {$vbp_spine - 1.0}]
 
-# Supply bars on Metal5 at both sides
+# Supply straps and bars on Metal5
+set strap_half   1.25
 set bar_width    5.0
 
 # Substrate ring around the well
 set ring_space   0.7
 set ring_width   0.5
+
+if {$cascode_y + $cascode_w / 2 + 0.065 > $vbp_bottom - 0.21} {
+    error "the cascode is too wide for the source, its drain stub meets VBP"
+}
 
 proc um {value} {
     return [expr {int(round($value * 200.0))}]
@@ -47,6 +74,15 @@ proc um {value} {
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+}
+
+# A via area of 0.2 by 0.62 um holds two cuts
+proc via {layer x y {along y}} {
+    if {$along eq "y"} {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.31}] [expr {$x + 0.1}] [expr {$y + 0.31}]
+    } else {
+        rect $layer [expr {$x - 0.31}] [expr {$y - 0.1}] [expr {$x + 0.31}] [expr {$y + 0.1}]
+    }
 }
 
 proc place {cell x y} {
@@ -59,40 +95,61 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# ------------------------------------------------------------- placement ---
+source [file join [file dirname [file normalize [info script]]] .. scripts placement.tcl]
+foreach unit [placement::deal $columns $rows [dict values $groups]] {
+    lassign $unit group i j
+    set owner($i,$j) $group
+}
+
+# The placement test reads the floorplan and the owners and stops here
+if {[info exists placement_only]} {
+    return
+}
+
 # ----------------------------------------------------------------- devices ---
 units internal
 set source  [magic::gencell_makecell sg13g2::sg13_hv_pmos \
-    w 1.5 l 6 nf 1 m 1 topc 1 botc 0]
+    w $source_w l $source_l nf 1 m 1 topc 1 botc 0]
 set cascode [magic::gencell_makecell sg13g2::sg13_hv_pmos \
-    w 1.0 l 2 nf 1 m 1 topc 0 botc 1]
+    w $cascode_w l $cascode_l nf 1 m 1 topc 0 botc 1]
 
 # Dummy gates tie to VDDA in Metal1, so the bias straps pass over them in Metal2
 set dummy_source  [magic::gencell_makecell sg13g2::sg13_hv_pmos \
-    w 1.5 l 6 nf 1 m 1 topc 1 botc 0 viagate 0]
+    w $source_w l $source_l nf 1 m 1 topc 1 botc 0 viagate 0]
 set dummy_cascode [magic::gencell_makecell sg13g2::sg13_hv_pmos \
-    w 1.0 l 2 nf 1 m 1 topc 0 botc 1 viagate 0]
+    w $cascode_w l $cascode_l nf 1 m 1 topc 0 botc 1 viagate 0]
 
-# ------------------------------------------------------------- unit cells ---
+# -------------------------------------------------------------- unit cells ---
+set contact_bottom [expr {-$source_w / 2 - 0.025}]
+set contact_top    [expr {$source_w / 2 - 0.165}]
+set cascode_bottom [expr {$cascode_y - $cascode_w / 2 + 0.165}]
+
 proc draw_common {source cascode} {
+    global source_half cascode_x cascode_y cascode_half tie_x supply_x
+    global pitch_y contact_bottom contact_top
     place $source 0 0
-    place $cascode $::cascode_x $::cascode_y
+    place $cascode $cascode_x $cascode_y
 
     # source drain to cascode source
-    rect metal1 3.04 -0.6 4.06 0.0
+    rect metal1 [expr {$source_half + 0.04}] $cascode_y \
+        [expr {$cascode_x - $cascode_half - 0.04}] [expr {$cascode_y + 0.6}]
 
     # Well tie beside the source, strapped to it. The ties of a column abut
     # into one strip, so the thick-oxide marker has no gaps between rows.
-    rect metal1 -3.85 -0.775 -3.04 0.585
-    rect metal1 -3.85 -1.35  -3.55 1.35
-    rect hvnsd  -3.85 -1.35  -3.55 1.35
-    rect hvnsc  -3.78 -1.1   -3.62 1.1
+    set half [expr {$pitch_y / 2}]
+    rect metal1 [expr {$tie_x - 0.15}] $contact_bottom [expr {-$source_half - 0.04}] $contact_top
+    rect metal1 [expr {$tie_x - 0.15}] -$half [expr {$tie_x + 0.15}] $half
+    rect hvnsd  [expr {$tie_x - 0.15}] -$half [expr {$tie_x + 0.15}] $half
+    rect hvnsc  [expr {$tie_x - 0.08}] [expr {0.25 - $half}] [expr {$tie_x + 0.08}] [expr {$half - 0.25}]
 
     # supply stack from the source pad up to Metal5
-    rect metal3 -3.34 -0.3 -3.04 0.3
-    rect metal4 -3.34 -0.3 -3.04 0.3
-    rect via2   -3.29 -0.1 -3.09 0.1
-    rect via3   -3.29 -0.1 -3.09 0.1
-    rect via4   -3.29 -0.1 -3.09 0.1
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$supply_x - 0.15}] -0.36 [expr {$supply_x + 0.15}] 0.36
+    }
+    foreach layer {via2 via3 via4} {
+        via $layer $supply_x 0
+    }
 }
 
 load array_unit
@@ -102,60 +159,45 @@ load array_dummy
 draw_common $dummy_source $dummy_cascode
 
 # gates and drain on the source
-rect metal1 -3.34  0.5  -2.84  0.98
-rect metal1 -3.85 -1.23  6.44 -1.02
-rect metal1 -3.85 -1.23 -3.04 -0.7
-rect metal1  6.14 -1.23  6.44 -0.8
+set bar_top    [expr {$contact_bottom - 0.185}]
+set bar_bottom [expr {$bar_top - 0.22}]
+set far_right  [expr {$drain_x + 0.15}]
+rect metal1 [expr {-$source_half - 0.34}] [expr {$contact_top - 0.085}] \
+    [expr {-$source_half + 0.16}] [expr {$source_w / 2 + 0.23}]
+rect metal1 [expr {$tie_x - 0.15}] $bar_bottom $far_right $bar_top
+rect metal1 [expr {$tie_x - 0.15}] $bar_bottom [expr {-$source_half - 0.04}] [expr {$contact_bottom + 0.075}]
+rect metal1 [expr {$drain_x - 0.15}] $bar_bottom $far_right [expr {$cascode_bottom + 0.05}]
 
-# ------------------------------------------------------------- placement ---
-# Every group is made of pairs placed point-symmetric about the centre,
-# where the single B0 unit sits. The pairs are sorted by their distance
-# from the centre and dealt to the groups at evenly spaced ranks, so each
-# group also spans the whole radius. Segments that share a rank take turns
-# in front, so no segment lies farther out than the others.
+# The bar covers the whole cascode gate contact, to leave no Metal1 notch
+rect metal1 [expr {$cascode_x - $cascode_half + 0.02}] $bar_bottom \
+    $far_right [expr {$cascode_y - $cascode_w / 2 - 0.045}]
+
+# ------------------------------------------------------------------ tracks ---
+# A VDDA shield runs between every two neighbouring group tracks. Full
+# height, the unshielded binary tracks coupled 261 to 272 fF to each other.
+set group_count [expr {[llength $groups] / 2}]
+set slots 0
+for {set group 1} {$group < $group_count} {incr group} {
+    lappend slots shield $group
+}
+set last_slot [expr {$track_first + ([llength $slots] - 1) * $track_pitch}]
+if {$last_slot + 0.1 + 0.21 > $pitch_x + $supply_x - 0.15} {
+    error "[llength $slots] tracks do not fit in a column"
+}
+for {set slot 0} {$slot < [llength $slots]} {incr slot} {
+    set track_x([lindex $slots $slot]) [expr {$track_first + $slot * $track_pitch}]
+}
+set shield_slots [lsearch -all $slots shield]
+
+# ------------------------------------------------------------------- array ---
+load welstep_array
 set half_columns [expr {$columns / 2}]
 set half_rows    [expr {$rows / 2}]
-set pairs {}
-for {set j 0} {$j <= $half_rows} {incr j} {
-    for {set i -$half_columns} {$i <= $half_columns} {incr i} {
-        if {$j > 0 || $i > 0} {
-            set x [expr {$i * $pitch_x}]
-            set y [expr {$j * $pitch_y}]
-            lappend pairs [list [expr {$x * $x + $y * $y}] [expr {atan2($y, $x)}] $i $j]
-        }
-    }
-}
-set pairs [lsort -real -index 0 [lsort -real -index 1 $pairs]]
-set pair_count [llength $pairs]
-
-set slots {}
-set index 0
-foreach {group size} $groups {
-    set count [expr {$size / 2}]
-    for {set member 0} {$member < $count} {incr member} {
-        set turn [expr {($index - $member) % [llength [lsearch -all $groups $size]]}]
-        lappend slots [list [expr {($member + 0.5) * $pair_count / $count}] $turn $index]
-    }
-    incr index
-}
-set slots [lsort -real -index 0 [lsort -integer -index 1 $slots]]
-if {[llength $slots] != $pair_count} {
-    error "[llength $slots] pair slots for $pair_count pairs"
-}
-
-set owner(0,0) 0
-foreach pair $pairs slot $slots {
-    lassign $pair radius angle i j
-    set owner($i,$j) [lindex $slot 2]
-    set owner([expr {-$i}],[expr {-$j}]) [lindex $slot 2]
-}
-
-# ----------------------------------------------------------------- array ---
-load welstep_array
-set last_column [expr {$columns + 1}]
-set last_row    [expr {$rows + 1}]
-set right       [expr {$last_column * $pitch_x}]
-set top         [expr {$last_row * $pitch_y}]
+set last_column  [expr {$columns + 1}]
+set last_row     [expr {$rows + 1}]
+set right        [expr {$last_column * $pitch_x}]
+set top          [expr {$last_row * $pitch_y}]
+set track_top    [expr {$top + 0.5}]
 
 for {set row 0} {$row <= $last_row} {incr row} {
     for {set column 0} {$column <= $last_column} {incr column} {
@@ -171,22 +213,35 @@ for {set row 0} {$row <= $last_row} {incr row} {
 
         # drain to its group track
         set group $owner($i,$j)
-        set reach($column,$group) $y
-        set track [expr {$x + $track_first + $group * $track_pitch}]
-        rect via2   [expr {$x + 6.19}]    [expr {$y - 0.5}]  [expr {$x + 6.39}]    [expr {$y - 0.3}]
-        rect metal3 [expr {$track - 0.15}] [expr {$y - 0.55}] [expr {$x + 6.44}]    [expr {$y - 0.25}]
-        rect via3   [expr {$track - 0.1}]  [expr {$y - 0.5}]  [expr {$track + 0.1}] [expr {$y - 0.3}]
+        set track [expr {$x + $track_x($group)}]
+        set drain [expr {$x + $drain_x}]
+        set stub  [expr {$y + $drain_y}]
+        set from  [expr {min($track, $drain) - 0.15}]
+        set to    [expr {max($track, $drain) + 0.15}]
+        via    via2   $drain $stub
+        via    via3   $track $stub
+        rect   metal3 $from [expr {$stub - 0.15}] $to [expr {$stub + 0.15}]
+
+        # Pads closer than a Metal3 space merge into one
+        if {abs($track - $drain) < 0.6} {
+            rect metal3 $from [expr {$stub - 0.36}] $to [expr {$stub + 0.36}]
+        } else {
+            foreach centre [list $track $drain] {
+                rect metal3 [expr {$centre - 0.15}] [expr {$stub - 0.36}] \
+                            [expr {$centre + 0.15}] [expr {$stub + 0.36}]
+            }
+        }
     }
 }
 
 # one well for every unit
-set well_left   -4.47
-set well_bottom -1.97
-set well_right  [expr {$right + 7.06}]
-set well_top    [expr {$top + 1.97}]
+set well_left   [expr {$tie_x - 0.15 - 0.62}]
+set well_bottom [expr {-$pitch_y / 2 - 0.62}]
+set well_right  [expr {$right + $drain_x + 0.15 + 0.62}]
+set well_top    [expr {$top + $pitch_y / 2 + 0.62}]
 rect nwell $well_left $well_bottom $well_right $well_top
 
-# --------------------------------------------------------- substrate ring ---
+# ---------------------------------------------------------- substrate ring ---
 # The ring is thick-oxide p+, like the well ties, so Magic draws one
 # thick-oxide marker over the array and the ring. It keeps 0.7 um from the
 # well, where NW.f1 asks for 0.62 um. The corners carry no contacts, which
@@ -217,69 +272,100 @@ foreach x [list [expr {$ring_left + $cut_inset}] [expr {$ring_inner_right + $cut
     rect hvpsc $x $ring_inner_bottom [expr {$x + 0.16}] $ring_inner_top
 }
 
-# ------------------------------------------------------------ bias straps ---
-# Gate straps on Metal2, clear of the source and drain pads by 0.215 um
+# ------------------------------------------------------------- bias straps ---
+# Each strap meets its spine through two cuts on a Metal3 pad
+set vbp_y [expr {($vbp_bottom + $vbp_top) / 2}]
+set vbc_y [expr {($vbc_bottom + $vbc_top) / 2}]
 for {set row 1} {$row <= $rows} {incr row} {
     set y [expr {$row * $pitch_y}]
-    rect metal2 [expr {$vbp_spine - 0.25}] [expr {$y + 0.84}] \
-        [expr {$columns * $pitch_x + 3.0}] [expr {$y + 1.06}]
-    rect via2   [expr {$vbp_spine - 0.1}]  [expr {$y + 0.85}] \
-        [expr {$vbp_spine + 0.1}] [expr {$y + 1.05}]
-    rect metal2 [expr {$vbc_spine - 0.25}] [expr {$y - 1.30}] \
-        [expr {$columns * $pitch_x + 6.0}] [expr {$y - 1.09}]
-    rect via2   [expr {$vbc_spine - 0.1}]  [expr {$y - 1.295}] \
-        [expr {$vbc_spine + 0.1}] [expr {$y - 1.095}]
+    rect metal2 [expr {$vbp_spine - 0.41}] [expr {$y + $vbp_bottom}] \
+        [expr {$columns * $pitch_x + $source_half}] [expr {$y + $vbp_top}]
+    rect metal2 [expr {$vbc_spine - 0.41}] [expr {$y + $vbc_bottom}] \
+        [expr {$columns * $pitch_x + $cascode_x + $cascode_half}] [expr {$y + $vbc_top}]
+    foreach spine [list $vbp_spine $vbc_spine] offset [list $vbp_y $vbc_y] {
+        via  via2   $spine [expr {$y + $offset}] x
+        rect metal3 [expr {$spine - 0.36}] [expr {$y + $offset - 0.15}] \
+            [expr {$spine + 0.36}] [expr {$y + $offset + 0.15}]
+    }
 }
-set spine_bottom [expr {$pitch_y - 1.5}]
-set spine_top    [expr {$rows * $pitch_y + 1.3}]
+set spine_bottom [expr {$pitch_y + $vbc_bottom - 0.2}]
+set spine_top    [expr {$rows * $pitch_y + $vbp_top + 0.2}]
 rect metal3 [expr {$vbp_spine - 0.2}] $spine_bottom [expr {$vbp_spine + 0.2}] $spine_top
 rect metal3 [expr {$vbc_spine - 0.2}] $spine_bottom [expr {$vbc_spine + 0.2}] $spine_top
 
-# ------------------------------------------------------------ group buses ---
-# A track runs only up to the last unit of its group in that column, to
-# keep the group nodes light.
-set group_count [expr {[llength $groups] / 2}]
-set bus_left    [expr {$pitch_x + $track_first - 0.15}]
-set bus_right   [expr {$columns * $pitch_x - $track_first + 0.15}]
+# ------------------------------------------------------------- group buses ---
+# Every track runs from the buses to the top dummy row in every column, so
+# each unit row has the same metal over it.
+set bus_left   [expr {$pitch_x + $track_first - 0.15}]
+set bus_right  [expr {$columns * $pitch_x + $last_slot + 0.15}]
+set bus_last   [expr {$bus_first - ($group_count - 1) * $bus_pitch}]
 for {set group 0} {$group < $group_count} {incr group} {
     set y [expr {$bus_first - $group * $bus_pitch}]
-    rect metal3 $bus_left [expr {$y - 0.15}] $bus_right [expr {$y + 0.15}]
+    rect metal3 $bus_left [expr {$y - 0.36}] $bus_right [expr {$y + 0.36}]
     for {set column 1} {$column <= $columns} {incr column} {
-        if {![info exists reach($column,$group)]} {
-            continue
-        }
-        set track [expr {$column * $pitch_x + $track_first + $group * $track_pitch}]
-        rect metal4 [expr {$track - 0.1}] [expr {$y - 0.15}] \
-            [expr {$track + 0.1}] [expr {$reach($column,$group) - 0.25}]
-        rect via3   [expr {$track - 0.1}] [expr {$y - 0.1}]  [expr {$track + 0.1}] [expr {$y + 0.1}]
+        set track [expr {$column * $pitch_x + $track_x($group)}]
+        rect metal4 [expr {$track - 0.1}] [expr {$y - 0.36}] [expr {$track + 0.1}] $track_top
+        via  via3   $track $y
     }
 }
 
-# ---------------------------------------------------------------- supply ---
-# Each row has a 2 um Metal5 strap, joined by a bar at each side. No Metal5
+# The supply pads of a column join into a VDDA strip on Metal4, which also
+# shields T7 from B0 of the next column (49 fF apart)
+for {set column 1} {$column <= $last_column} {incr column} {
+    set strip [expr {$column * $pitch_x + $supply_x}]
+    rect metal4 [expr {$strip - 0.15}] [expr {$bus_last - 0.36}] [expr {$strip + 0.15}] $track_top
+}
+
+# A VDDA line runs between each two buses. Side by side, neighbouring buses
+# coupled 25 fF of the 30 fF between their group nodes.
+set bus_shields {}
+for {set group 1} {$group < $group_count} {incr group} {
+    set y [expr {$bus_first - ($group - 0.5) * $bus_pitch}]
+    rect metal3 $bus_left [expr {$y - 0.1}] $bus_right [expr {$y + 0.1}]
+    lappend bus_shields $y
+}
+
+# Shields reach Metal5 through every row's strap and the bus shields below.
+# The bus shields carry no current, so their single cuts are many in
+# parallel.
+for {set column 1} {$column <= $columns} {incr column} {
+    foreach slot $shield_slots {
+        set shield [expr {$column * $pitch_x + $track_first + $slot * $track_pitch}]
+        rect metal4 [expr {$shield - 0.1}] [expr {$bus_last - 0.36}] [expr {$shield + 0.1}] $track_top
+        for {set row 0} {$row <= $last_row} {incr row} {
+            via via4 $shield [expr {$row * $pitch_y}]
+        }
+        foreach y $bus_shields {
+            rect via3 [expr {$shield - 0.1}] [expr {$y - 0.1}] [expr {$shield + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+}
+
+# ------------------------------------------------------------------ supply ---
+# Each row has a Metal5 strap, joined by a bar at each side. No Metal5
 # shape is wider than 30 um, which would need slits.
-set bottom [expr {$bus_first - ($group_count - 1) * $bus_pitch - 0.5}]
+set bottom    [expr {$bus_last - 0.36 - 0.5}]
 set left_bar  [expr {$vbc_spine - 1.0 - $bar_width}]
-set right_bar [expr {$right + 7.5}]
+set right_bar [expr {$well_right + 0.5}]
 for {set row 0} {$row <= $last_row} {incr row} {
     set y [expr {$row * $pitch_y}]
-    rect metal5 $left_bar [expr {$y - 1.0}] [expr {$right_bar + $bar_width}] [expr {$y + 1.0}]
+    rect metal5 $left_bar [expr {$y - $strap_half}] [expr {$right_bar + $bar_width}] [expr {$y + $strap_half}]
 }
-rect metal5 $left_bar $bottom [expr {$left_bar + $bar_width}] [expr {$top + 1.0}]
-rect metal5 $right_bar $bottom [expr {$right_bar + $bar_width}] [expr {$top + 1.0}]
+rect metal5 $left_bar $bottom [expr {$left_bar + $bar_width}] [expr {$top + $strap_half}]
+rect metal5 $right_bar $bottom [expr {$right_bar + $bar_width}] [expr {$top + $strap_half}]
 
-# ----------------------------------------------------------------- ports ---
+# ------------------------------------------------------------------- ports ---
 for {set group 0} {$group < $group_count} {incr group} {
     set y [expr {$bus_first - $group * $bus_pitch}]
     pin g$group [expr {$group + 1}] metal3 \
-        $bus_left [expr {$y - 0.15}] [expr {$bus_left + 0.3}] [expr {$y + 0.15}]
+        $bus_left [expr {$y - 0.36}] [expr {$bus_left + 0.3}] [expr {$y + 0.36}]
 }
 pin vbp  13 metal3 [expr {$vbp_spine - 0.2}] $spine_bottom [expr {$vbp_spine + 0.2}] [expr {$spine_bottom + 0.4}]
 pin vbc  14 metal3 [expr {$vbc_spine - 0.2}] $spine_bottom [expr {$vbc_spine + 0.2}] [expr {$spine_bottom + 0.4}]
 pin vdda 15 metal5 $left_bar $bottom [expr {$left_bar + $bar_width}] [expr {$bottom + 1.0}]
 pin vss  16 metal1 $ring_left $ring_bottom $ring_inner_left $ring_inner_bottom
 
-# ------------------------------------------------------------------ write ---
+# ------------------------------------------------------------------- write ---
 foreach cell [list $source $cascode $dummy_source $dummy_cascode array_unit array_dummy welstep_array] {
     load $cell
     save $cell

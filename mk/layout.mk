@@ -15,7 +15,7 @@ layout: $(BUILD)/layout/welstep_array.gds
 
 # Magic leaves a failed script at its prompt, so stdin is closed and the GDS
 # is checked for the top cell.
-$(BUILD)/layout/welstep_array.gds: layout/welstep_array.tcl
+$(BUILD)/layout/welstep_array.gds: layout/welstep_array.tcl scripts/placement.tcl
 	rm -rf $(@D)
 	mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
