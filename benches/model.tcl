@@ -12,6 +12,9 @@ set folder $::env(SIGNOFF_DIR)
 set vdda $::env(SIGNOFF_VDD)
 set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+# Every run, blocks and transistors alike, is in the range of the row
+set range [welstep::range_setting [expr {[info exists ::env(SIGNOFF_RANGE)] ? $::env(SIGNOFF_RANGE) : ""}]]
+
 # ------------------------------------------------------------------ decks ---
 # Every deck gets the corner's header and the listed blocks. A copy of a
 # sign-off deck keeps its title and loses nothing else.
@@ -25,12 +28,15 @@ proc write_deck {name title body {includes {}}} {
     close $channel
 }
 
-proc copy_deck {name source {includes {}}} {
+proc copy_deck {name source {includes {}} {parameters {}}} {
     set channel [open [file join $::root $source] r]
     set lines [split [read $channel] \n]
     close $channel
-    write_deck $name [lindex $lines 0] \
-        [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] \n]] $includes
+    set body [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] \n]]
+    dict for {parameter value} $parameters {
+        set body [welstep::set_param $body $parameter $value]
+    }
+    write_deck $name [lindex $lines 0] $body $includes
 }
 
 # Each deck runs as its own single-thread ngspice, all at once, so the
@@ -66,11 +72,20 @@ vddl   vddl  0  {vddl}
 * Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 }
-set reference {
+
+# RANGE reaches the reference through its own latch, held open
+set range_level [expr {$range ? "{vddl}" : 0}]
+set reference "
 xdet   safe present vdda vddl 0  welstep_detect
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe
-+      vdda vddl 0  welstep_ref
-}
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb rangeh rangehb
++      safe vdda vddl 0  welstep_ref
+vrange   range_in     0  $range_level
+rrange   range_in     range_d   1k
+vrangele range_le_in  0  {vddl}
+rrangele range_le_in  range_le  1k
+xmode    range_d range_le rangeh rangehb safe vdda vddl 0  welstep_mode
+"
+
 set trim_zero {
 rtrim3 trim3 0  1k
 rtrim2 trim2 0  1k
@@ -184,7 +199,7 @@ vout   iout  0  1.0
 copy_deck comparator benches/comp_decision.spice [list $cells]
 
 # ------------------------------------------------------------ transistors ---
-copy_deck core benches/dnl.spice
+copy_deck core benches/dnl.spice {} [dict create range $range]
 
 # -------------------------------------------------------------------- run ---
 set decks {core comparator unit driver driver_step path_on path_off}
@@ -271,11 +286,12 @@ set parameters [dict create \
 
 # ------------------------------------------------------------------ model ---
 set channel [open [file join $folder welstep_corner.sv] w]
-puts $channel "// Model parameters at $::env(SIGNOFF_CORNER), written by benches/model.tcl"
+puts $channel "// Model parameters at $::env(SIGNOFF_CORNER), range $range, written by benches/model.tcl"
 puts $channel "module welstep_corner;"
 puts $channel [format "  defparam welstep_model_sweep.VDDA = %.4g;" $vdda]
-dict for {name value} $parameters {
-    puts $channel [format "  defparam welstep_model_sweep.model.%-18s = %.8g;" $name $value]
+puts $channel "  defparam welstep_model_sweep.RANGE = 1'b$range;"
+dict for {name value} [welstep::model_names $parameters $range] {
+    puts $channel [format "  defparam welstep_model_sweep.model.%-28s = %.8g;" $name $value]
 }
 puts $channel "endmodule"
 close $channel
@@ -291,6 +307,9 @@ set transistors [welstep::group_codes [file join $folder groups.txt]]
 set comparison [welstep::model_error $model $transistors]
 
 # ---------------------------------------------------------------- figures ---
+# The names are the same in both ranges, and error_lsb counts LSB of the
+# range that ran
+puts "range = $range"
 dict for {name value} $parameters {
     puts [format "%s = %.6g" [string tolower $name] $value]
 }

@@ -5,8 +5,9 @@
 `timescale 1ns / 1ps
 
 module welstep_model_sweep #(
-  parameter real VDDA = 3.3,
-  parameter real VDDL = 1.2
+  parameter real  VDDA  = 3.3,
+  parameter real  VDDL  = 1.2,
+  parameter logic RANGE = 1'b0
 );
 
   real  i_iout;
@@ -18,6 +19,7 @@ module welstep_model_sweep #(
   logic load   = 1'b0;
   logic [7:0]  code = 8'd0;
   logic [11:0] d;
+  logic drange;
   logic le;
   logic sdo;
   logic done;
@@ -26,13 +28,13 @@ module welstep_model_sweep #(
 
   welstep_ctrl ctrl (
     .clk(clk), .rst_n(rst_n), .test(1'b0), .start(1'b0), .load(load),
-    .code(code), .comp(comp), .d(d), .le(le), .sdo(sdo), .done(done),
-    .atb_en(atb_en)
+    .code(code), .range(RANGE), .comp(comp), .d(d), .drange(drange), .le(le),
+    .sdo(sdo), .done(done), .atb_en(atb_en)
   );
 
   welstep_model model (
     .v_vdda(VDDA), .v_vddl(VDDL), .i_iref(10.0e-6), .v_iout(1.0), .v_vthr(1.0),
-    .trim(4'd0), .test(1'b0), .atb_en(atb_en), .d(d), .le(le),
+    .trim(4'd0), .test(1'b0), .atb_en(atb_en), .d(d), .drange(drange), .le(le),
     .i_iout(i_iout), .v_sense(v_sense), .v_atb(v_atb), .comp(comp)
   );
 

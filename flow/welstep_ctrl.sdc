@@ -41,10 +41,10 @@ set_input_delay -min $input_early -clock clk $inputs
 # unclocked and its output to le and d stays untimed.
 
 # ---------------------------------------------------------------- outputs ---
-# d, le and atb_en carry the wire estimates of spice/welstep.spice and the
-# inputs that they drive, which are twelve latch enables on le. SDO and DONE
-# leave the IP with the load of a d line.
-set_load $data_load   [get_ports {d[*]}]
+# d, drange, le and atb_en carry the wire estimates of spice/welstep.spice
+# and the inputs that they drive, among them every latch enable on le.
+# SDO and DONE leave the IP with the load of a d line.
+set_load $data_load   [get_ports {d[*] drange}]
 set_load $enable_load [get_ports le]
 set_load $test_load   [get_ports atb_en]
 set_load $pin_load    [get_ports {sdo done}]

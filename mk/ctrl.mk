@@ -8,8 +8,8 @@ CTRL_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcel
 
 # yosys does not keep the RTL port order, so the subckt order is given here
 CTRL_PORTS := clk rst_n test start load \
-              code7 code6 code5 code4 code3 code2 code1 code0 comp \
-              d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 \
+              code7 code6 code5 code4 code3 code2 code1 code0 range comp \
+              d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange \
               le sdo done atb_en
 
 .PHONY: ctrl ctrl-test

@@ -14,6 +14,7 @@ module welstep (
   input  real        v_vthr,
   output real        v_atb,
   input  logic [7:0] code,
+  input  logic       range,
   input  logic       load,
   input  logic [3:0] trim,
   input  logic       test,
@@ -27,6 +28,7 @@ module welstep (
 );
 
   logic [11:0] d;
+  logic        drange;
   logic        le;
   logic        comp;
   logic        atb_en;
@@ -39,8 +41,10 @@ module welstep (
     .start  (start),
     .load   (load),
     .code   (code),
+    .range  (range),
     .comp   (comp),
     .d      (d),
+    .drange (drange),
     .le     (le),
     .sdo    (sdo),
     .done   (done),
@@ -57,6 +61,7 @@ module welstep (
     .test    (test),
     .atb_en  (atb_en),
     .d       (d),
+    .drange  (drange),
     .le      (le),
     .i_iout  (i_iout),
     .v_sense (v_sense),

@@ -11,8 +11,10 @@ module welstep_ctrl (
   input  logic        start,
   input  logic        load,
   input  logic [7:0]  code,
+  input  logic        range,
   input  logic        comp,
   output logic [11:0] d,
+  output logic        drange,
   output logic        le,
   output logic        sdo,
   output logic        done,
@@ -154,6 +156,13 @@ module welstep_ctrl (
 
   for (genvar segment = 0; segment < 7; segment++)
     assign d[5 + segment] = shown[7:5] > 3'(segment);
+
+  // ---------------------------------------------------------------- range ---
+  // drange has its own latch beside the drivers, so it moves on the le edge
+  // that moves d. The search and the hold give the 1 uA range. TEST forces
+  // that range in the reference as well, so a range loaded in test mode acts
+  // once TEST falls.
+  assign drange = ~searching & ~hold & range;
 
   // ------------------------------------------------------------- outputs ---
   assign sdo    = searching & step[3] & sar[position];

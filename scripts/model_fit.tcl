@@ -93,3 +93,43 @@ proc welstep::model_error {model transistors} {
     }
     return [dict create error $worst signed $signed code $worst_code lsb $lsb]
 }
+
+# ------------------------------------------------------------------ range ---
+# The bench's range from SIGNOFF_RANGE, 0 for the 1 uA range where the
+# variable is not set. signoff may print a whole number as 1.0.
+proc welstep::range_setting {value} {
+    if {$value eq ""} {
+        return 0
+    }
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "range '$value' is neither 0 nor 1"
+    }
+    return [expr {$value == 1 ? 1 : 0}]
+}
+
+# The model's parameters that have their own copy for the 125 nA range
+set welstep::range_parameters {UNIT_CURRENT TRIM_GAIN UNIT_CONDUCTANCE HEADROOM
+    DROP_UNIT_LOW DROP_UNIT_HIGH DROP_GROUP_LOW DROP_GROUP_HIGH SWITCH_LOSS}
+
+# Names the fitted parameters for the model in the given range
+proc welstep::model_names {parameters range} {
+    set named [dict create]
+    dict for {name value} $parameters {
+        if {$range == 1 && $name in $welstep::range_parameters} {
+            set name LOW_RANGE_$name
+        }
+        dict set named $name $value
+    }
+    return $named
+}
+
+# Sets every '.param NAME = ...' line of a deck to VALUE, and fails where
+# the deck has no such line
+proc welstep::set_param {text name value} {
+    set pattern "^(\\s*\\.param\\s+$name\\s*=)\[^\\n\]*$"
+    set count [regsub -all -line -nocase $pattern $text "\\1 $value" text]
+    if {$count == 0} {
+        error "the deck sets no .param $name"
+    }
+    return $text
+}

@@ -5,9 +5,10 @@
 `timescale 1ns / 1ps
 
 module welstep_yield_tb #(
-  parameter int  SAMPLES    = 1000,
-  parameter int  FIRST_SEED = 1000,
-  parameter real VDDA       = 3.3
+  parameter int   SAMPLES    = 1000,
+  parameter int   FIRST_SEED = 1000,
+  parameter real  VDDA       = 3.3,
+  parameter logic RANGE      = 1'b0
 );
 
   real  i_iout;
@@ -19,6 +20,7 @@ module welstep_yield_tb #(
   logic [7:0]  code = 8'd0;
   logic [3:0]  trim = 4'd0;
   logic [11:0] d;
+  logic drange;
   logic le;
   logic sdo;
   logic done;
@@ -27,13 +29,13 @@ module welstep_yield_tb #(
 
   welstep_ctrl ctrl (
     .clk(1'b0), .rst_n(rst_n), .test(1'b0), .start(1'b0), .load(load),
-    .code(code), .comp(comp), .d(d), .le(le), .sdo(sdo), .done(done),
-    .atb_en(atb_en)
+    .code(code), .range(RANGE), .comp(comp), .d(d), .drange(drange), .le(le),
+    .sdo(sdo), .done(done), .atb_en(atb_en)
   );
 
   welstep_model model (
     .v_vdda(VDDA), .v_vddl(1.2), .i_iref(10.0e-6), .v_iout(1.0), .v_vthr(1.0),
-    .trim(trim), .test(1'b0), .atb_en(atb_en), .d(d), .le(le),
+    .trim(trim), .test(1'b0), .atb_en(atb_en), .d(d), .drange(drange), .le(le),
     .i_iout(i_iout), .v_sense(v_sense), .v_atb(v_atb), .comp(comp)
   );
 

@@ -1,7 +1,7 @@
 # ============================================================================
 # yield.tcl   DNL, INL and trim over model mismatch samples
 # ============================================================================
-# Usage: tclsh sweeps/yield.tcl CORNER [SAMPLES]
+# Usage: tclsh sweeps/yield.tcl CORNER [SAMPLES] [RANGE]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
@@ -9,17 +9,22 @@ source [file join $root scripts model_fit.tcl]
 source [file join $root scripts run_block.tcl]
 source [file join $root scripts decks.tcl]
 
-lassign $argv corner samples
+lassign $argv corner samples range
 if {$samples eq ""} {
     set samples 1000
 }
 if {![string is integer -strict $samples] || $samples < 1} {
     error "sample count '$samples' is not a whole number"
 }
+set range [welstep::range_setting $range]
 set ::env(PDK) ihp-sg13g2
-set folder [file join $root build sweeps yield_$corner]
+set folder [file join $root build sweeps yield_${corner}_range$range]
 file mkdir $folder
 set vdda [lindex [dict get $welstep::block_corners $corner] 3]
+
+# Full scale of the range, and its own copies of the model's parameters
+set fullscale [expr {$range ? 31.875e-6 : 255e-6}]
+set prefix [expr {$range ? "LOW_RANGE_" : ""}]
 
 # Seeds of the block runs and of the model's draws
 set block_seeds 16
@@ -27,10 +32,13 @@ set first_seed  1000
 set units       128
 
 # ------------------------------------------------------------ block runs ---
-# 128 unit schematics on one reference block, drains at 1.0 V, over the
-# sixteen trim codes. Seed 0 is the corner without mismatch.
+# 128 unit schematics on one reference block, drains at 1.0 V, with RANGE
+# through its own latch. Seed 0 is the corner without mismatch and sweeps
+# the sixteen trim codes for the trim gain. The mismatch seeds need only
+# trim 0, and each trim point costs a gmin stepping on the reference.
 set body "Welstep unit spread on one reference block
 .include \$ROOT/build/xschem/welstep_detect.spice
+.include \$ROOT/build/xschem/welstep_mode.spice
 .include \$ROOT/build/xschem/welstep_ref.spice
 .include \$ROOT/build/xschem/welstep_unit.spice
 * The sign-off options, without which the trim sweep stalls near code 10
@@ -40,29 +48,36 @@ vddl   vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 [welstep::trim_sources 8]
 rtest  test  0  1k
+vrange   range_in     0  [expr {$range ? "{vddl}" : 0}]
+rrange   range_in     range_d   1k
+vrangele range_le_in  0  {vddl}
+rrangele range_le_in  range_le  1k
 xdet   safe present vdda vddl 0  welstep_detect
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe vdda vddl 0  welstep_ref
+xmode  range_d range_le rangeh rangehb safe vdda vddl 0  welstep_mode
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb rangeh rangehb safe
++      vdda vddl 0  welstep_ref
 "
 set probes {}
 for {set index 0} {$index < $units} {incr index} {
     append body "xu$index d$index vbp vbc vdda  welstep_unit\nvu$index d$index 0  1.0\n"
     lappend probes i(vu$index)
 }
-append body "
-.control
-  set wr_singlescale
-  set wr_vecnames
-  dc vtrim 0 15 1
-  wrdata spread.txt [join $probes]
-.endc
-.end"
 
 set spreads {}
 for {set seed 0} {$seed <= $block_seeds} {incr seed} {
+    set first [expr {$seed == 0 ? 0 : 8}]
+    set last  [expr {$seed == 0 ? 15 : 8}]
     set run [file join $folder block_$seed]
     file mkdir $run
     set channel [open [file join $run run.sp] w]
-    puts $channel [welstep::block_deck $body $corner $seed $root]
+    puts $channel [welstep::block_deck "$body
+.control
+  set wr_singlescale
+  set wr_vecnames
+  dc vtrim $first $last 1
+  wrdata spread.txt [join $probes]
+.endc
+.end" $corner $seed $root]
     close $channel
     file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run
     cd $run
@@ -71,8 +86,8 @@ for {set seed 0} {$seed <= $block_seeds} {incr seed} {
     }
     cd $root
     set table [welstep::read_table [file join $run spread.txt]]
-    if {[llength [welstep::column $table v-sweep]] != 16} {
-        error "the block run at seed $seed holds no sixteen trim codes"
+    if {[llength [welstep::column $table v-sweep]] != $last - $first + 1} {
+        error "the block run at seed $seed holds no trim codes $first to $last"
     }
     lappend spreads [lmap probe $probes {welstep::column $table $probe}]
 }
@@ -96,7 +111,7 @@ set squares 0.0
 set count 0
 set ratios {}
 foreach spread [lrange $spreads 1 end] {
-    set currents [lmap unit $spread {lindex $unit 8}]
+    set currents [lmap unit $spread {lindex $unit 0}]
     set run_mean [mean $currents]
     foreach current $currents {
         set squares [expr {$squares + ($current / $run_mean - 1.0) ** 2}]
@@ -111,14 +126,14 @@ set reference_sigma [expr {sqrt(max(0.0, $ratio_variance - $unit_sigma ** 2 / $u
 
 # ------------------------------------------------------------ model runs ---
 set channel [open [file join $folder welstep_yield_corner.sv] w]
-puts $channel "// Mismatch at $corner, written by sweeps/yield.tcl"
+puts $channel "// Mismatch at $corner, range $range, written by sweeps/yield.tcl"
 puts $channel "module welstep_yield_corner;"
-foreach {name value} [list SAMPLES $samples FIRST_SEED $first_seed VDDA $vdda] {
+foreach {name value} [list SAMPLES $samples FIRST_SEED $first_seed VDDA $vdda RANGE 1'b$range] {
     puts $channel "  defparam welstep_yield_tb.$name = $value;"
 }
 foreach {name value} [list UNIT_CURRENT $unit_current TRIM_GAIN $trim_gain \
                           UNIT_SIGMA $unit_sigma REFERENCE_SIGMA $reference_sigma] {
-    puts $channel [format "  defparam welstep_yield_tb.model.%s = %.8g;" $name $value]
+    puts $channel [format "  defparam welstep_yield_tb.model.%s%s = %.8g;" $prefix $name $value]
 }
 puts $channel "endmodule"
 close $channel
@@ -150,11 +165,11 @@ for {set sample 0} {$sample < $samples} {incr sample} {
     set result [welstep::linearity $currents]
     set dnl [dict get $result dnl]
     set inl [dict get $result inl]
-    set search [welstep::bisect_trim $trims 255e-6]
+    set search [welstep::bisect_trim $trims $fullscale]
     lappend dnl_values $dnl
     lappend inl_values $inl
-    lappend before_values [expr {100.0 * ([lindex $trims 8] - 255e-6) / 255e-6}]
-    lappend after_values [expr {100.0 * ([dict get $search current] - 255e-6) / 255e-6}]
+    lappend before_values [expr {100.0 * ([lindex $trims 8] - $fullscale) / $fullscale}]
+    lappend after_values [expr {100.0 * ([dict get $search current] - $fullscale) / $fullscale}]
     if {$dnl > 0.6 || $inl > 1.0} {
         incr failures
     }
@@ -165,6 +180,7 @@ for {set sample 0} {$sample < $samples} {incr sample} {
 
 set dnl_sorted [lsort -real $dnl_values]
 puts "corner = $corner"
+puts "range = $range"
 puts "samples = $samples"
 puts [format "unit_sigma_pct = %.3f" [expr {100.0 * $unit_sigma}]]
 puts [format "reference_sigma_pct = %.3f" [expr {100.0 * $reference_sigma}]]

@@ -139,4 +139,52 @@ test yosys-4 {a behavioural line left in the netlist fails} -body {
                  "assign q\[0\] = ~code\[0\];"] "code1 code0 clk rst_n q0 q1"
 } -returnCodes error -match glob -result {*Assertion failed*}
 
+# ---------------------------------------------------------- built netlist ---
+# spice/welstep.spice places welstep_ctrl and the wrapper with this order
+set fixed_ports {clk rst_n test start load code7 code6 code5 code4 code3 code2 code1
+                 code0 range comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le sdo
+                 done atb_en}
+
+proc header_ports {path} {
+    set text [ctrl_spice::read_file $path]
+    if {![regexp -line {^\.subckt welstep_ctrl .*(\n\+.*)*} $text header]} {
+        error "no .subckt welstep_ctrl in $path"
+    }
+    lrange [string map {+ { }} $header] 2 end
+}
+
+proc same {first second} {
+    expr {[lrange $first 0 end] eq [lrange $second 0 end]}
+}
+
+test built-1 {the port order of make's CTRL_PORTS is the fixed one} -body {
+    set text [ctrl_spice::read_file [file join $root mk ctrl.mk]]
+    if {![regexp {CTRL_PORTS\s*:=((?:[^\n]*\\\n)*[^\n]*)} $text -> ports]} {
+        error "no CTRL_PORTS in mk/ctrl.mk"
+    }
+    same [string map {\\ { }} $ports] $fixed_ports
+} -result 1
+
+test built-2 {the wrapper's ports follow the fixed order} -body {
+    set text [ctrl_spice::read_file [file join $root rtl welstep_logic.sv]]
+    set ports [lmap {- name} [regexp -all -inline -line {^\s*(?:input|output)\s+logic\s+(\w+)} $text] {set name}]
+    same $ports $fixed_ports
+} -result 1
+
+test built-3 {the built netlist has the fixed order, supplies last} -body {
+    same [header_ports [file join $root build ctrl welstep_ctrl.spice]] [concat $fixed_ports vddl vss]
+} -result 1
+
+test built-4 {a header with a port moved is told apart} -body {
+    set path [file join $build moved.spice]
+    ctrl_spice::write_file $path ".subckt welstep_ctrl [lreplace $fixed_ports 13 13] range vddl vss\n.ends\n"
+    same [header_ports $path] [concat $fixed_ports vddl vss]
+} -result 0
+
+test built-5 {a missing header fails} -body {
+    set path [file join $build empty.spice]
+    ctrl_spice::write_file $path "* nothing\n"
+    header_ports $path
+} -returnCodes error -match glob -result {no .subckt welstep_ctrl in *}
+
 cleanupTests

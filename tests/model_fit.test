@@ -118,4 +118,47 @@ test error-5 {a garbled current fails} -body {
     welstep::model_error [lreplace [codes 1.0e-6] 3 3 x] [codes 1.0e-6]
 } -returnCodes error -match glob -result {*is not a number}
 
+test error-6 {the low range counts its own 125 nA step} -body {
+    set transistors [codes 0.125e-6]
+    set model [lreplace $transistors 77 77 [expr {[lindex $transistors 77] + 0.05e-6}]]
+    near [dict get [welstep::model_error $model $transistors] error] 0.4 1e-9
+} -result 1
+
+# ------------------------------------------------------------------ range ---
+test range-1 {no setting is the 1 uA range} -body {
+    welstep::range_setting ""
+} -result 0
+
+test range-2 {the low range as signoff may print it} -body {
+    list [welstep::range_setting 1] [welstep::range_setting 1.0] [welstep::range_setting 0.0]
+} -result {1 1 0}
+
+test range-3 {another number fails} -body {
+    welstep::range_setting 2
+} -returnCodes error -result {range '2' is neither 0 nor 1}
+
+test range-4 {a garbled setting fails} -body {
+    welstep::range_setting high
+} -returnCodes error -result {range 'high' is neither 0 nor 1}
+
+test names-1 {the low range renames only the parameters that it has} -body {
+    welstep::model_names {UNIT_CURRENT 1.2e-7 HEADROOM 0.4 DRIVER_DELAY 0.5} 1
+} -result {LOW_RANGE_UNIT_CURRENT 1.2e-7 LOW_RANGE_HEADROOM 0.4 DRIVER_DELAY 0.5}
+
+test names-2 {the 1 uA range keeps every name} -body {
+    welstep::model_names {UNIT_CURRENT 1e-6 HEADROOM 0.5 DRIVER_DELAY 0.5} 0
+} -result {UNIT_CURRENT 1e-6 HEADROOM 0.5 DRIVER_DELAY 0.5}
+
+test param-1 {the deck's range is set, other lines kept} -body {
+    welstep::set_param "title\n.param range = 0\nvrange in 0  {range * vddl}\n" range 1
+} -result "title\n.param range = 1\nvrange in 0  {range * vddl}\n"
+
+test param-2 {a longer name is left alone} -body {
+    welstep::set_param ".param ranges = 0\n" range 1
+} -returnCodes error -result {the deck sets no .param range}
+
+test param-3 {a deck without the parameter fails} -body {
+    welstep::set_param "title\nvrange in 0  0\n" range 1
+} -returnCodes error -result {the deck sets no .param range}
+
 cleanupTests

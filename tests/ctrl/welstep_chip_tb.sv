@@ -34,6 +34,7 @@ module welstep_chip_tb;
   logic       start = 1'b0;
   logic       load  = 1'b0;
   logic [7:0] code  = 8'd100;
+  logic       range = 1'b1;
   logic [3:0] trim  = 4'd0;
   logic       sdo;
   logic       done;
@@ -115,19 +116,29 @@ module welstep_chip_tb;
     #(250);
   endtask
 
-  // Loads one code onto the empty capacitor and times its ramp. The slope
-  // between 0.2 and 0.8 V gives the current, and the time from LOAD to
-  // 1.0 V checks the start as well.
-  task automatic ramp(input int value);
+  // Loads one code and range onto the empty capacitor and times its ramp.
+  // The slope between 0.2 and 0.8 V gives the current, and the time from
+  // LOAD to 1.0 V checks the start as well. Without a load the ramp runs
+  // from the switch's opening with the code already held, and the held
+  // current leaves the capacitor at a few mV, so only the slope is checked.
+  task automatic ramp(input int value, input logic low_range = 1'b0,
+                      input logic take_load = 1'b1);
     real ideal;
     real loaded_at;
     real current;
+    real unit;
 
     foreach (crossed[index])
       crossed[index] = -1.0;
     #(SWITCH_STEP);
-    ideal = CAPACITANCE * levels[2] / (value * LSB) * 1.0e9;
-    code  = value;
+    // The 125 nA range is held to the model's own unit, because its full
+    // scale may lie a few percent off the nominal 31.875 uA
+    unit  = low_range ? dut.core.LOW_RANGE_UNIT_CURRENT : LSB;
+    ideal = CAPACITANCE * levels[2] / (value * unit) * 1.0e9;
+    if (take_load) begin
+      code  = value;
+      range = low_range;
+    end
     #(250);
 
     // The ramp's step takes over before LOAD rises, so that no long step
@@ -136,7 +147,7 @@ module welstep_chip_tb;
     discharging = 1'b0;
     #(2 * SWITCH_STEP);
     loaded_at   = $realtime;
-    load        = 1'b1;
+    load        = take_load;
 
     fork : ramping
       wait (reached);
@@ -150,13 +161,15 @@ module welstep_chip_tb;
                              2.0 * ideal + 1000.0));
     if (reached) begin
       current = CAPACITANCE * (levels[1] - levels[0]) / ((crossed[1] - crossed[0]) * 1.0e-9);
-      $display("code %0d: %.1f V after %.1f ns (%.1f ideal), %.4f uA", value, levels[2],
-               crossed[2] - loaded_at, ideal, current * 1.0e6);
-      check(magnitude(current / (value * LSB) - 1.0) < RAMP_TOLERANCE,
-            $sformatf("code %0d ramps at %.4f uA", value, current * 1.0e6));
-      check(magnitude(crossed[2] - loaded_at - ideal) < RAMP_TOLERANCE * ideal + RAMP_MARGIN,
-            $sformatf("code %0d reaches %.1f V after %.1f ns, %.1f ideal", value, levels[2],
-                      crossed[2] - loaded_at, ideal));
+      $display("code %0d, RANGE %0d: %.1f V after %.1f ns (%.1f ideal), %.4f uA", value,
+               low_range, levels[2], crossed[2] - loaded_at, ideal, current * 1.0e6);
+      check(magnitude(current / (value * unit) - 1.0) < RAMP_TOLERANCE,
+            $sformatf("code %0d, RANGE %0d ramps at %.4f uA", value, low_range,
+                      current * 1.0e6));
+      if (take_load)
+        check(magnitude(crossed[2] - loaded_at - ideal) < RAMP_TOLERANCE * ideal + RAMP_MARGIN,
+              $sformatf("code %0d, RANGE %0d reaches %.1f V after %.1f ns, %.1f ideal", value,
+                        low_range, levels[2], crossed[2] - loaded_at, ideal));
     end
 
     if ($realtime < loaded_at + 250.0)
@@ -182,6 +195,7 @@ module welstep_chip_tb;
 
   // ------------------------------------------------------------------ run ---
   int  ramp_codes [6] = '{1, 31, 32, 128, 254, 255};
+  int  low_codes  [4] = '{1, 32, 128, 255};
   real sensed_low;
   real sensed_high;
   real per_code;
@@ -189,24 +203,36 @@ module welstep_chip_tb;
   int  waited;
 
   initial begin
-    // Reset held from time 0, then released with the clock still stopped
+    // Reset held from time 0, then released with the clock still stopped.
+    // RANGE is high from time 0, but reset gives the 1 uA range.
     #(PERIOD);
     check(magnitude(i_iout) < 0.01 * LSB, $sformatf("no current in reset, %.4f uA", i_iout * 1.0e6));
     check(done === 1'b0 && sdo === 1'b0, "DONE and SDO low in reset");
+    check(dut.core.latched_range === 1'b0, "1 uA range held in reset");
     rst_n = 1'b1;
     #(PERIOD);
     case_name = "before the first load";
     check(magnitude(v_iout) < IDLE_VOLTAGE, $sformatf("IOUT at %.4f V before the first load", v_iout));
     check(done === 1'b0 && sdo === 1'b0 && v_atb == 0.0, "DONE, SDO and ATB low");
+    check(dut.core.latched_range === 1'b0, "1 uA range held until the first load");
 
-    // The first load is code 100 with CODE unchanged since time 0
+    // The first load is code 100 in the 125 nA range with CODE and RANGE
+    // unchanged since time 0
     case_name = "first load";
-    ramp(100);
+    ramp(100, 1'b1);
 
+    // The range changes with the load that starts each ramp, wherever it
+    // differs from the one before
     case_name = "normal-mode ramps";
     foreach (ramp_codes[index])
       ramp(ramp_codes[index]);
     check(done === 1'b0 && sdo === 1'b0, "DONE and SDO low after the loads");
+
+    case_name = "low-range ramps";
+    foreach (low_codes[index])
+      ramp(low_codes[index], 1'b1);
+    ramp(255);
+    ramp(128, 1'b1);
 
     // Test mode: IOUT keeps only its capacitor, and the tester reads ATB at
     // two codes to place VTHR half-way between two codes of their line
@@ -215,6 +241,7 @@ module welstep_chip_tb;
     step        = SENSE_STEP;
     test        = 1'b1;
     clock_on    = 1'b1;
+    range       = 1'b1;
     load_code(48);
     #(SETTLE);
     sensed_low = v_atb;
@@ -247,6 +274,19 @@ module welstep_chip_tb;
     check(magnitude(held - reported) < CODE_TOLERANCE,
           $sformatf("ATB reads code %.2f held after the search, %0d on SDO", held, reported));
     check(done === 1'b1 && sdo === 1'b0, "DONE high and SDO low after the search");
+
+    // A range loaded in test mode acts once TEST falls
+    case_name = "range loaded in test mode";
+    load_code(200);
+    #(SETTLE);
+    held = 48.0 + (v_atb - sensed_low) / per_code;
+    check(magnitude(held - 200.0) < CODE_TOLERANCE,
+          $sformatf("ATB reads code %.2f in the 1 uA range with RANGE high", held));
+    step        = SWITCH_STEP;
+    discharging = 1'b1;
+    test        = 1'b0;
+    #(100 * SWITCH_STEP);
+    ramp(200, 1'b1, 1'b0);
 
     $display("chip_checks = %0d", checks);
     $display("chip_failures = %0d", failures);

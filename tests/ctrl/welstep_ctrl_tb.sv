@@ -15,8 +15,10 @@ module welstep_ctrl_tb;
   logic        start = 1'b0;
   logic        load  = 1'b0;
   logic [7:0]  code  = 8'd0;
+  logic        range = 1'b0;
   logic        comp  = 1'b0;
   logic [11:0] d;
+  logic        drange;
   logic        le;
   logic        sdo;
   logic        done;
@@ -38,13 +40,18 @@ module welstep_ctrl_tb;
   // code they hold and is high while it lies below the threshold.
   logic [11:0] driver;
   logic [11:0] held;
+  logic        driver_range;
+  logic        held_range;
   int          threshold = 0;
   int          le_pulses = 0;
 
   always @* if (le) driver = d;
 
+  always @* if (le) driver_range = drange;
+
   always @(negedge le) begin
-    held = d;
+    held       = d;
+    held_range = drange;
     le_pulses++;
   end
 
@@ -92,24 +99,24 @@ module welstep_ctrl_tb;
   // Icarus reports any concatenation as unknown, so the outputs are
   // copied into one vector before the test
   function automatic logic outputs_known();
-    logic [15:0] outputs;
-    outputs = {d, le, sdo, done, atb_en};
+    logic [16:0] outputs;
+    outputs = {d, drange, le, sdo, done, atb_en};
     return !$isunknown(outputs);
   endfunction
 
-  always @(clk, d, le, sdo, done, atb_en)
+  always @(clk, d, drange, le, sdo, done, atb_en)
     if (watching && !outputs_known())
       unknowns++;
 
   // ------------------------------------------------------ latch hazards ---
-  // The d lines are lighter than le, so d must never change in the time
-  // step where le falls. The delta order within a step is not fixed, so
-  // both orders are caught.
+  // The d lines are lighter than le, so d and drange must never change in
+  // the time step where le falls. The delta order within a step is not
+  // fixed, so both orders are caught.
   time d_changed  = 0;
   time le_fell    = 0;
   int  races      = 0;
 
-  always @(d)
+  always @(d, drange)
     if ($time > 0) begin
       d_changed = $time;
       if (le_fell == $time)
@@ -132,30 +139,36 @@ module welstep_ctrl_tb;
     holding = 1'b0;
 
   // Checked 1 ps after each change, so that the deltas of one step settle
-  always @(d, le)
+  always @(d, drange, le)
     if (holding) begin
       #(0.001);
-      if (holding && (d !== 12'd0 || le !== 1'b1))
+      if (holding && (d !== 12'd0 || drange !== 1'b0 || le !== 1'b1))
         breaks++;
     end
 
   task automatic check_hold(input string what);
-    check(d === 12'd0 && le === 1'b1, $sformatf("%s: d at 0 and le high", what));
-    check(value_of(driver) == 0, $sformatf("%s: drivers at code 0", what));
+    check(d === 12'd0 && drange === 1'b0 && le === 1'b1,
+          $sformatf("%s: d at 0, drange low and le high", what));
+    check(value_of(driver) == 0 && driver_range === 1'b0,
+          $sformatf("%s: drivers at code 0 in the 1 uA range", what));
   endtask
 
   // ----------------------------------------------------------- sequences ---
+  // The range on the bus goes in with the code
   task automatic pulse_load(input logic [7:0] value);
     code = value;
     #(500);
     load = 1'b1;
     #(500);
     check(d == decoded(value), $sformatf("d follows code %0d while loading", value));
+    check(drange === range, $sformatf("drange follows range %0d while loading", range));
     check(le === 1'b1, $sformatf("le follows load for code %0d", value));
     load = 1'b0;
     #(500);
     check(held == decoded(value), $sformatf("drivers hold code %0d", value));
     check(value_of(driver) == value, $sformatf("held value %0d", value));
+    check(held_range === range && driver_range === range,
+          $sformatf("range %0d held with code %0d", range, value));
   endtask
 
   // Runs one search from a START edge and checks the code shifted out
@@ -183,6 +196,7 @@ module welstep_ctrl_tb;
       if (waited == hold_periods)
         start = 1'b0;
       check(done || !atb_en, "atb_en low during the search");
+      check(done || drange === 1'b0, "drange low during the search");
     end
     check(done === 1'b1, $sformatf("done rises for threshold %0d", trip));
     check(reported == expected,
@@ -190,7 +204,9 @@ module welstep_ctrl_tb;
     check(value_of(held) == reported,
           $sformatf("held code %0d equals the reported code %0d", value_of(held), reported));
     check(le_pulses == 9, $sformatf("nine le pulses, counted %0d", le_pulses));
+    check(held_range === 1'b0, "the result is held in the 1 uA range");
     check(d == decoded(code), "d returns to CODE after DONE");
+    check(drange === range, "drange returns to range after DONE");
     check(atb_en === 1'b1, "atb_en back after DONE");
 
     while (waited < hold_periods) begin
@@ -210,6 +226,7 @@ module welstep_ctrl_tb;
     start = 1'b1;
     load  = 1'b0;
     code  = 8'd200;
+    range = 1'b1;
     #(PERIOD / 20);
     rst_n = 1'b0;
     #(3 * PERIOD);
@@ -228,15 +245,31 @@ module welstep_ctrl_tb;
     check_hold("normal mode before the first load");
     check(holding === 1'b1, "no LOAD edge before the first load");
 
-    // Normal mode, every code
-    for (int value = 0; value < 256; value++)
+    // Normal mode, every code. Bit 1 of the code sets the range, so the
+    // range flips both ways with a load and also stays put.
+    for (int value = 0; value < 256; value++) begin
+      range = value[1];
       pulse_load(value);
+    end
     check(atb_en === 1'b0 && done === 1'b0, "atb_en and done low in normal mode");
 
-    // Test mode loads before a search
+    // A range change with the code unchanged
+    range = 1'b1;
+    pulse_load(8'd255);
+    range = 1'b0;
+    pulse_load(8'd255);
+    range = 1'b1;
+    code  = 8'd40;
+    #(500);
+    check(held_range === 1'b0 && driver_range === 1'b0, "no range change without LOAD");
+
+    // Test mode loads before a search take the range as well
     test = 1'b1;
     #(PERIOD);
     pulse_load(8'd48);
+    range = 1'b0;
+    pulse_load(8'd208);
+    range = 1'b1;
     pulse_load(8'd208);
     check(atb_en === 1'b1, "atb_en high in test mode");
 
@@ -246,7 +279,9 @@ module welstep_ctrl_tb;
     search(32, 1, 31);
     search(207, 1, 206);
     search(1, 1, 0);
+    range = 1'b0;
     search(0, 1, 0);
+    range = 1'b1;
     search(256, 1, 255);
     check(done === 1'b1, "done stays high after the search");
 

@@ -24,8 +24,10 @@ module welstep_logic_tb;
   logic        start = 1'b0;
   logic        load  = 1'b0;
   logic [7:0]  code  = 8'd0;
+  logic        range = 1'b0;
   logic        comp;
   logic [11:0] d;
+  logic        drange;
   logic        le;
   logic        sdo;
   logic        done;
@@ -41,7 +43,7 @@ module welstep_logic_tb;
 
   welstep_model model (
     .v_vdda(3.3), .v_vddl(1.2), .i_iref(10.0e-6), .v_iout(v_iout), .v_vthr(v_vthr),
-    .trim(4'd0), .test(test), .atb_en(atb_en), .d(d), .le(le),
+    .trim(4'd0), .test(test), .atb_en(atb_en), .d(d), .drange(drange), .le(le),
     .i_iout(i_iout), .v_sense(v_sense), .v_atb(v_atb), .comp(comp)
   );
 
@@ -120,6 +122,10 @@ module welstep_logic_tb;
     return !$isunknown(latched) && value_of(latched) == value;
   endfunction
 
+  function automatic logic holds_range(input logic level);
+    return model.latched_range === level;
+  endfunction
+
   // ------------------------------------------------------ search outputs ---
   // SDO is sampled at the falling edge, and the eight samples before DONE
   // rises carry the result, MSB first
@@ -139,10 +145,23 @@ module welstep_logic_tb;
   always @(negedge le)
     le_falls++;
 
+  // ------------------------------------------------------ range and code ---
+  // Times at which the drivers' code and range last reached the output
+  realtime code_moved  = -1.0;
+  realtime range_moved = -1.0;
+
+  always @(model.steered)
+    code_moved = $realtime;
+
+  always @(model.steered_range)
+    range_moved = $realtime;
+
   // ------------------------------------------------------- code figures ---
-  real current_at [256];
-  real sensed     [256];
+  real current_at     [256];
+  real low_current_at [256];
+  real sensed         [256];
   real lsb;
+  real low_lsb;
   int  resistive_codes [9] = '{0, 1, 31, 32, 127, 128, 200, 254, 255};
 
   function automatic real threshold_between(input int value);
@@ -166,6 +185,7 @@ module welstep_logic_tb;
   endfunction
 
   // ----------------------------------------------------------- sequences ---
+  // RANGE goes in with the code, so each load sets both
   task automatic load_code(input logic [7:0] value);
     code = value;
     #(250);
@@ -173,20 +193,27 @@ module welstep_logic_tb;
     #(250);
     check(le === 1'b1, $sformatf("le follows LOAD for code %0d", value));
     check(d === decoded(value), $sformatf("d decodes code %0d", value));
+    check(drange === range, $sformatf("drange follows RANGE %0d", range));
     load = 1'b0;
     #(250);
     check(le === 1'b0, $sformatf("le falls with LOAD for code %0d", value));
     check(holds(value), $sformatf("drivers hold code %0d", value));
+    check(holds_range(range), $sformatf("range %0d held with code %0d", range, value));
   endtask
 
-  task automatic check_current(input int value);
-    check(magnitude(i_iout - value * lsb) < CURRENT_TOLERANCE * lsb,
-          $sformatf("code %0d gives %.4f uA", value, i_iout * 1.0e6));
+  // The range that the testbench expects in force, not the model's own
+  task automatic check_current(input int value, input logic low_range = 1'b0);
+    real step;
+    step = low_range ? low_lsb : lsb;
+    check(magnitude(i_iout - value * step) < CURRENT_TOLERANCE * step,
+          $sformatf("code %0d in the %s range gives %.5f uA", value,
+                    low_range ? "125 nA" : "1 uA", i_iout * 1.0e6));
   endtask
 
   task automatic check_hold(input string what);
-    check(le === 1'b1 && d === 12'd0, $sformatf("%s: le high with code 0", what));
-    check(holds(0), $sformatf("%s: drivers at code 0", what));
+    check(le === 1'b1 && d === 12'd0 && drange === 1'b0,
+          $sformatf("%s: le high with code 0 and drange low", what));
+    check(holds(0) && holds_range(1'b0), $sformatf("%s: drivers at code 0, 1 uA range", what));
   endtask
 
   // Returns at the le edge that ends the pulse, or after SEARCH_LIMIT periods
@@ -231,6 +258,8 @@ module welstep_logic_tb;
         start = 1'b0;
       if (waited == 8)
         check(done === 1'b0 && atb_en === 1'b0, "search running 8 periods after START");
+      if (waited >= 3 && done_rises == rises)
+        check(drange === 1'b0, $sformatf("drange low %0d periods into the search", waited));
     end
 
     check(done_rises == rises + 1, $sformatf("DONE rises within %0d periods", SEARCH_LIMIT));
@@ -239,6 +268,7 @@ module welstep_logic_tb;
           $sformatf("VTHR %.5f V gives code %0d, predicted %0d", threshold, reported, expected));
     check(le_falls == 9, $sformatf("nine le pulses, counted %0d", le_falls));
     check(holds(reported), $sformatf("held code equals the code %0d on SDO", reported));
+    check(holds_range(1'b0), "the result is held in the 1 uA range");
 
     while (waited < start_periods) begin
       @(posedge clk);
@@ -254,11 +284,16 @@ module welstep_logic_tb;
   endtask
 
   // ----------------------------------------------------------------- run ---
-  initial begin
-    lsb = model.UNIT_CURRENT;
+  int   change_codes  [10] = '{200,  200,  37,   255,  255,  1,    128,  127,  0,    31};
+  logic change_ranges [10] = '{1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
 
-    // Reset in normal mode, output held at 1.0 V
-    code = 8'd255;
+  initial begin
+    lsb     = model.UNIT_CURRENT;
+    low_lsb = model.LOW_RANGE_UNIT_CURRENT;
+
+    // Reset in normal mode, output held at 1.0 V, the 125 nA range on the bus
+    code  = 8'd255;
+    range = 1'b1;
     #(50);
     rst_n = 1'b0;
     #(3 * PERIOD);
@@ -269,16 +304,39 @@ module welstep_logic_tb;
     check_hold("after reset");
     check(done === 1'b0 && sdo === 1'b0 && atb_en === 1'b0, "done, sdo and atb_en low");
 
-    // Normal mode, every code
+    // Normal mode, every code in each range
     case_name = "normal loads at 1.0 V";
+    range     = 1'b0;
     for (int value = 0; value < 256; value++) begin
       load_code(value);
       current_at[value] = i_iout;
       check_current(value);
     end
 
+    case_name = "low-range loads at 1.0 V";
+    range     = 1'b1;
+    for (int value = 0; value < 256; value++) begin
+      load_code(value);
+      low_current_at[value] = i_iout;
+      check_current(value, 1'b1);
+    end
+
+    // Range and code change on the same le edge, and the range alone
+    case_name = "range changes with each load";
+    foreach (change_codes[index]) begin
+      range = change_ranges[index];
+      load_code(change_codes[index]);
+      check_current(change_codes[index], change_ranges[index]);
+      if (index > 0 && change_codes[index] != change_codes[index - 1]
+          && change_ranges[index] != change_ranges[index - 1])
+        check(code_moved == range_moved,
+              $sformatf("code and range reach the output together, %.3f and %.3f ns",
+                        code_moved, range_moved));
+    end
+
     case_name = "normal loads into 5 kOhm and 20 pF";
-    pin_load = RESISTIVE;
+    range     = 1'b0;
+    pin_load  = RESISTIVE;
     foreach (resistive_codes[index]) begin
       load_code(resistive_codes[index]);
       #(SETTLE);
@@ -287,17 +345,26 @@ module welstep_logic_tb;
             $sformatf("code %0d gives %.5f V", resistive_codes[index], v_iout));
     end
 
-    // Sensed voltage of every code, test mode, before any search
+    // Sensed voltage of every code, test mode, before any search. RANGE
+    // flips with each load, and TEST keeps the 1 uA range in force.
     case_name = "test-mode loads";
     pin_load = CAPACITIVE;
     test     = 1'b1;
     #(PERIOD);
     check(atb_en === 1'b1 && done === 1'b0, "atb_en high in test mode");
     for (int value = 0; value < 256; value++) begin
+      range = value[0];
       load_code(value);
       #(SETTLE);
       sensed[value] = v_sense;
+      check(magnitude(sensed[value] - current_at[value] * model.SENSE_RESISTANCE)
+            < CURRENT_TOLERANCE * 10.0 * lsb * model.SENSE_RESISTANCE,
+            $sformatf("code %0d with RANGE %0d senses %.5f V in the 1 uA range",
+                      value, range, sensed[value]));
     end
+
+    // Every search from here runs with the 125 nA range on the bus
+    range = 1'b1;
 
     // Thresholds half-way between neighbouring codes. A stride of 7 meets
     // every LSB pattern, and the edges of every bit and segment are added.
@@ -359,6 +426,24 @@ module welstep_logic_tb;
       end
     join
 
+    // A range loaded in test mode acts once TEST falls, and only then
+    case_name = "range loaded in test mode";
+    load_code(200);
+    #(SETTLE);
+    check(magnitude(v_sense - sensed[200]) < SENSE_TOLERANCE,
+          $sformatf("1 uA range in force while TEST is high, %.5f V", v_sense));
+    test     = 1'b0;
+    pin_load = HELD;
+    #(SETTLE);
+    check_current(200, 1'b1);
+    check(magnitude(i_iout - low_current_at[200]) < CURRENT_TOLERANCE * low_lsb,
+          "the 125 nA range acts once TEST falls");
+    pin_load = CAPACITIVE;
+    test     = 1'b1;
+    #(SETTLE);
+    check(magnitude(v_sense - sensed[200]) < SENSE_TOLERANCE,
+          $sformatf("1 uA range in force again once TEST rises, %.5f V", v_sense));
+
     // TEST dropped inside the fifth le pulse
     case_name = "TEST dropped in a search";
     code   = 8'd12;
@@ -379,11 +464,13 @@ module welstep_logic_tb;
     check_hold("four periods after TEST fell");
     check(magnitude(i_iout - current_at[0]) < CURRENT_TOLERANCE * lsb,
           $sformatf("current falls to code 0's, %.4f uA", i_iout * 1.0e6));
+    range = 1'b0;
     load_code(150);
     check(magnitude(i_iout - current_at[150]) < CURRENT_TOLERANCE * lsb,
           $sformatf("code 150 loaded after TEST fell gives %.4f uA", i_iout * 1.0e6));
     pin_load = CAPACITIVE;
     test     = 1'b1;
+    range    = 1'b1;
     #(SETTLE);
     search(threshold_between(90), 3, 90);
 

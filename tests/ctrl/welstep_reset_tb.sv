@@ -19,6 +19,7 @@ module welstep_reset_tb;
   localparam logic [CHIPS-1:0] TEST_HIGH  = 6'b010110;
   localparam logic [CHIPS-1:0] LOAD_HIGH  = 6'b101010;
   localparam logic [CHIPS-1:0] START_HIGH = 6'b110100;
+  localparam logic [CHIPS-1:0] RANGE_HIGH = 6'b011001;
 
   // Inputs are unknown until POWERED, so that RST_N low from power-up is
   // an edge to the RTL's asynchronous clears
@@ -27,6 +28,7 @@ module welstep_reset_tb;
   logic [CHIPS-1:0] test;
   logic [CHIPS-1:0] start;
   logic [CHIPS-1:0] load;
+  logic [CHIPS-1:0] range;
   logic [7:0]       code [CHIPS];
   logic [CHIPS-1:0] clock_on = '0;
 
@@ -58,17 +60,20 @@ module welstep_reset_tb;
   endtask
 
   // Every output bit, the model's driver latches and its two currents
-  task automatic count_outputs(input logic [11:0] d, input logic le, input logic sdo,
-                               input logic done, input logic atb_en, input logic comp,
-                               input logic [11:0] latched, input real i_iout,
+  task automatic count_outputs(input logic [11:0] d, input logic drange, input logic le,
+                               input logic sdo, input logic done, input logic atb_en,
+                               input logic comp, input logic [11:0] latched,
+                               input logic latched_range, input real i_iout,
                                input real v_sense, input string chip, input string when);
     count(d, 12, chip, when, "d");
+    count(drange, 1, chip, when, "drange");
     count(le, 1, chip, when, "le");
     count(sdo, 1, chip, when, "sdo");
     count(done, 1, chip, when, "done");
     count(atb_en, 1, chip, when, "atb_en");
     count(comp, 1, chip, when, "comp");
     count(latched, 12, chip, when, "driver latch");
+    count(latched_range, 1, chip, when, "range latch");
     count_real(i_iout, chip, when, "i_iout");
     count_real(v_sense, chip, when, "v_sense");
   endtask
@@ -76,6 +81,7 @@ module welstep_reset_tb;
   // ---------------------------------------------------------------- chips ---
   for (genvar chip = 0; chip < CHIPS; chip++) begin : chips
     logic [11:0] d;
+    logic        drange;
     logic        le;
     logic        sdo;
     logic        done;
@@ -87,13 +93,13 @@ module welstep_reset_tb;
 
     welstep_ctrl ctrl (
       .clk(clk[chip]), .rst_n(rst_n[chip]), .test(test[chip]), .start(start[chip]),
-      .load(load[chip]), .code(code[chip]), .comp(comp), .d(d), .le(le), .sdo(sdo),
-      .done(done), .atb_en(atb_en)
+      .load(load[chip]), .code(code[chip]), .range(range[chip]), .comp(comp), .d(d),
+      .drange(drange), .le(le), .sdo(sdo), .done(done), .atb_en(atb_en)
     );
 
     welstep_model model (
       .v_vdda(3.3), .v_vddl(1.2), .i_iref(10.0e-6), .v_iout(1.0), .v_vthr(1.0),
-      .trim(4'd0), .test(test[chip]), .atb_en(atb_en), .d(d), .le(le),
+      .trim(4'd0), .test(test[chip]), .atb_en(atb_en), .d(d), .drange(drange), .le(le),
       .i_iout(i_iout), .v_sense(v_sense), .v_atb(v_atb), .comp(comp)
     );
 
@@ -107,8 +113,8 @@ module welstep_reset_tb;
     always @(sample) begin
       string name;
       name = $sformatf("chip %0d", chip);
-      count_outputs(d, le, sdo, done, atb_en, comp, model.latched, i_iout, v_sense,
-                    name, moment);
+      count_outputs(d, drange, le, sdo, done, atb_en, comp, model.latched,
+                    model.latched_range, i_iout, v_sense, name, moment);
     end
   end
 
@@ -142,6 +148,7 @@ module welstep_reset_tb;
       logic       start = STOPPED;
       logic       load  = 1'b0;
       logic [7:0] code  = 8'd100;
+      logic       range = 1'b1;
 
       always @(release_reset)
         rst_n = 1'b1;
@@ -157,6 +164,7 @@ module welstep_reset_tb;
       logic       start;
       logic       load;
       logic [7:0] code;
+      logic       range;
 
       initial begin
         clk   = STOPPED;
@@ -165,6 +173,7 @@ module welstep_reset_tb;
         start = STOPPED;
         load  = 1'b0;
         code  = 8'd100;
+        range = 1'b1;
       end
 
       always @(release_reset)
@@ -184,6 +193,7 @@ module welstep_reset_tb;
       wire        start = STOPPED;
       wire        load  = loading;
       wire  [7:0] code  = 8'd100;
+      wire        range = 1'b1;
 
       always @(release_reset)
         released = 1'b1;
@@ -195,6 +205,7 @@ module welstep_reset_tb;
     end
 
     logic [11:0] d;
+    logic        drange;
     logic        le;
     logic        sdo;
     logic        done;
@@ -206,21 +217,21 @@ module welstep_reset_tb;
 
     welstep_ctrl ctrl (
       .clk(inputs.clk), .rst_n(inputs.rst_n), .test(inputs.test), .start(inputs.start),
-      .load(inputs.load), .code(inputs.code), .comp(comp), .d(d), .le(le), .sdo(sdo),
-      .done(done), .atb_en(atb_en)
+      .load(inputs.load), .code(inputs.code), .range(inputs.range), .comp(comp), .d(d),
+      .drange(drange), .le(le), .sdo(sdo), .done(done), .atb_en(atb_en)
     );
 
     welstep_model model (
       .v_vdda(3.3), .v_vddl(1.2), .i_iref(10.0e-6), .v_iout(1.0), .v_vthr(1.0),
-      .trim(4'd0), .test(inputs.test), .atb_en(atb_en), .d(d), .le(le),
+      .trim(4'd0), .test(inputs.test), .atb_en(atb_en), .d(d), .drange(drange), .le(le),
       .i_iout(i_iout), .v_sense(v_sense), .v_atb(v_atb), .comp(comp)
     );
 
     always @(steady_sample) begin
       string name;
       name = $sformatf("%s, TEST %0d", settings[SETTING], TESTING);
-      count_outputs(d, le, sdo, done, atb_en, comp, model.latched, i_iout, v_sense,
-                    name, steady_moment);
+      count_outputs(d, drange, le, sdo, done, atb_en, comp, model.latched,
+                    model.latched_range, i_iout, v_sense, name, steady_moment);
     end
   end
 
@@ -261,6 +272,7 @@ module welstep_reset_tb;
       test[chip]  = TEST_HIGH[chip];
       start[chip] = START_HIGH[chip];
       load[chip]  = LOAD_HIGH[chip];
+      range[chip] = RANGE_HIGH[chip];
     end
     code[0] = 8'd0;
     code[1] = 8'd255;
