@@ -303,43 +303,13 @@ C {lab_pin.sym} 1600 860 0 0 {name=l220 lab=testhb}
 C {lab_pin.sym} 1480 780 0 0 {name=l221 lab=vdda}
 C {lab_pin.sym} 1520 780 0 0 {name=l222 lab=vddl}
 C {lab_pin.sym} 1500 900 0 0 {name=l223 lab=vss}
-T {The rest of the VBC diode, in series below MD0 in the 125 nA range, so its current density holds at an eighth of the current} 1000 140 0 0 0.2 0.2 {}
+T {Second device of the VBC diode, in series below MD0 in the 125 nA range. The wide unit cascode enters weak inversion at 125 nA, so a stack that kept the density exactly would place the source 0.33 V above saturation, and two devices place it 0.07 V above} 1000 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MD1 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l_MD1_g lab=vbc}
-C {lab_pin.sym} 1020 230 0 0 {name=l_MD1_d lab=dstack2}
+C {lab_pin.sym} 1020 230 0 0 {name=l_MD1_d lab=vbc}
 C {lab_pin.sym} 1020 170 0 0 {name=l_MD1_s lab=dstack1}
 C {lab_pin.sym} 1020 200 0 0 {name=l_MD1_b lab=vdda}
 T {Matches MD0} 1040 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MD2 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l_MD2_g lab=vbc}
-C {lab_pin.sym} 1220 230 0 0 {name=l_MD2_d lab=dstack3}
-C {lab_pin.sym} 1220 170 0 0 {name=l_MD2_s lab=dstack2}
-C {lab_pin.sym} 1220 200 0 0 {name=l_MD2_b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MD3 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 200 0 0 {name=l_MD3_g lab=vbc}
-C {lab_pin.sym} 1420 230 0 0 {name=l_MD3_d lab=dstack4}
-C {lab_pin.sym} 1420 170 0 0 {name=l_MD3_s lab=dstack3}
-C {lab_pin.sym} 1420 200 0 0 {name=l_MD3_b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MD4 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 200 0 0 {name=l_MD4_g lab=vbc}
-C {lab_pin.sym} 1620 230 0 0 {name=l_MD4_d lab=dstack5}
-C {lab_pin.sym} 1620 170 0 0 {name=l_MD4_s lab=dstack4}
-C {lab_pin.sym} 1620 200 0 0 {name=l_MD4_b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MD5 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 200 0 0 {name=l_MD5_g lab=vbc}
-C {lab_pin.sym} 1820 230 0 0 {name=l_MD5_d lab=dstack6}
-C {lab_pin.sym} 1820 170 0 0 {name=l_MD5_s lab=dstack5}
-C {lab_pin.sym} 1820 200 0 0 {name=l_MD5_b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MD6 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 200 0 0 {name=l_MD6_g lab=vbc}
-C {lab_pin.sym} 2020 230 0 0 {name=l_MD6_d lab=dstack7}
-C {lab_pin.sym} 2020 170 0 0 {name=l_MD6_s lab=dstack6}
-C {lab_pin.sym} 2020 200 0 0 {name=l_MD6_b lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 200 0 0 {name=MD7 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 200 0 0 {name=l_MD7_g lab=vbc}
-C {lab_pin.sym} 2220 230 0 0 {name=l_MD7_d lab=vbc}
-C {lab_pin.sym} 2220 170 0 0 {name=l_MD7_s lab=dstack7}
-C {lab_pin.sym} 2220 200 0 0 {name=l_MD7_b lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 320 0 0 {name=MDB1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 320 0 0 {name=l_MDB1_g lab=rangeh}
 C {lab_pin.sym} 1020 350 0 0 {name=l_MDB1_d lab=vbc}
