@@ -16,30 +16,30 @@ bvdda vdda  0  v = {vdd} * v(ramp)
 bbench vbp  0  i = 10u * (1 - exp(-max(v(vbp), 0) / 50m)) + v(vbp) / 1g
 
 * Cascoded diode of ten unit stacks, so each unit carries 1 uA
-xrs0  rs0  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs0  rs0  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc0  vbp  vbc  rs0   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs1  rs1  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs1  rs1  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc1  vbp  vbc  rs1   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs2  rs2  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs2  rs2  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc2  vbp  vbc  rs2   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs3  rs3  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs3  rs3  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc3  vbp  vbc  rs3   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs4  rs4  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs4  rs4  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc4  vbp  vbc  rs4   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs5  rs5  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs5  rs5  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc5  vbp  vbc  rs5   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs6  rs6  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs6  rs6  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc6  vbp  vbc  rs6   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs7  rs7  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs7  rs7  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc7  vbp  vbc  rs7   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs8  rs8  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs8  rs8  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc8  vbp  vbc  rs8   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
-xrs9  rs9  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source
+xrs9  rs9  vbp  vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source
 xrc9  vbp  vbc  rs9   vdda  sg13_hv_pmos  w=2u    l=2u  ng=1  m=1   $ unit cascode
 
 * Cascode bias as in the reference block, one PMOS drop below VDDA at 2 uA
-xbs0  nbias  vbp    vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source copy
-xbs1  nbias  vbp    vdda  vdda  sg13_hv_pmos  w=3u    l=6u  ng=1  m=1   $ unit source copy
+xbs0  nbias  vbp    vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source copy
+xbs1  nbias  vbp    vdda  vdda  sg13_hv_pmos  w=3u    l=7u  ng=1  m=1   $ unit source copy
 xbn0  nbias  nbias  0     0     sg13_hv_nmos  w=1u    l=4u  ng=1  m=1   $ long for matching
 xbn1  vbc    nbias  0     0     sg13_hv_nmos  w=1u    l=4u  ng=1  m=1   $ mirror of xbn0
 xbd0  vbc    vbc    vdda  vdda  sg13_hv_pmos  w=2u    l=7u  ng=1  m=1   $ VBC diode of the 1 uA range

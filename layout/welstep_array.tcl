@@ -7,7 +7,7 @@
 # -------------------------------------------------------------------- unit ---
 # Widths and lengths of xschem/welstep_unit.sch, in um
 set source_w     3.0
-set source_l     6.0
+set source_l     7.0
 set cascode_w    2.0
 set cascode_l    2.0
 

@@ -23,7 +23,7 @@ C {iopin.sym} -400 -180 0 0 {name=p12 lab=vdda}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=vddl}
 C {iopin.sym} -400 -140 0 0 {name=p14 lab=vss}
 T {Reference diode, nine unit stacks and the fixed fraction below make ten at trim code 0} 0 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MS0 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MS0 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l15 lab=iref}
 C {lab_pin.sym} 20 -470 0 0 {name=l16 lab=s_ref0}
 C {lab_pin.sym} 20 -530 0 0 {name=l17 lab=vdda}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l19 lab=vbc}
 C {lab_pin.sym} 20 -370 0 0 {name=l20 lab=iref}
 C {lab_pin.sym} 20 -430 0 0 {name=l21 lab=s_ref0}
 C {lab_pin.sym} 20 -400 0 0 {name=l22 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=MS1 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=MS1 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -500 0 0 {name=l23 lab=iref}
 C {lab_pin.sym} 220 -470 0 0 {name=l24 lab=s_ref1}
 C {lab_pin.sym} 220 -530 0 0 {name=l25 lab=vdda}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 180 -400 0 0 {name=l27 lab=vbc}
 C {lab_pin.sym} 220 -370 0 0 {name=l28 lab=iref}
 C {lab_pin.sym} 220 -430 0 0 {name=l29 lab=s_ref1}
 C {lab_pin.sym} 220 -400 0 0 {name=l30 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=MS2 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=MS2 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l31 lab=iref}
 C {lab_pin.sym} 420 -470 0 0 {name=l32 lab=s_ref2}
 C {lab_pin.sym} 420 -530 0 0 {name=l33 lab=vdda}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 380 -400 0 0 {name=l35 lab=vbc}
 C {lab_pin.sym} 420 -370 0 0 {name=l36 lab=iref}
 C {lab_pin.sym} 420 -430 0 0 {name=l37 lab=s_ref2}
 C {lab_pin.sym} 420 -400 0 0 {name=l38 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -500 0 0 {name=MS3 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -500 0 0 {name=MS3 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -500 0 0 {name=l39 lab=iref}
 C {lab_pin.sym} 620 -470 0 0 {name=l40 lab=s_ref3}
 C {lab_pin.sym} 620 -530 0 0 {name=l41 lab=vdda}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 580 -400 0 0 {name=l43 lab=vbc}
 C {lab_pin.sym} 620 -370 0 0 {name=l44 lab=iref}
 C {lab_pin.sym} 620 -430 0 0 {name=l45 lab=s_ref3}
 C {lab_pin.sym} 620 -400 0 0 {name=l46 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=MS4 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=MS4 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -500 0 0 {name=l47 lab=iref}
 C {lab_pin.sym} 820 -470 0 0 {name=l48 lab=s_ref4}
 C {lab_pin.sym} 820 -530 0 0 {name=l49 lab=vdda}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 780 -400 0 0 {name=l51 lab=vbc}
 C {lab_pin.sym} 820 -370 0 0 {name=l52 lab=iref}
 C {lab_pin.sym} 820 -430 0 0 {name=l53 lab=s_ref4}
 C {lab_pin.sym} 820 -400 0 0 {name=l54 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=MS5 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=MS5 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -500 0 0 {name=l55 lab=iref}
 C {lab_pin.sym} 1020 -470 0 0 {name=l56 lab=s_ref5}
 C {lab_pin.sym} 1020 -530 0 0 {name=l57 lab=vdda}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 980 -400 0 0 {name=l59 lab=vbc}
 C {lab_pin.sym} 1020 -370 0 0 {name=l60 lab=iref}
 C {lab_pin.sym} 1020 -430 0 0 {name=l61 lab=s_ref5}
 C {lab_pin.sym} 1020 -400 0 0 {name=l62 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=MS6 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=MS6 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -500 0 0 {name=l63 lab=iref}
 C {lab_pin.sym} 1220 -470 0 0 {name=l64 lab=s_ref6}
 C {lab_pin.sym} 1220 -530 0 0 {name=l65 lab=vdda}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l67 lab=vbc}
 C {lab_pin.sym} 1220 -370 0 0 {name=l68 lab=iref}
 C {lab_pin.sym} 1220 -430 0 0 {name=l69 lab=s_ref6}
 C {lab_pin.sym} 1220 -400 0 0 {name=l70 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -500 0 0 {name=MS7 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -500 0 0 {name=MS7 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -500 0 0 {name=l71 lab=iref}
 C {lab_pin.sym} 1420 -470 0 0 {name=l72 lab=s_ref7}
 C {lab_pin.sym} 1420 -530 0 0 {name=l73 lab=vdda}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1380 -400 0 0 {name=l75 lab=vbc}
 C {lab_pin.sym} 1420 -370 0 0 {name=l76 lab=iref}
 C {lab_pin.sym} 1420 -430 0 0 {name=l77 lab=s_ref7}
 C {lab_pin.sym} 1420 -400 0 0 {name=l78 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=MS8 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=MS8 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -500 0 0 {name=l79 lab=iref}
 C {lab_pin.sym} 1620 -470 0 0 {name=l80 lab=s_ref8}
 C {lab_pin.sym} 1620 -530 0 0 {name=l81 lab=vdda}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1620 -370 0 0 {name=l84 lab=iref}
 C {lab_pin.sym} 1620 -430 0 0 {name=l85 lab=s_ref8}
 C {lab_pin.sym} 1620 -400 0 0 {name=l86 lab=vdda}
 T {Trim of the diode size, 0.05 unit a step, two's complement on TRIM} 0 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MSF l=6u w=1.65u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MSF l=7u w=1.65u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l87 lab=iref}
 C {lab_pin.sym} 20 -170 0 0 {name=l88 lab=s_f}
 C {lab_pin.sym} 20 -230 0 0 {name=l89 lab=vdda}
@@ -125,7 +125,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l91 lab=vbc}
 C {lab_pin.sym} 20 -70 0 0 {name=l92 lab=iref}
 C {lab_pin.sym} 20 -130 0 0 {name=l93 lab=s_f}
 C {lab_pin.sym} 20 -100 0 0 {name=l94 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MST3 l=6u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MST3 l=7u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l95 lab=iref}
 C {lab_pin.sym} 320 -170 0 0 {name=l96 lab=s_t3}
 C {lab_pin.sym} 320 -230 0 0 {name=l97 lab=vdda}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l104 lab=iref}
 C {lab_pin.sym} 320 -30 0 0 {name=l105 lab=d_t3}
 C {lab_pin.sym} 320 0 0 0 {name=l106 lab=vdda}
 T {Switch, 0.4 uA at most} 340 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MST2 l=6u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MST2 l=7u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l107 lab=iref}
 C {lab_pin.sym} 620 -170 0 0 {name=l108 lab=s_t2}
 C {lab_pin.sym} 620 -230 0 0 {name=l109 lab=vdda}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l116 lab=iref}
 C {lab_pin.sym} 620 -30 0 0 {name=l117 lab=d_t2}
 C {lab_pin.sym} 620 0 0 0 {name=l118 lab=vdda}
 T {Switch, 0.4 uA at most} 640 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MST1 l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MST1 l=7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -200 0 0 {name=l119 lab=iref}
 C {lab_pin.sym} 920 -170 0 0 {name=l120 lab=s_t1}
 C {lab_pin.sym} 920 -230 0 0 {name=l121 lab=vdda}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l128 lab=iref}
 C {lab_pin.sym} 920 -30 0 0 {name=l129 lab=d_t1}
 C {lab_pin.sym} 920 0 0 0 {name=l130 lab=vdda}
 T {Switch, 0.4 uA at most} 940 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MST0 l=12u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MST0 l=14u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l131 lab=iref}
 C {lab_pin.sym} 1220 -170 0 0 {name=l132 lab=s_t0}
 C {lab_pin.sym} 1220 -230 0 0 {name=l133 lab=vdda}
@@ -198,13 +198,13 @@ C {lab_pin.sym} 1600 -230 0 0 {name=l143 lab=iref}
 C {lab_pin.sym} 1600 -170 0 0 {name=l144 lab=vbp}
 T {20 kOhm, with the array gates a 0.2 us filter from the pad} 1620 -210 0 0 0.15 0.15 {}
 T {Cascode bias, 2 uA, no loop through VBC so no start-up state} 0 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MB0 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MB0 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l145 lab=vbp}
 C {lab_pin.sym} 20 230 0 0 {name=l146 lab=nbias}
 C {lab_pin.sym} 20 170 0 0 {name=l147 lab=vdda}
 C {lab_pin.sym} 20 200 0 0 {name=l148 lab=vdda}
 T {Copies, uncascoded} 40 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MB1 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MB1 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l149 lab=vbp}
 C {lab_pin.sym} 220 230 0 0 {name=l150 lab=nbias}
 C {lab_pin.sym} 220 170 0 0 {name=l151 lab=vdda}
@@ -219,34 +219,34 @@ C {lab_pin.sym} 580 300 0 0 {name=l157 lab=nbias}
 C {lab_pin.sym} 620 270 0 0 {name=l158 lab=vbc}
 C {lab_pin.sym} 620 330 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MD0 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MD0 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l161 lab=vbc}
 C {lab_pin.sym} 820 230 0 0 {name=l162 lab=dstack1}
 C {lab_pin.sym} 820 170 0 0 {name=l163 lab=vdda}
 C {lab_pin.sym} 820 200 0 0 {name=l164 lab=vdda}
 T {Top of the VBC diode, alone in the 1 uA range} 840 190 0 0 0.15 0.15 {}
 T {Comparator bias, 5 uA while TEST is high} 0 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MK0 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MK0 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l165 lab=vbp}
 C {lab_pin.sym} 20 530 0 0 {name=l166 lab=ncomp}
 C {lab_pin.sym} 20 470 0 0 {name=l167 lab=vdda}
 C {lab_pin.sym} 20 500 0 0 {name=l168 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 500 0 0 {name=MK1 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 500 0 0 {name=MK1 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 500 0 0 {name=l169 lab=vbp}
 C {lab_pin.sym} 220 530 0 0 {name=l170 lab=ncomp}
 C {lab_pin.sym} 220 470 0 0 {name=l171 lab=vdda}
 C {lab_pin.sym} 220 500 0 0 {name=l172 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=MK2 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=MK2 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 500 0 0 {name=l173 lab=vbp}
 C {lab_pin.sym} 420 530 0 0 {name=l174 lab=ncomp}
 C {lab_pin.sym} 420 470 0 0 {name=l175 lab=vdda}
 C {lab_pin.sym} 420 500 0 0 {name=l176 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MK3 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MK3 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l177 lab=vbp}
 C {lab_pin.sym} 620 530 0 0 {name=l178 lab=ncomp}
 C {lab_pin.sym} 620 470 0 0 {name=l179 lab=vdda}
 C {lab_pin.sym} 620 500 0 0 {name=l180 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=MK4 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=MK4 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 500 0 0 {name=l181 lab=vbp}
 C {lab_pin.sym} 820 530 0 0 {name=l182 lab=ncomp}
 C {lab_pin.sym} 820 470 0 0 {name=l183 lab=vdda}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1480 780 0 0 {name=l221 lab=vdda}
 C {lab_pin.sym} 1520 780 0 0 {name=l222 lab=vddl}
 C {lab_pin.sym} 1500 900 0 0 {name=l223 lab=vss}
 T {Second device of the VBC diode, in series below MD0 in the 125 nA range. The wide unit cascode enters weak inversion at 125 nA, so a stack that kept the density exactly would place the source 0.33 V above saturation, and two devices place it 0.07 V above} 1000 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MD1 l=7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MD1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l_MD1_g lab=vbc}
 C {lab_pin.sym} 1020 230 0 0 {name=l_MD1_d lab=vbc}
 C {lab_pin.sym} 1020 170 0 0 {name=l_MD1_s lab=dstack1}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 1220 290 0 0 {name=l_MDB2_s lab=dstack1}
 C {lab_pin.sym} 1220 320 0 0 {name=l_MDB2_b lab=vdda}
 T {Bypass in test mode} 1240 310 0 0 0.15 0.15 {}
 T {125 nA range, 67 more unit stacks and the trim copies join the diode, 80 units at trim code 0} 0 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MSL[66:0] l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MSL[66:0] l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l_MSL[66:0]_g lab=vbp}
 C {lab_pin.sym} 20 1130 0 0 {name=l_MSL[66:0]_d lab=sl[66:0]}
 C {lab_pin.sym} 20 1070 0 0 {name=l_MSL[66:0]_s lab=vdda}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l_MCL[66:0]_d lab=dlow}
 C {lab_pin.sym} 20 1170 0 0 {name=l_MCL[66:0]_s lab=sl[66:0]}
 C {lab_pin.sym} 20 1200 0 0 {name=l_MCL[66:0]_b lab=vdda}
 T {Unit cascodes} 40 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1100 0 0 {name=MSTL3 l=6u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1100 0 0 {name=MSTL3 l=7u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1100 0 0 {name=l_MSTL3_g lab=vbp}
 C {lab_pin.sym} 620 1130 0 0 {name=l_MSTL3_d lab=s_tl3}
 C {lab_pin.sym} 620 1070 0 0 {name=l_MSTL3_s lab=vdda}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 620 1330 0 0 {name=l_MWTL3_d lab=dlow}
 C {lab_pin.sym} 620 1270 0 0 {name=l_MWTL3_s lab=d_tl3}
 C {lab_pin.sym} 620 1300 0 0 {name=l_MWTL3_b lab=vdda}
 T {Switch} 640 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1100 0 0 {name=MSTL2 l=6u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1100 0 0 {name=MSTL2 l=7u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1100 0 0 {name=l_MSTL2_g lab=vbp}
 C {lab_pin.sym} 920 1130 0 0 {name=l_MSTL2_d lab=s_tl2}
 C {lab_pin.sym} 920 1070 0 0 {name=l_MSTL2_s lab=vdda}
@@ -369,7 +369,7 @@ C {lab_pin.sym} 920 1330 0 0 {name=l_MWTL2_d lab=dlow}
 C {lab_pin.sym} 920 1270 0 0 {name=l_MWTL2_s lab=d_tl2}
 C {lab_pin.sym} 920 1300 0 0 {name=l_MWTL2_b lab=vdda}
 T {Switch} 940 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1100 0 0 {name=MSTL1 l=6u w=2.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1100 0 0 {name=MSTL1 l=7u w=2.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1100 0 0 {name=l_MSTL1_g lab=vbp}
 C {lab_pin.sym} 1220 1130 0 0 {name=l_MSTL1_d lab=s_tl1}
 C {lab_pin.sym} 1220 1070 0 0 {name=l_MSTL1_s lab=vdda}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 1220 1330 0 0 {name=l_MWTL1_d lab=dlow}
 C {lab_pin.sym} 1220 1270 0 0 {name=l_MWTL1_s lab=d_tl1}
 C {lab_pin.sym} 1220 1300 0 0 {name=l_MWTL1_b lab=vdda}
 T {Switch} 1240 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MSTL0 l=6u w=1.05u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MSTL0 l=7u w=1.05u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1100 0 0 {name=l_MSTL0_g lab=vbp}
 C {lab_pin.sym} 1520 1130 0 0 {name=l_MSTL0_d lab=s_tl0}
 C {lab_pin.sym} 1520 1070 0 0 {name=l_MSTL0_s lab=vdda}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {welstep_unit.sch   Cascoded PMOS unit current source} -240 -220 0 0 0.3 0.3 {}
-T {Source, 18 um2 of gate for 1.5% sigma(I)/I at 125 nA, ss, -40 C, drawn wide for the 2.4 V headroom} 60 -100 0 0 0.2 0.2 {}
+T {Source, 21 um2 of gate for 1.5% sigma(I)/I at 125 nA, ss, -40 C. Wide for the 2.4 V headroom, and longer, because width alone raises gm/I as fast as it adds area} 60 -100 0 0 0.2 0.2 {}
 T {Cascode, wide for a low saturation voltage at 2.4 V, long enough for 57 MOhm per segment} 60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=M1 l=6u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=M1 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -80 0 0 {name=p1 lab=vbp}
 C {lab_pin.sym} 20 -110 0 0 {name=p2 lab=vdda}
 C {lab_pin.sym} 20 -80 0 0 {name=p3 lab=vdda}
