@@ -197,7 +197,7 @@ C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss s
 C {lab_pin.sym} 1600 -230 0 0 {name=l143 lab=iref}
 C {lab_pin.sym} 1600 -170 0 0 {name=l144 lab=vbp}
 T {20 kOhm, with the array gates a 0.2 us filter from the pad} 1620 -210 0 0 0.15 0.15 {}
-T {Cascode bias, 2 uA, no loop through VBC so no start-up state} 0 140 0 0 0.2 0.2 {}
+T {Cascode bias, 2 uA in both ranges, no loop through VBC so no start-up state} 0 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MB0 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l145 lab=vbp}
 C {lab_pin.sym} 20 230 0 0 {name=l146 lab=nbias}
@@ -221,10 +221,10 @@ C {lab_pin.sym} 620 330 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MD0 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l161 lab=vbc}
-C {lab_pin.sym} 820 230 0 0 {name=l162 lab=dstack1}
+C {lab_pin.sym} 820 230 0 0 {name=l162 lab=vbc}
 C {lab_pin.sym} 820 170 0 0 {name=l163 lab=vdda}
 C {lab_pin.sym} 820 200 0 0 {name=l164 lab=vdda}
-T {Top of the VBC diode, alone in the 1 uA range} 840 190 0 0 0.15 0.15 {}
+T {VBC diode, 0.05 to 0.1 V of source margin at 85 C} 840 190 0 0 0.15 0.15 {}
 T {Comparator bias, 5 uA while TEST is high} 0 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MK0 l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l165 lab=vbp}
@@ -303,25 +303,6 @@ C {lab_pin.sym} 1600 860 0 0 {name=l220 lab=testhb}
 C {lab_pin.sym} 1480 780 0 0 {name=l221 lab=vdda}
 C {lab_pin.sym} 1520 780 0 0 {name=l222 lab=vddl}
 C {lab_pin.sym} 1500 900 0 0 {name=l223 lab=vss}
-T {Second device of the VBC diode, in series below MD0 in the 125 nA range. The wide unit cascode enters weak inversion at 125 nA, so a stack that kept the density exactly would place the source 0.33 V above saturation, and two devices place it 0.07 V above} 1000 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MD1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 200 0 0 {name=l_MD1_g lab=vbc}
-C {lab_pin.sym} 1020 230 0 0 {name=l_MD1_d lab=vbc}
-C {lab_pin.sym} 1020 170 0 0 {name=l_MD1_s lab=dstack1}
-C {lab_pin.sym} 1020 200 0 0 {name=l_MD1_b lab=vdda}
-T {Matches MD0} 1040 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 320 0 0 {name=MDB1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 320 0 0 {name=l_MDB1_g lab=rangeh}
-C {lab_pin.sym} 1020 350 0 0 {name=l_MDB1_d lab=vbc}
-C {lab_pin.sym} 1020 290 0 0 {name=l_MDB1_s lab=dstack1}
-C {lab_pin.sym} 1020 320 0 0 {name=l_MDB1_b lab=vdda}
-T {Bypass in the 1 uA range} 1040 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=MDB2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 320 0 0 {name=l_MDB2_g lab=testhb}
-C {lab_pin.sym} 1220 350 0 0 {name=l_MDB2_d lab=vbc}
-C {lab_pin.sym} 1220 290 0 0 {name=l_MDB2_s lab=dstack1}
-C {lab_pin.sym} 1220 320 0 0 {name=l_MDB2_b lab=vdda}
-T {Bypass in test mode} 1240 310 0 0 0.15 0.15 {}
 T {125 nA range, 67 more unit stacks and the trim copies join the diode, 80 units at trim code 0} 0 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MSL[66:0] l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l_MSL[66:0]_g lab=vbp}
@@ -415,3 +396,38 @@ C {lab_pin.sym} 320 1480 0 0 {name=l_MRL2_d lab=iref}
 C {lab_pin.sym} 320 1420 0 0 {name=l_MRL2_s lab=dlow_on}
 C {lab_pin.sym} 320 1450 0 0 {name=l_MRL2_b lab=vdda}
 T {Open in test mode, which forces the 1 uA range} 340 1440 0 0 0.15 0.15 {}
+T {125 nA range: the generator keeps its 2 uA from 16 copies, and its diode takes three times the width. The unit cascode enters weak inversion at 125 nA, so the diode runs below the 1 uA range density to hold the source 0.1 V above saturation. Four times the width held 0.08 V, but VBC then had 0.43 V to travel and the change back to the 1 uA range took 6.5 us} 1000 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MBL[13:0] l=7u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 200 0 0 {name=l_MBL[13:0]_g lab=vbp}
+C {lab_pin.sym} 1020 230 0 0 {name=l_MBL[13:0]_d lab=nbl}
+C {lab_pin.sym} 1020 170 0 0 {name=l_MBL[13:0]_s lab=vdda}
+C {lab_pin.sym} 1020 200 0 0 {name=l_MBL[13:0]_b lab=vdda}
+T {Unit source copies} 1040 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MBS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 200 0 0 {name=l_MBS1_g lab=rangehb}
+C {lab_pin.sym} 1220 230 0 0 {name=l_MBS1_d lab=nbl_on}
+C {lab_pin.sym} 1220 170 0 0 {name=l_MBS1_s lab=nbl}
+C {lab_pin.sym} 1220 200 0 0 {name=l_MBS1_b lab=vdda}
+T {On while RANGE is latched high} 1240 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MBS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 200 0 0 {name=l_MBS2_g lab=testh}
+C {lab_pin.sym} 1420 230 0 0 {name=l_MBS2_d lab=nbias}
+C {lab_pin.sym} 1420 170 0 0 {name=l_MBS2_s lab=nbl_on}
+C {lab_pin.sym} 1420 200 0 0 {name=l_MBS2_b lab=vdda}
+T {Open in test mode} 1440 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 320 0 0 {name=MDW[1:0] l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 320 0 0 {name=l_MDW[2:0]_g lab=vbc}
+C {lab_pin.sym} 1020 350 0 0 {name=l_MDW[2:0]_d lab=dwide}
+C {lab_pin.sym} 1020 290 0 0 {name=l_MDW[2:0]_s lab=vdda}
+C {lab_pin.sym} 1020 320 0 0 {name=l_MDW[2:0]_b lab=vdda}
+T {Match MD0} 1040 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=MDS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 320 0 0 {name=l_MDS1_g lab=rangehb}
+C {lab_pin.sym} 1220 350 0 0 {name=l_MDS1_d lab=dwide_on}
+C {lab_pin.sym} 1220 290 0 0 {name=l_MDS1_s lab=dwide}
+C {lab_pin.sym} 1220 320 0 0 {name=l_MDS1_b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 320 0 0 {name=MDS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 320 0 0 {name=l_MDS2_g lab=testh}
+C {lab_pin.sym} 1420 350 0 0 {name=l_MDS2_d lab=vbc}
+C {lab_pin.sym} 1420 290 0 0 {name=l_MDS2_s lab=dwide_on}
+C {lab_pin.sym} 1420 320 0 0 {name=l_MDS2_b lab=vdda}
