@@ -414,3 +414,65 @@ IOUT, and it took 489 s at tt. The code-255 load alone cost about 980 of
 its 5656 points. The bench now takes its scale from the search's first
 trial (code 128) and leaves IOUT and ATB open, as test mode allows, and it
 takes 4363 points and 376 s.
+
+36. Unit of both ranges over its sigma at 125 nA
+================================================
+
+The unit was first resized to a 3 um by 6 um source (18 um2), twice the
+width of the signed-off unit. Block runs of three seeds of 128 units on
+the reference at 125 nA, ss and -40 C gave 1.07 to 1.31%, but the 16 seeds
+of `make yield` at the slow corner gave 1.525%, over the 1.5% that the low
+range's DNL needs. A wider source does not help, because its gm/I at
+125 nA rises about as fast as its area (13.8 per volt at 3 um, 17.1 at 4 um
+by 4.5 um, ss and -40 C). The source is now 3 um by 7 um (21 um2, 12.9 per
+volt), which keeps the array's row pitch and costs 38 mV of VSG at 1 uA and
+85 C. `make yield` then gave 1.326% at the slow corner, 1.152% at tt and
+1.024% at fast.
+
+37. Low-range source far above saturation
+=========================================
+
+The cascode bias generator's diode first kept its current density in the
+125 nA range, with eight devices in series in place of one. The source
+then sat 0.33 V above saturation at tt in that range, against 0.057 V in
+the 1 uA range, because the wide unit cascode enters weak inversion at
+125 nA and its VSG falls, while a diode at the same density keeps its own.
+Wells of their own for the stacked devices gave 0.25 V. Two devices in
+series gave 0.07 V. When the unit source was lengthened (note 36), the
+1 uA range's margin fell to 0.040 V, and the diode devices went from 7 to
+8 um long, which gave 0.076 V at tt and 0.080 V at ss, 85 C and 3.0 V.
+
+38. Range change slew-limited on VBC
+====================================
+
+With the generator's current scaled by RANGE (0.25 uA in the low range),
+the change into the low range took 6.89 us at the fast corner against
+5 us (4.81 us at tt), because VBC had to rise by 0.43 V on 0.25 uA. The
+generator now keeps 2 uA in both ranges, from 14 more unit copies switched
+in with the low range, and its diode widens in place of lengthening. Three
+attempts followed, each run at fast on the change back to the 1 uA range,
+the slower way:
+
+- four times the width, 2 uA: 6.49 us. VBC had 0.43 V to travel, and IOUT
+  followed VBP, whose tail VBC's settling dragged out;
+- four times the width, 4 uA (MD0 and the copies doubled): 7.20 us. VBC
+  moved faster, but VBP's tail grew to a time constant of 1.1 us;
+- three times the width, 2 uA: 4.50 us, and 2.22 us into the low range.
+
+The third is in the sources. It reads 4.48 to 4.55 us back to the 1 uA
+range and 1.79 to 2.22 us into the low range at tt, slow and fast, and it
+places the low range's source 0.12 to 0.13 V above saturation, over the
+0.05 to 0.1 V aimed at, which leaves the cascode 0.15 V or more at 2.4 V.
+VBP's tail is set by the 20 kOhm filter and the larger unit gates, about
+18 pF, so the change has no more than 10% of margin.
+
+39. Low-range DNL runs slowed by gmin stepping at the slow corner
+================================================================
+
+At the slow corner every point of the DNL deck starts gmin stepping, with
+a singular matrix reported at the gate node of the detector's MI2. The
+signed-off circuit did the same at 9 points a run (42 s), so the cause
+predates the low range, which makes it 14 to 20 points and 80 to 182 s a
+run. Every run stays under 4 minutes, and the cause is not yet found. The
+yield sweep's mismatch runs met the same at every trim code, so they now
+run at trim code 0 alone.
