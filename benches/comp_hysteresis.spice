@@ -19,9 +19,13 @@ rtrim3 trim3  0      1k
 rtrim2 trim2  0      1k
 rtrim1 trim1  0      1k
 rtrim0 trim0  0      1k
+rdrange drange 0     1k
+vle    les    0      {vddl}
+rle    les    le     1k
 xdet   safe present vdda vddl 0  welstep_detect
-xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb safe
-+      vdda vddl 0  welstep_ref
+xmode  drange le rangeh rangehb safe vdda vddl 0  welstep_mode
+xref   iref vbp vbc ibias trim3 trim2 trim1 trim0 test testh testhb
++      rangeh rangehb safe vdda vddl 0  welstep_ref
 
 * The array's gates stand on the two bias lines
 xwvbp  vbp    vdda  cparasitic  C=400f
@@ -42,6 +46,8 @@ xwsense sense  0  cparasitic  C=80f
 xwibias ibias  0  cparasitic  C=60f
 xwtest  testh  0  cparasitic  C=60f
 xwtestb testhb 0  cparasitic  C=60f
+xwrng   rangeh  0  cparasitic  C=100f
+xwrngb  rangehb 0  cparasitic  C=100f
 xwcomp  comp   0  cparasitic  C=20f
 
 * ------------------------------------------------------------------- load ---

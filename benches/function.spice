@@ -39,6 +39,13 @@ rc2    rests  code2  1k
 rc1    rests  code1  1k
 rc0    rests  code0  1k
 rload  loads  load   1k
+
+* RANGE through 1 kOhm, loaded with each code. The 1 uA range unless a
+* row sets range.
+.param range = 0
+vrange rangein 0      {range * vddl}
+rrange rangein range  1k
+
 rtest  test   0      1k
 rstart start  0      1k
 rtrim3 trim3  0      1k
@@ -55,7 +62,13 @@ vout  iout  0  1.0
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
+
+* --------------------------------------------------------------- power-up ---
+* The RANGE latch starts in the 1 uA range, where the detector leaves it at
+* power-up. With VDDL present at the operating point it can settle either
+* way, and the first load then becomes a range change of about 5 us.
+.ic v(xdut.xcore.xmode.dl)=0
 
 .control
   save i(vout)

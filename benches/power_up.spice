@@ -49,6 +49,7 @@ rc3    codes  code3  1k
 rc2    codes  code2  1k
 rc1    codes  code1  1k
 rc0    codes  code0  1k
+rrange range  0      1k
 rload  loads  load   1k
 rclk   clk    0      1k
 rtest  test   0      1k
@@ -70,7 +71,7 @@ vout  iout  0  pwl(0 0  10u 1.0)
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
 
 .control
   save i(vout) i(vdda) i(vddl) v(vdda) v(vddl) v(xdut.xcore.sense) v(xdut.le)

@@ -47,6 +47,7 @@ rc3    codes  code3  1k
 rc2    codes  code2  1k
 rc1    codes  code1  1k
 rc0    codes  code0  1k
+rrange range  0      1k
 rload  loads  load   1k
 rtest  test   0      1k
 rstart start  0      1k
@@ -64,7 +65,13 @@ vout  iout  0  1.0
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
+
+* --------------------------------------------------------------- power-up ---
+* The RANGE latch starts in the 1 uA range, where the detector leaves it at
+* power-up. With VDDL present at the operating point it can settle either
+* way, and the first load then becomes a range change of about 5 us.
+.ic v(xdut.xcore.xmode.dl)=0
 
 .control
   save i(vout) v(rst_n) v(load) v(xdut.le) v(xdut.d11) v(xdut.d0)

@@ -41,6 +41,7 @@ rd9  this  d9   1k
 rd10 this  d10  1k
 rd11 this  d11  1k
 rle  les  lenable  1k
+rdrange drange 0  1k
 
 rtrim3 trim3 0  1k
 rtrim2 trim2 0  1k
@@ -57,8 +58,14 @@ cload iout  0  20p
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
-+     d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lenable comp vdda vddl 0  welstep_core
++     d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange lenable comp vdda vddl 0  welstep_core
 ccomp comp 0 5f
+
+* --------------------------------------------------------------- power-up ---
+* The RANGE latch starts in the 1 uA range, where the detector leaves it at
+* power-up. With VDDL present at the operating point it can settle either
+* way, and the first load then becomes a range change of about 5 us.
+.ic v(xdut.xmode.dl)=0
 
 .control
   set wr_singlescale

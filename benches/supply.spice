@@ -41,6 +41,7 @@ rc3    highs  code3  1k
 rc2    highs  code2  1k
 rc1    highs  code1  1k
 rc0    highs  code0  1k
+rrange range  0      1k
 rload  load   0      1k
 rstart starts start  1k
 rtrim3 trim3  0      1k
@@ -58,7 +59,13 @@ ratb   atb    0      10meg
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
+
+* --------------------------------------------------------------- power-up ---
+* The RANGE latch starts in the 1 uA range, where the detector leaves it at
+* power-up. With VDDL present at the operating point it can settle either
+* way, and the first load then becomes a range change of about 5 us.
+.ic v(xdut.xcore.xmode.dl)=0
 
 .control
   save i(vdda) i(vddl) v(xdut.comp) v(xdut.le) v(xdut.xcore.sense)

@@ -36,6 +36,7 @@ rc3    highs  code3  1k
 rc2    highs  code2  1k
 rc1    highs  code1  1k
 rc0    highs  code0  1k
+rrange range  0      1k
 rload  load   0      1k
 rstart starts start  1k
 rcomp  comps  comp   1k
@@ -44,11 +45,11 @@ rcomp  comps  comp   1k
 * The wires of the top level, and the bench loads of supply.spice
 csdo   sdo    0      1p
 cdone  done   0      1p
-xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lenable comp atb_en 0  welstep_logic_wires
+xwires d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange lenable comp atb_en 0  welstep_logic_wires
 
 * -------------------------------------------------------------------- dut ---
 xctrl  clk rst_n test start load code7 code6 code5 code4 code3 code2 code1 code0
-+      comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lenable sdo done atb_en
++      range comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange lenable sdo done atb_en
 +      vddl 0  welstep_ctrl
 
 .control

@@ -50,6 +50,7 @@ rc3    highs  code3  1k
 rc2    mids   code2  1k
 rc1    highs  code1  1k
 rc0    highs  code0  1k
+rrange range  0      1k
 rload  loads  load   1k
 rstart starts start  1k
 rtrim3 trim3  0      1k
@@ -69,8 +70,14 @@ cdone  done   0      1p
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0
 +     welstep_transistor_logic
+
+* --------------------------------------------------------------- power-up ---
+* The RANGE latch starts in the 1 uA range, where the detector leaves it at
+* power-up. With VDDL present at the operating point it can settle either
+* way, and the first load then becomes a range change of about 5 us.
+.ic v(xdut.xcore.xmode.dl)=0
 
 .control
   save v(xdut.xcore.sense) v(xdut.le) v(test) v(clk) v(load)

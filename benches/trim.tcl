@@ -7,11 +7,13 @@ source [file join [file dirname [info script]] .. scripts decks.tcl]
 
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
-set target 255e-6
+set range [welstep::signoff_range]
+set target [expr {$range ? 31.875e-6 : 255e-6}]
 
 # ------------------------------------------------------------------- deck ---
 # All sixteen trim codes in one sweep at code 255 and 1.0 V; the bisection
-# then reads its probes from the sweep.
+# then reads its probes from the sweep. RANGE comes from the row, and is
+# low where the row sets none.
 set deck [open [file join $folder trim.spice] w]
 puts $deck "Welstep full-scale current against trim code
 .include $::env(SIGNOFF_HEADER)
@@ -26,7 +28,9 @@ bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 [welstep::trim_sources 0]
 
 vones  ones  0  {vddl}
-rle    ones  lenable  1k"
+rle    ones  lenable  1k
+vrange rangein  0  {$range * vddl}
+rdrange rangein drange  1k"
 for {set bit 0} {$bit < 12} {incr bit} {
     puts $deck "rd$bit   ones  d$bit  1k"
 }
@@ -36,7 +40,7 @@ vthr   vthr  0  1.0
 ratb   atb   0  1meg
 vout   iout  0  1.0
 xdut   iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
-+      d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lenable comp vdda vddl 0  welstep_core
++      d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange lenable comp vdda vddl 0  welstep_core
 ccomp  comp  0  5f
 
 .control
@@ -68,3 +72,4 @@ puts [format "before_pct = %.3f" [expr {100.0 * ($untrimmed - $target) / $target
 puts [format "after_pct = %.3f" [expr {100.0 * ([dict get $search current] - $target) / $target}]]
 puts "trim_code = [dict get $search code]"
 puts [format "step_pct = %.3f" [expr {100.0 * ([lindex $currents 15] - [lindex $currents 0]) / 15 / $target}]]
+puts "trim_s = [welstep::printed [welstep::read_text [file join $folder trim.log]] {Total analysis time \(seconds\)}]"

@@ -50,6 +50,7 @@ rc3    code3  0      1k
 rc2    code2  0      1k
 rc1    code1  0      1k
 rc0    code0  0      1k
+rrange range  0      1k
 rload  loads  load   1k
 rstart starts start  1k
 rtrim3 trim3  0      1k
@@ -70,7 +71,13 @@ ciout  iout   0      20p
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
+
+* --------------------------------------------------------------- power-up ---
+* The RANGE latch starts in the 1 uA range, where the detector leaves it at
+* power-up. With VDDL present at the operating point it can settle either
+* way, and the first load then becomes a range change of about 5 us.
+.ic v(xdut.xcore.xmode.dl)=0
 
 .control
   set wr_singlescale

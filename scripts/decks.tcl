@@ -22,6 +22,20 @@ rtrim1 s1 trim1 1k
 rtrim0 s0 trim0 1k"
 }
 
+# ------------------------------------------------------------------ range ---
+# The row's RANGE from SIGNOFF_RANGE, 0 where signoff sets none. signoff
+# may print a whole number as 1.0, and anything else is an error.
+proc welstep::signoff_range {} {
+    if {![info exists ::env(SIGNOFF_RANGE)] || $::env(SIGNOFF_RANGE) eq ""} {
+        return 0
+    }
+    set value $::env(SIGNOFF_RANGE)
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "range '$value' is neither 0 nor 1"
+    }
+    return [expr {$value == 1 ? 1 : 0}]
+}
+
 # ------------------------------------------------------------------ Icarus ---
 # Compiles the sources into FOLDER/NAME.vvp and runs it there, its output
 # in NAME.log

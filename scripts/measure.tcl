@@ -323,6 +323,35 @@ proc welstep::settling_time {times values step_time end_time tolerance} {
     return [dict create time [expr {$last_outside - $step_time}] final $final]
 }
 
+# Mean of the second-last tenth of a settling window less the mean of the
+# last tenth. A window that is long enough for its final value leaves
+# almost nothing here.
+proc welstep::tail_drift {times values step_time end_time} {
+    if {$end_time <= $step_time} {
+        error "settling window ends at $end_time, before its step at $step_time"
+    }
+    if {$step_time < [lindex $times 0] || $end_time > [lindex $times end]} {
+        error "settling window $step_time to $end_time lies outside the waveform"
+    }
+    set span [expr {$end_time - $step_time}]
+    set middle [expr {$end_time - 0.1 * $span}]
+    set start [expr {$end_time - 0.2 * $span}]
+    set sums {0.0 0.0}
+    set counts {0 0}
+    foreach moment $times value $values {
+        if {$moment < $start || $moment > $end_time} {
+            continue
+        }
+        set part [expr {$moment < $middle ? 0 : 1}]
+        lset sums $part [expr {[lindex $sums $part] + $value}]
+        lset counts $part [expr {[lindex $counts $part] + 1}]
+    }
+    if {[lindex $counts 0] == 0 || [lindex $counts 1] == 0} {
+        error "no points in one of the last two tenths of the settling window"
+    }
+    expr {[lindex $sums 0] / [lindex $counts 0] - [lindex $sums 1] / [lindex $counts 1]}
+}
+
 # ------------------------------------------------------------------- trim ---
 # Bisection over the two's complement trim codes -8 to 7, whose current
 # rises with the code. It finds the largest code at or below the target,

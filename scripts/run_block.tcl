@@ -48,8 +48,8 @@ proc welstep::block_deck {body corner seed root} {
     # A sign-off deck of the analog core gets the leaf netlists that signoff
     # would supply
     if {[string match {*$ROOT/spice/welstep.spice*} $body]} {
-        foreach leaf {xschem/welstep_unit xschem/welstep_detect xschem/welstep_ref xschem/welstep_driver
-                      xschem/welstep_testpath xschem/welstep_comp} {
+        foreach leaf {xschem/welstep_unit xschem/welstep_detect xschem/welstep_mode xschem/welstep_ref
+                      xschem/welstep_driver xschem/welstep_testpath xschem/welstep_comp} {
             lappend deck ".include $root/build/$leaf.spice"
         }
         lappend deck ".include $root/spice/welstep_array.spice"

@@ -25,6 +25,33 @@ test trim-3 {the sign bit is inverted, so code 8 is trim 0} -body {
     string match {*btrim3 s3 0 v = {vddl} * (1 - *} [welstep::trim_sources 0]
 } -result 1
 
+# ------------------------------------------------------------------ range ---
+proc range_of {value} {
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(SIGNOFF_RANGE)
+    } else {
+        set ::env(SIGNOFF_RANGE) $value
+    }
+    set result [catch {welstep::signoff_range} range]
+    unset -nocomplain ::env(SIGNOFF_RANGE)
+    if {$result} {
+        error $range
+    }
+    return $range
+}
+
+test range-1 {no variable and an empty one give the 1 uA range} -body {
+    list [range_of unset] [range_of ""]
+} -result {0 0}
+
+test range-2 {whole numbers in either form are read} -body {
+    list [range_of 1] [range_of 1.0] [range_of 0] [range_of 0.0]
+} -result {1 1 0 0}
+
+test range-3 {another number or a word fails} -body {
+    list [catch {range_of 2} message] $message [catch {range_of high}]
+} -result {1 {range '2' is neither 0 nor 1} 1}
+
 # ------------------------------------------------------------------ Icarus ---
 test icarus-1 {a testbench runs in its folder and leaves its log} -body {
     welstep::run_icarus $folder hello [list [file join $cases icarus_hello.sv]]

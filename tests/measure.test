@@ -465,4 +465,181 @@ test supply-4 {a garbled figure fails} -body {
     welstep::supply_figures $log [string map {6.356322e-01 6.35.6} $logic_log]
 } -returnCodes error -result {logic_ua is '6.35.6', not a number}
 
+# ------------------------------------------------------------- tail drift ---
+test drift-1 {a settled window leaves no drift} -body {
+    lassign [exponential 100e-9 -1] times values
+    expr {abs([welstep::tail_drift $times $values 1e-6 4e-6]) < 1e-9}
+} -result 1
+
+test drift-2 {a slow exponential leaves its known drift, with its sign} -body {
+    # Means over 2.4 to 2.7 us and 2.7 to 3.0 us after the step, 1 us tau
+    lassign [exponential 1e-6 -1] times values
+    set drift [welstep::tail_drift $times $values 1e-6 4e-6]
+    set expected [expr {-(exp(-2.4) - exp(-2.7)) * (1 - exp(-0.3)) / 0.3}]
+    list [expr {abs($drift - $expected) < 0.002 * abs($expected)}] [expr {$drift < 0}]
+} -result {1 1}
+
+test drift-3 {a window outside the waveform fails} -body {
+    lassign [exponential 100e-9 -1] times values
+    welstep::tail_drift $times $values 1e-6 5e-6
+} -returnCodes error -match glob -result {*outside the waveform}
+
+# -------------------------------------------------------- low range posts ---
+# Waveforms on a 10 ns grid written as the decks' wrdata tables. The output
+# is a chain of first-order steps, each from the level reached at its load
+# edge, so every settling time is tau times ln(step / tolerance).
+proc step_wave {path edges levels taus stop {pulse {}}} {
+    set channel [open $path w]
+    puts $channel "time v(iout) v(lenable)"
+    set count [expr {int(round($stop / 10e-9))}]
+    set level [lindex $levels 0]
+    set from $level
+    set start 0.0
+    set index -1
+    for {set point 0} {$point <= $count} {incr point} {
+        set moment [expr {$point * 10e-9}]
+        while {$index + 1 < [llength $edges] && $moment >= [lindex $edges $index+1]} {
+            incr index
+            set from [expr {$level}]
+            set start [lindex $edges $index]
+        }
+        if {$index < 0} {
+            set level [lindex $levels 0]
+        } else {
+            set target [lindex $levels $index+1]
+            set tau [lindex $taus $index]
+            set level [expr {$target + ($from - $target) * exp(-($moment - $start) / $tau)}]
+        }
+        set output $level
+        if {[llength $pulse] == 3} {
+            lassign $pulse pulse_start pulse_end height
+            if {$moment >= $pulse_start && $moment < $pulse_end} {
+                set output [expr {$output + $height}]
+            }
+        }
+        set enable 0.0
+        foreach edge [list 0.0 {*}$edges] {
+            if {$moment >= $edge && $moment < $edge + 0.5e-6} {
+                set enable 1.2
+            }
+        }
+        puts $channel [format "%.9e %.9e %.9e" $moment $output $enable]
+    }
+    close $channel
+}
+
+proc run_post {name folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    exec tclsh [file join $::here .. benches ${name}_post.tcl]
+}
+
+proc post_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "the post prints no $name"
+    }
+    return $value
+}
+
+# 0 to 255 to 127 to 128 to 0 to 1 in the low range, 1 code = 0.6275 mV
+set full_v 0.16
+set code_v [expr {$full_v / 255.0}]
+set low_edges {1.25e-6 2.5e-6 3.75e-6 5e-6 6.25e-6}
+set low_levels [list 0.0 $full_v [expr {127 * $code_v}] [expr {128 * $code_v}] 0.0 $code_v]
+
+test low-settling-1 {the low-range post times each step and the glitch} -body {
+    set folder [makeDirectory low_settling_run]
+    step_wave [file join $folder low_settling.txt] $low_edges $low_levels \
+        {100e-9 100e-9 100e-9 100e-9 100e-9} 7.45e-6 {3.76e-6 3.795e-6 10e-3}
+    set output [run_post low_settling $folder]
+    # ln(510) and ln(2) time constants. The pulse of 10 mV holds four points
+    # of the grid, 40 ns of area, so 400 pV s. The load edge crosses half
+    # its swing 5 ns ahead of the step on this grid, which takes one code
+    # for 5 ns (3.1 pV s) off.
+    list [expr {abs([post_figure $output full_ns] - 623.4) <= 10}] \
+         [expr {abs([post_figure $output major_ns] - 69.3) <= 10}] \
+         [expr {abs([post_figure $output one_ns] - 69.3) <= 10}] \
+         [expr {abs([post_figure $output glitch_major_pvs] - 396.9) <= 1}] \
+         [post_figure $output fullscale_v] \
+         [expr {abs([post_figure $output one_code_mv] - 0.6275) <= 0.002}]
+} -result {1 1 1 1 0.16000 1}
+
+test low-settling-2 {a slower major step shows in major_ns alone} -body {
+    set folder [makeDirectory low_settling_slow]
+    step_wave [file join $folder low_settling.txt] $low_edges $low_levels \
+        {100e-9 100e-9 200e-9 100e-9 100e-9} 7.45e-6
+    set output [run_post low_settling $folder]
+    list [expr {abs([post_figure $output major_ns] - 138.6) <= 10}] \
+         [expr {abs([post_figure $output full_ns] - 623.4) <= 10}]
+} -result {1 1}
+
+test low-settling-3 {a missing load edge stops the post} -body {
+    set folder [makeDirectory low_settling_short]
+    step_wave [file join $folder low_settling.txt] [lrange $low_edges 0 3] \
+        [lrange $low_levels 0 4] {100e-9 100e-9 100e-9 100e-9} 6e-6
+    run_post low_settling $folder
+} -returnCodes error -match glob -result {*expected five load edges after 1 us, found 4*}
+
+test low-settling-4 {a missing or garbled waveform stops the post} -body {
+    set folder [makeDirectory low_settling_garbled]
+    set channel [open [file join $folder low_settling.txt] w]
+    puts $channel "time v(iout) v(lenable)\n0 0 1.2\n1e-9 0.1x 1.2"
+    close $channel
+    list [catch {run_post low_settling [makeDirectory low_settling_empty]} message] \
+         [string match {*no table at*} $message] \
+         [catch {run_post low_settling $folder} message] \
+         [string match {*is not a number*} $message]
+} -result {1 1 1 1}
+
+# Code 255 flipped at 1 us from the 1 uA range into the low range, or back.
+# Half an LSB is 0.3137 mV in the low range and 2.5 mV in the other.
+proc change_time {step tolerance tau} {
+    expr {$tau * log($step / $tolerance) * 1e9}
+}
+
+proc change_run {name levels tau stop {new_range ""}} {
+    set folder [makeDirectory $name]
+    step_wave [file join $folder range_change.txt] {1e-6} $levels [list $tau] $stop
+    if {$new_range eq ""} {
+        unset -nocomplain ::env(SIGNOFF_NEW_RANGE)
+    } else {
+        set ::env(SIGNOFF_NEW_RANGE) $new_range
+    }
+    set status [catch {run_post range_change $folder} output]
+    unset -nocomplain ::env(SIGNOFF_NEW_RANGE)
+    if {$status} {
+        error $output
+    }
+    return $output
+}
+
+test range-change-1 {the flip into the low range is timed against its own band} -body {
+    set output [change_run range_change_low {1.275 0.16} 600e-9 51e-6 1]
+    list [expr {abs([post_figure $output to_low_ns] - [change_time 1.115 [expr {0.5 * 0.16 / 255}] 600e-9]) <= 10}] \
+         [expr {abs([post_figure $output change_ns] - [post_figure $output to_low_ns]) < 0.05}] \
+         [post_figure $output tolerance_mv] [post_figure $output fullscale_v]
+} -result {1 1 0.3137 0.16000}
+
+test range-change-2 {the flip into the 1 uA range is timed against its own band} -body {
+    set output [change_run range_change_high {0.16 1.275} 300e-9 13e-6 0]
+    list [expr {abs([post_figure $output to_high_ns] - [change_time 1.115 [expr {0.5 * 1.275 / 255}] 300e-9]) <= 10}] \
+         [post_figure $output tolerance_mv] [regexp {to_low_ns} $output]
+} -result {1 2.5000 0}
+
+test range-change-3 {a flip still moving at the end of its window stops the post} -body {
+    change_run range_change_moving {1.275 0.16} 6e-6 51e-6 1
+} -returnCodes error -match glob -result {*still moves*into the low range*}
+
+test range-change-4 {a run whose waveform goes the other way than its new range stops the post} -body {
+    change_run range_change_swapped {0.16 1.275} 300e-9 13e-6 1
+} -returnCodes error -match glob -result {*takes new_range 1, but the output moves into the high range*}
+
+test range-change-5 {a missing flip or a missing waveform stops the post} -body {
+    set folder [makeDirectory range_change_none]
+    step_wave [file join $folder range_change.txt] {} {1.275} {} 13e-6
+    list [catch {run_post range_change $folder} message] \
+         [string match {*expected one load edge*found 0*} $message] \
+         [catch {run_post range_change [makeDirectory range_change_empty]} message] \
+         [string match {*no table at*} $message]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -50,7 +50,7 @@ test block-5 {a resistor crossing keeps the transistor corner} -body {
 test block-6 {a deck of the analog core gets the leaf netlists} -body {
     set core "Title line\n.include \$ROOT/spice/welstep.spice\n.end"
     lsearch -all -inline [split [welstep::block_deck $core tt 0 /project] \n] {.include*}
-} -result {{.include /project/build/xschem/welstep_unit.spice} {.include /project/build/xschem/welstep_detect.spice} {.include /project/build/xschem/welstep_ref.spice} {.include /project/build/xschem/welstep_driver.spice} {.include /project/build/xschem/welstep_testpath.spice} {.include /project/build/xschem/welstep_comp.spice} {.include /project/spice/welstep_array.spice} {.include /project/spice/welstep.spice}}
+} -result {{.include /project/build/xschem/welstep_unit.spice} {.include /project/build/xschem/welstep_detect.spice} {.include /project/build/xschem/welstep_mode.spice} {.include /project/build/xschem/welstep_ref.spice} {.include /project/build/xschem/welstep_driver.spice} {.include /project/build/xschem/welstep_testpath.spice} {.include /project/build/xschem/welstep_comp.spice} {.include /project/spice/welstep_array.spice} {.include /project/spice/welstep.spice}}
 
 test block-7 {a block deck gets no core netlists} -body {
     lsearch -all -inline [split [welstep::block_deck $body tt 0 /project] \n] {.include*}

@@ -96,12 +96,12 @@ set ports [subckt_ports [file join $root spice welstep.spice] welstep]
 # ------------------------------------------------------------------ cases ---
 test symbol-1 {the top-level subckt gives its ports} -body {
     set ports
-} -result {iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0 load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl vss}
+} -result {iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0 range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl vss}
 
 test symbol-2 {the placed symbol netlists in the subckt's port order} -body {
     set netlist [netlist [file join $cases symbol_place.sch] [file join $root build tests symbol]]
     check_ports $ports [instance_nodes $netlist x1 welstep]
-} -result 26
+} -result 27
 
 test symbol-3 {the netlist leaves the subckt to spice/welstep.spice} -body {
     set netlist [netlist [file join $cases symbol_place.sch] [file join $root build tests symbol]]
@@ -115,7 +115,7 @@ test symbol-4 {two swapped pins fail} -body {
 
 test symbol-5 {a missing pin fails} -body {
     check_ports $ports [instance_nodes [file join $cases symbol_missing.spice] x1 welstep]
-} -returnCodes error -result {25 nodes for 26 ports}
+} -returnCodes error -result {26 nodes for 27 ports}
 
 test symbol-6 {an instance of another subckt fails} -body {
     instance_nodes [file join $cases symbol_missing.spice] x1 welstep_core
@@ -125,5 +125,9 @@ test symbol-7 {an absent netlist or subckt fails} -body {
     list [catch {cards [file join $cases no_such_netlist.spice]}] \
         [catch {subckt_ports [file join $root spice welstep.spice] welstep_top}]
 } -result {1 1}
+
+test symbol-8 {a placement from before the RANGE pin fails} -body {
+    check_ports $ports [instance_nodes [file join $cases symbol_no_range.spice] x1 welstep]
+} -returnCodes error -result {26 nodes for 27 ports}
 
 cleanupTests

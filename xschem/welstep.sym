@@ -48,6 +48,9 @@ T {code1} 115 -105 0 1 0.2 0.2 {}
 B 5 137.5 -82.5 142.5 -77.5 {name=code0 dir=in}
 L 4 120 -80 140 -80 {}
 T {code0} 115 -85 0 1 0.2 0.2 {}
+B 5 137.5 -62.5 142.5 -57.5 {name=range dir=in}
+L 4 120 -60 140 -60 {}
+T {range} 115 -65 0 1 0.2 0.2 {}
 B 5 137.5 -42.5 142.5 -37.5 {name=load dir=in}
 L 4 120 -40 140 -40 {}
 T {load} 115 -45 0 1 0.2 0.2 {}

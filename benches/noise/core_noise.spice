@@ -35,6 +35,7 @@ rd9  ones d9   1k
 rd10 ones d10  1k
 rd11 ones d11  1k
 rle  ones  lenable  1k
+rdrange drange 0  1k
 
 rtrim3 trim3 0  1k
 rtrim2 trim2 0  1k
@@ -52,7 +53,7 @@ hsense sense  0  vout  1
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb trim3 trim2 trim1 trim0 test atb_en
-+     d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 lenable comp vdda vddl 0  welstep_core
++     d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange lenable comp vdda vddl 0  welstep_core
 ccomp comp 0 5f
 
 .control

@@ -18,6 +18,7 @@ C {ipin.sym} 140 -140 0 1 {name=l9 lab=code3}
 C {ipin.sym} 140 -120 0 1 {name=l10 lab=code2}
 C {ipin.sym} 140 -100 0 1 {name=l11 lab=code1}
 C {ipin.sym} 140 -80 0 1 {name=l12 lab=code0}
+C {ipin.sym} 140 -60 0 1 {name=l27 lab=range}
 C {ipin.sym} 140 -40 0 1 {name=l13 lab=load}
 C {ipin.sym} 140 0 0 1 {name=l14 lab=trim3}
 C {ipin.sym} 140 20 0 1 {name=l15 lab=trim2}
