@@ -184,6 +184,6 @@ test placement-17 {the array with two segments traded fails} -setup {
     join [misses $units $sizes] \n
 } -cleanup {
     file delete -force $folder
-} -match glob -result "group 5 centroid 2.4056 um off\ngroup 6 centroid 2.4056 um off\nlinear_x dnl *"
+} -match glob -result "group 5 centroid 2.6171 um off\ngroup 6 centroid 2.6171 um off\nlinear_x dnl *"
 
 cleanupTests

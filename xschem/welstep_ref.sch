@@ -114,24 +114,24 @@ C {lab_pin.sym} 1620 -370 0 0 {name=l84 lab=iref}
 C {lab_pin.sym} 1620 -430 0 0 {name=l85 lab=s_ref8}
 C {lab_pin.sym} 1620 -400 0 0 {name=l86 lab=vdda}
 T {Trim of the diode size, 0.05 unit a step, two's complement on TRIM} 0 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MSF l=7u w=1.65u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MSF l=7u w=1.56u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l87 lab=iref}
 C {lab_pin.sym} 20 -170 0 0 {name=l88 lab=s_f}
 C {lab_pin.sym} 20 -230 0 0 {name=l89 lab=vdda}
 C {lab_pin.sym} 20 -200 0 0 {name=l90 lab=vdda}
 T {Fixed fraction, sized so that trim code 0 gives 255 uA at tt} 40 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MCF l=2u w=1.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MCF l=2u w=1.04u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l91 lab=vbc}
 C {lab_pin.sym} 20 -70 0 0 {name=l92 lab=iref}
 C {lab_pin.sym} 20 -130 0 0 {name=l93 lab=s_f}
 C {lab_pin.sym} 20 -100 0 0 {name=l94 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MST3 l=7u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MST3 l=7u w=1.47u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l95 lab=iref}
 C {lab_pin.sym} 320 -170 0 0 {name=l96 lab=s_t3}
 C {lab_pin.sym} 320 -230 0 0 {name=l97 lab=vdda}
 C {lab_pin.sym} 320 -200 0 0 {name=l98 lab=vdda}
 T {0.4 unit, in while TRIM3 is high} 340 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MCT3 l=2u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MCT3 l=2u w=0.98u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l99 lab=vbc}
 C {lab_pin.sym} 320 -70 0 0 {name=l100 lab=d_t3}
 C {lab_pin.sym} 320 -130 0 0 {name=l101 lab=s_t3}
@@ -142,13 +142,13 @@ C {lab_pin.sym} 320 30 0 0 {name=l104 lab=iref}
 C {lab_pin.sym} 320 -30 0 0 {name=l105 lab=d_t3}
 C {lab_pin.sym} 320 0 0 0 {name=l106 lab=vdda}
 T {Switch, 0.4 uA at most} 340 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MST2 l=7u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MST2 l=7u w=0.69u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l107 lab=iref}
 C {lab_pin.sym} 620 -170 0 0 {name=l108 lab=s_t2}
 C {lab_pin.sym} 620 -230 0 0 {name=l109 lab=vdda}
 C {lab_pin.sym} 620 -200 0 0 {name=l110 lab=vdda}
 T {0.2 unit, in while TRIM2 is low} 640 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MCT2 l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MCT2 l=2u w=0.46u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l111 lab=vbc}
 C {lab_pin.sym} 620 -70 0 0 {name=l112 lab=d_t2}
 C {lab_pin.sym} 620 -130 0 0 {name=l113 lab=s_t2}
