@@ -476,3 +476,86 @@ predates the low range, which makes it 14 to 20 points and 80 to 182 s a
 run. Every run stays under 4 minutes, and the cause is not yet found. The
 yield sweep's mismatch runs met the same at every trim code, so they now
 run at trim code 0 alone.
+
+40. Cascode bias slips replanted with the 2.4 V headroom
+========================================================
+
+With the source placed 0.08 V above saturation, slips of the cascode bias
+generator were planted again against the compliance row. MD0 ten times
+shorter moved the code-255 current by 0.37 to 0.46 LSB between 0.2 and
+2.0 V at every corner, and MD0 with W and L swapped by 0.39 to 0.48 LSB.
+At tt, on an earlier cut of the generator, MD0 ten times wider gave 0.42,
+MN1 a tenth as wide 0.34, MN1 ten times as wide 0.32 and its bypass on the
+wrong polarity of RANGE 0.28 LSB. None reaches the 1 LSB limit, for the
+reason of note 16. MN1's gate on VSS takes VBC's current away, the output
+falls to about 1 uA and moves 1.48 to 1.85 LSB of its own, so compliance
+catches that one, and it is planted as cascode_bias_off. The subtler slips
+stay listed in signoff/pending.
+
+41. Range latch came up in the low range
+========================================
+
+With VDDL present at the operating point, the RANGE latch of the first
+whole-circuit decks settled in the low range, so the first load became a
+range change of about 5 us. The code walk read 0.142 LSB and the reset
+row's early read moved. After a real power-up the detector holds the range
+shifter in the 1 uA range until VDDL is up, and reset holds le high with
+drange low, so the decks now start the latch there with an initial
+condition on its node, and the walk reads 0.00025 LSB. The power_up bench,
+which ramps the supplies, still starts from nothing.
+
+42. Range change deck stalled
+=============================
+
+The range change deck stopped with 'timestep too small' at IREF just
+after the flip, with a 20 ns maximum step, with trap at tt and with gear
+at slow. With 5 ns it took 240 to 267 s a run. It holds 10 ns, which gives
+the same figure in 104 to 170 s. The first low-range settling deck found
+six load edges, because the next le period began at its stop time, and now
+stops at 7.45 us. The code walk took 277 s at tt on the larger unit and
+runs in two decks of 109 and 172 s.
+
+43. Trim not monotonic at the TRIM3 step
+========================================
+
+Scaled with the unit, the trim branches lost their binary weights, because
+the narrow 0.3 and 0.6 um branches carry more than their share. At 25 C
+the TRIM3 branch carried 0.418 unit and the other three 0.420, so code -1
+gave more current than code 0 (255.82 against 255.60 uA in one sample),
+and the bisection ended at -0.311%. MST2 and MST3 were widened to 0.69 and
+1.47 um, with their cascodes, and the fixed fraction narrowed to keep code
+0 at ten units. The TRIM3 branch now exceeds the other three by 0.030,
+0.056 and 0.073 unit at -40, 25 and 85 C.
+
+44. Redrawn array's first DRC and LVS runs
+==========================================
+
+The first cuts of the redrawn array failed DRC at V4.c1 (136 errors, the
+shield tracks ended exactly at the top row's via), M1.b (68 errors, a tie
+bar left a 0.06 um notch at the cascode gate contact in the dummies) and
+M3.b (64 errors, a track pad 0.04 um from a drain pad). The tracks now run
+0.5 um past the last via, the bar covers the whole contact, and pads closer
+than 0.6 um are merged. A loop variable once overwrote the array's right
+edge, which moved the ring, shorted VDDA to VSS and failed LVS.
+
+45. Full-height tracks coupled without shields
+==============================================
+
+Once every track ran the full height, the binary tracks coupled 261 to
+272 fF to each other, each column's T7 track coupled 49 fF to the next
+column's B0, and neighbouring buses 25 of the 30 fF left. Shields now run
+between every two tracks at a 0.43 um pitch, the column's supply pads join
+into a VDDA strip between T7 and the next B0, and VDDA lines run between
+the buses. Neighbouring group nodes then couple 0.6 to 2.1 fF, and each
+group node carries 530 to 730 fF to VDDA.
+
+46. Normalised ranking alone left a saddle gradient
+===================================================
+
+Ranking the pairs by distance normalised to the array's width and height
+cancelled the bowl along the short side, but under a 1% gradient the bowl
+along the long side rose from 0.015 to 0.030 LSB and a saddle (xy) gave
+0.093 LSB. The placement now swaps pairs between groups, in a fixed order,
+until every group's share of x squared, y squared and xy is even, which
+gives 0.010, 0.006, 0.015 and 0.005 LSB for the bowls along x and y, the
+round bowl and the saddle.
