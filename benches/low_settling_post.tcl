@@ -10,13 +10,7 @@ set output [welstep::column $wave v(iout)]
 set enable [welstep::column $wave v(lenable)]
 
 # Load edges at 1.25, 2.5, 3.75, 5 and 6.25 us: 255, 127, 128, 0 and 1
-set level [expr {[tcl::mathfunc::max {*}$enable] / 2.0}]
-set edges [lsearch -all -inline -not -exact [lmap moment [welstep::crossings $times $enable $level rise] {
-    expr {$moment > 1e-6 ? $moment : ""}
-}] ""]
-if {[llength $edges] != 5} {
-    error "expected five load edges after 1 us, found [llength $edges]"
-}
+set edges [welstep::load_edges $times $enable 1e-6 5]
 lassign $edges full_step down_step major_step zero_step one_step
 set end [lindex $times end]
 

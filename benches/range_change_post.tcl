@@ -10,13 +10,7 @@ set output [welstep::column $wave v(iout)]
 set enable [welstep::column $wave v(lenable)]
 
 # One load edge, at 1 us
-set level [expr {[tcl::mathfunc::max {*}$enable] / 2.0}]
-set edges [lsearch -all -inline -not -exact [lmap moment [welstep::crossings $times $enable $level rise] {
-    expr {$moment > 0.75e-6 ? $moment : ""}
-}] ""]
-if {[llength $edges] != 1} {
-    error "expected one load edge after 0.75 us, found [llength $edges]"
-}
+set edges [welstep::load_edges $times $enable 0.75e-6 1]
 set step [lindex $edges 0]
 set end [lindex $times end]
 

@@ -233,6 +233,23 @@ proc welstep::crossings {times values level direction} {
     return $found
 }
 
+# Rising edges of a load strobe after a given time, of which there must be
+# exactly the count that the deck drives
+proc welstep::load_edges {times enable after count} {
+    set level [expr {[tcl::mathfunc::max {*}$enable] / 2.0}]
+    set edges {}
+    foreach moment [welstep::crossings $times $enable $level rise] {
+        if {$moment > $after} {
+            lappend edges $moment
+        }
+    }
+    if {[llength $edges] != $count} {
+        set noun [expr {$count == 1 ? "edge" : "edges"}]
+        error "expected $count load $noun after [format %g $after] s, found [llength $edges]"
+    }
+    return $edges
+}
+
 proc welstep::bits_to_code {bits} {
     set code 0
     foreach bit $bits {

@@ -218,6 +218,24 @@ test sample-2 {a time outside the waveform fails} -body {
     welstep::sample {0 1 2} {0 1 0} {2.5} 0.5
 } -returnCodes error -match glob -result {*outside the waveform}
 
+test edges-1 {load edges after a time, at their interpolated crossings} -body {
+    set times  {0 1 2 3 4 5 6 7 8}
+    set strobe {0 1.2 0 0 1.2 0 1.2 1.2 0}
+    lmap moment [welstep::load_edges $times $strobe 2.0 2] {format %.2f $moment}
+} -result {3.50 5.50}
+
+test edges-2 {an edge before the time is not counted} -body {
+    set times  {0 1 2 3 4}
+    set strobe {0 1.2 0 1.2 0}
+    llength [welstep::load_edges $times $strobe 0.2 2]
+} -result 2
+
+test edges-3 {a count other than the deck's fails} -body {
+    set times  {0 1 2 3 4}
+    set strobe {0 1.2 0 1.2 0}
+    welstep::load_edges $times $strobe 0.0 3
+} -returnCodes error -result {expected 3 load edges after 0 s, found 2}
+
 test sample-3 {rising and falling crossings are told apart} -body {
     set times {0 1 2 3 4}
     set values {0 1 0 1 0}
@@ -577,7 +595,7 @@ test low-settling-3 {a missing load edge stops the post} -body {
     step_wave [file join $folder low_settling.txt] [lrange $low_edges 0 3] \
         [lrange $low_levels 0 4] {100e-9 100e-9 100e-9 100e-9} 6e-6
     run_post low_settling $folder
-} -returnCodes error -match glob -result {*expected five load edges after 1 us, found 4*}
+} -returnCodes error -match glob -result {*expected 5 load edges after 1e-06 s, found 4*}
 
 test low-settling-4 {a missing or garbled waveform stops the post} -body {
     set folder [makeDirectory low_settling_garbled]
@@ -637,7 +655,7 @@ test range-change-5 {a missing flip or a missing waveform stops the post} -body 
     set folder [makeDirectory range_change_none]
     step_wave [file join $folder range_change.txt] {} {1.275} {} 13e-6
     list [catch {run_post range_change $folder} message] \
-         [string match {*expected one load edge*found 0*} $message] \
+         [string match {*expected 1 load edge after 7.5e-07 s, found 0*} $message] \
          [catch {run_post range_change [makeDirectory range_change_empty]} message] \
          [string match {*no table at*} $message]
 } -result {1 1 1 1}
