@@ -14,19 +14,19 @@
 module welstep_model #(
   // ---------------------------------------------------------- reference ---
   parameter real REFERENCE_CURRENT          = 10.0e-6,     // A, bench sink at IREF
-  parameter real UNIT_CURRENT               = 1.0018e-6,   // A, one unit at 1.0 V, trim 0
-  parameter real TRIM_GAIN                  = -5.324e-3,   // relative diode change per step
+  parameter real UNIT_CURRENT               = 1.0021e-6,   // A, one unit at 1.0 V, trim 0
+  parameter real TRIM_GAIN                  = -6.335e-3,   // relative diode change per step
 
   // ------------------------------------------------------ unit and array ---
-  parameter real UNIT_CONDUCTANCE           = -2.384e-5,   // relative current per volt
-  parameter real HEADROOM                   = 0.389,       // V, VDDA less the knee
+  parameter real UNIT_CONDUCTANCE           = -1.543e-5,   // relative current per volt
+  parameter real HEADROOM                   = 0.400,       // V, VDDA less the knee
 
   // ------------------------------------------------------------ drivers ---
   parameter real DROP_UNIT_LOW              = 0.2506,      // V, 1-unit switch at 1.0 V
   parameter real DROP_UNIT_HIGH             = 0.0009,      // V, 1-unit switch at 2.0 V
   parameter real DROP_GROUP_LOW             = 0.4564,      // V, 32-unit switch at 1.0 V
   parameter real DROP_GROUP_HIGH            = 0.0275,      // V, 32-unit switch at 2.0 V
-  parameter real SWITCH_LOSS                = 0.0,         // share of an on group lost
+  parameter real SWITCH_LOSS                = -1.0e-6,     // share of an on group lost
   parameter real OFF_CURRENT_UNIT           = -0.94e-12,   // A, off driver of 1 unit
   parameter real OFF_CURRENT_GROUP          = -0.94e-12,   // A, off driver of 32 units
   parameter real DRIVER_DELAY               = 0.72,        // ns, le rising to IOUT
@@ -40,19 +40,19 @@ module welstep_model #(
   parameter real OFFSET_LOW                 = -0.07e-3,    // V, trip less VTHR at 0.5 V
   parameter real OFFSET_HIGH                = -0.03e-3,    // V, trip less VTHR at 1.5 V
   parameter real HYSTERESIS                 = 0.0,         // V, static, from sweeps both ways
-  parameter real COMP_RISE_DELAY            = 85.1,        // ns, at 2 mV of overdrive
-  parameter real COMP_FALL_DELAY            = 321.8,       // ns, at 2 mV of overdrive
+  parameter real COMP_RISE_DELAY            = 85.2,        // ns, at 2 mV of overdrive
+  parameter real COMP_FALL_DELAY            = 321.9,       // ns, at 2 mV of overdrive
 
   // ------------------------------------------------------ 125 nA range ---
-  parameter real LOW_RANGE_UNIT_CURRENT     = 0.12581e-6,  // A, one unit at 1.0 V, trim 0
-  parameter real LOW_RANGE_TRIM_GAIN        = -5.024e-3,   // relative diode change per step
-  parameter real LOW_RANGE_UNIT_CONDUCTANCE = -1.971e-5,   // relative current per volt
+  parameter real LOW_RANGE_UNIT_CURRENT     = 0.12582e-6,  // A, one unit at 1.0 V, trim 0
+  parameter real LOW_RANGE_TRIM_GAIN        = -5.148e-3,   // relative diode change per step
+  parameter real LOW_RANGE_UNIT_CONDUCTANCE = -1.480e-5,   // relative current per volt
   parameter real LOW_RANGE_HEADROOM         = 0.167,       // V, VDDA less the knee
   parameter real LOW_RANGE_DROP_UNIT_LOW    = 0.1901,      // V, 1-unit switch at 1.0 V
   parameter real LOW_RANGE_DROP_UNIT_HIGH   = 0.0001,      // V, 1-unit switch at 2.0 V
   parameter real LOW_RANGE_DROP_GROUP_LOW   = 0.3060,      // V, 32-unit switch at 1.0 V
   parameter real LOW_RANGE_DROP_GROUP_HIGH  = 0.0035,      // V, 32-unit switch at 2.0 V
-  parameter real LOW_RANGE_SWITCH_LOSS      = -11.6e-6,     // share of an on group lost
+  parameter real LOW_RANGE_SWITCH_LOSS      = -10.9e-6,    // share of an on group lost
 
   // ----------------------------------------------------------- mismatch ---
   // One draw a unit serves both ranges, scaled by each range's sigma

@@ -431,3 +431,34 @@ C {lab_pin.sym} 1380 320 0 0 {name=l_MDS2_g lab=testh}
 C {lab_pin.sym} 1420 350 0 0 {name=l_MDS2_d lab=vbc}
 C {lab_pin.sym} 1420 290 0 0 {name=l_MDS2_s lab=dwide_on}
 C {lab_pin.sym} 1420 320 0 0 {name=l_MDS2_b lab=vdda}
+T {Nodes of the low-range parts held at VDDA while they are out, so none floats in the 1 uA range or in test mode} 0 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MHdlow1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1600 0 0 {name=l_MHdlow1_g lab=rangeh}
+C {lab_pin.sym} 20 1630 0 0 {name=l_MHdlow1_d lab=dlow}
+C {lab_pin.sym} 20 1570 0 0 {name=l_MHdlow1_s lab=vdda}
+C {lab_pin.sym} 20 1600 0 0 {name=l_MHdlow1_b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1600 0 0 {name=MHdlow2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1600 0 0 {name=l_MHdlow2_g lab=testhb}
+C {lab_pin.sym} 220 1630 0 0 {name=l_MHdlow2_d lab=dlow}
+C {lab_pin.sym} 220 1570 0 0 {name=l_MHdlow2_s lab=vdda}
+C {lab_pin.sym} 220 1600 0 0 {name=l_MHdlow2_b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1600 0 0 {name=MHnbl1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1600 0 0 {name=l_MHnbl1_g lab=rangeh}
+C {lab_pin.sym} 420 1630 0 0 {name=l_MHnbl1_d lab=nbl}
+C {lab_pin.sym} 420 1570 0 0 {name=l_MHnbl1_s lab=vdda}
+C {lab_pin.sym} 420 1600 0 0 {name=l_MHnbl1_b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=MHnbl2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1600 0 0 {name=l_MHnbl2_g lab=testhb}
+C {lab_pin.sym} 620 1630 0 0 {name=l_MHnbl2_d lab=nbl}
+C {lab_pin.sym} 620 1570 0 0 {name=l_MHnbl2_s lab=vdda}
+C {lab_pin.sym} 620 1600 0 0 {name=l_MHnbl2_b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1600 0 0 {name=MHdwide1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1600 0 0 {name=l_MHdwide1_g lab=rangeh}
+C {lab_pin.sym} 820 1630 0 0 {name=l_MHdwide1_d lab=dwide}
+C {lab_pin.sym} 820 1570 0 0 {name=l_MHdwide1_s lab=vdda}
+C {lab_pin.sym} 820 1600 0 0 {name=l_MHdwide1_b lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1600 0 0 {name=MHdwide2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1600 0 0 {name=l_MHdwide2_g lab=testhb}
+C {lab_pin.sym} 1020 1630 0 0 {name=l_MHdwide2_d lab=dwide}
+C {lab_pin.sym} 1020 1570 0 0 {name=l_MHdwide2_s lab=vdda}
+C {lab_pin.sym} 1020 1600 0 0 {name=l_MHdwide2_b lab=vdda}

@@ -6,6 +6,10 @@ Unit source margin above saturation in both ranges
 
 .include $ROOT/spice/welstep.spice
 
+* The sign-off options, without which the operating points at the slow
+* corner stall in gmin stepping
+.option num_threads=1 reltol=1e-4 rshunt=1e12 klu
+
 * --------------------------------------------------------------- supplies ---
 vdda  vdda  0  {vdd}
 vddl  vddl  0  {vddl}
