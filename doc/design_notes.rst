@@ -559,3 +559,20 @@ along the long side rose from 0.015 to 0.030 LSB and a saddle (xy) gave
 until every group's share of x squared, y squared and xy is even, which
 gives 0.010, 0.006, 0.015 and 0.005 LSB for the bowls along x and y, the
 round bowl and the saddle.
+
+47. Clean-clone run over 30 minutes with the low range
+======================================================
+
+The first clean-clone run with the low range took 38.9 minutes and failed
+one planted fault: the detector fault's power_up run stopped with
+'Timestep too small' at 24.7 us at tt, so the row gave no value. With the
+low range off, the common drain of its 67 stacks, the 14 generator copies'
+drain and the widened diode's drain were held by nothing but junctions.
+Each is now held at VDDA by two small PMOS while the low range is out, and
+the faulted run then reads 96.5 LSB at tt. The second run passed in 37.0
+minutes. Its whole-circuit configuration holds 125 runs against 79 before,
+each slower with the larger unit, and the machine under full load gives a
+run about half its speed alone (31 s against 53 to 71 s for the function
+bench at tt). KLU's pivot ratio, a larger gmin factor and a lower or higher
+DC iteration limit were each tried on one trim sweep, which took 59 to 80 s
+against 68 s, so none was kept.

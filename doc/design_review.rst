@@ -292,9 +292,11 @@ array's extraction, and the others are from the schematic.
      - A test that reads the drawn placement and holds every group's
        centroid and the systematic DNL under a 1% linear and a 1% bowl
        gradient, with a swapped copy that it fails
-     - the placement test
-     - not built yet; it comes with the array redrawn for the unit of both
-       ranges
+     - the placement test (tests/placement.test), which reads the layout
+       script's own placement
+     - fixed; every centroid is at the centre within 1 nm, and a copy with
+       the T1 unit at (1, 2) traded with the T2 unit at (8, -3) puts both
+       centroids 2.617 um off, which the test reports as a failure
    * - S3
      - A 1% bowl gradient along the array's short side gives 0.064 LSB of
        DNL, against 0.012 for a round bowl, because units are ranked by
@@ -302,7 +304,10 @@ array's extraction, and the others are from the schematic.
      - moderate
      - Rank units by distance normalised to the array's width and height
      - the placement test's gradient figures
-     - not built yet; it comes with the redrawn array
+     - fixed, with pairs also balanced in x squared, y squared and xy
+       (design notes, note 46); under a 1% gradient the bowls along x and
+       y, the round bowl and the saddle give 0.010, 0.006, 0.015 and 0.005
+       LSB of DNL, and the linear gradients 0.0000
    * - S4
      - Neighbouring segment tracks couple 132 to 151 fF, four to five times
        each segment node's capacitance to VDDA, and the tracks stop at
@@ -310,15 +315,21 @@ array's extraction, and the others are from the schematic.
      - moderate
      - Tracks the full height with a VDDA or VSS shield between segment
        tracks
-     - glitch impulse of the settling bench on the redrawn array
-     - not built yet; it comes with the redrawn array
+     - the extraction's coupling; glitch impulse of the settling bench on
+       the redrawn array
+     - fixed; neighbouring group nodes couple 0.6 to 2.1 fF, and each group
+       node carries 530 to 730 fF to VDDA, so the glitch impulse grew to
+       915 and 1253 pV s at tt for 127 to 128 and 31 to 32, against 613 and
+       716 (datasheet, section 4.3), which the
+       glitch work of architecture section 13.1 takes up
    * - S5
      - Every unit's supply and each VBP and VBC finger join their straps
        through single vias, so one open via leaves 17 gates floating
      - moderate
      - Two cuts for every via in the supply, VBP and VBC paths
      - DRC and LVS of the redrawn array
-     - not built yet; it comes with the redrawn array
+     - fixed; every Via2 to Via4 cluster of the supply, VBP and VBC paths
+       has two cuts, counted in the GDS, and DRC and LVS are clean
    * - S6
      - sf, 85 C, VDDA = 3.0 V, common mode 0.5 V: the comparator's pair
        keeps only 9.7 mV above saturation, and no corner or crossing paired
@@ -373,7 +384,10 @@ array's extraction, and the others are from the schematic.
      - The unit is sized once, at 125 nA and -40 C, for 1.5% or less
      - low_dnl at every corner, make yield in the low range, a block
        Monte Carlo of the unit at 125 nA
-     - not built yet; the low range is listed in signoff/pending
+     - fixed with a 3 um by 7 um source (21 um2, design notes, note 36);
+       the block runs of make yield give 1.326% at the slow corner, and
+       low_dnl reads 0.142 to 0.184 LSB over 4 samples at tt, slow and fast; make
+       yield in the low range finds no sample over 0.6 LSB
    * - M2
      - Low range: the cascode bias generator's diode keeps its width, so the
        source ends 0.03 to 0.17 V into triode
@@ -381,14 +395,19 @@ array's extraction, and the others are from the schematic.
      - The generator's diode width switches with RANGE
      - low_compliance at 85 C; the source's margin in both ranges in the
        datasheet
-     - not built yet
+     - fixed; the generator keeps 2 uA and triples its diode's width in the
+       low range (design notes, notes 37 and 38); the source sits 0.07 to
+       0.08 V above saturation in the 1 uA range and 0.12 to 0.13 V in the
+       low range, and low_compliance reads 0.001 to 0.004 LSB
    * - M3
      - RANGE flips at code 255 and VBP must move 0.23 to 0.3 V with 14 pF on
        it, which takes about 2.2 us, not 1 us
      - serious
      - Range changes have their own limit of 5 us into a load to VSS
      - range_change and sink_change each way at every corner
-     - not built yet
+     - range_change reads 1.79 to 2.22 us into the low range and 4.47 to
+       4.54 us back at tt, slow and fast (design notes, note 38);
+       sink_change is not built yet
    * - M4
      - IREF at 0 (the power-down) with VDDL asleep: a detector biased from
        IREF forces nothing, and S1 returns
@@ -411,4 +430,6 @@ array's extraction, and the others are from the schematic.
        TEST-drop bench takes 420 s and is the longest simulation, the
        array's maximal DRC step took 598 s at the lowest priority, and the
        clean-clone run took 19.1 minutes on 8 cores (107 CPU minutes), both
-       configurations SIGNOFF PASS; README section 3 lists every bench
+       configurations SIGNOFF PASS; README section 3 lists every bench. With
+       the low range's rows the clean-clone run took 37.0 minutes, over the
+       30 minutes aimed at, and the cuts of the later work are still to come
