@@ -158,6 +158,30 @@ and IOUT moved by 0.003 uA at most during the ramp. Averaged over 1 us, IOUT
 stayed within 0.029 LSB from the VDDA ramp to the first load, the same as
 with the 10 us ramp. The run took 295 CPU seconds.
 
+The unit of both ranges and the reference's low range were run by
+benches/blocks/unit_margin.spice, the analog core at code 255 with the
+latches transparent, on the schematic, at each corner and at the three
+crossings of the compliance and the level shifters. It reads the source's
+VSD less its saturation voltage on a unit of T1, and the same for its
+cascode, in both ranges. The figures are listed in the following table, in
+mV.
+
+==========================================  ====  ====  ====  =====  =====  =====
+Figure                                      tt    slow  fast  cross  ffhot  sshot
+==========================================  ====  ====  ====  =====  =====  =====
+Source, 1 uA range, IOUT = 2.0 V            76    69    83    71     80     80
+Source, 1 uA range, IOUT = 2.4 V            75    68    82    71     73     70
+Source, 125 nA range, IOUT = 2.0 V          125   115   134   117    132    135
+Source, 125 nA range, IOUT = 2.4 V          124   115   133   116    132    134
+Cascode, 1 uA range, IOUT = 2.4 V           310   80    544   674    -49    -68
+Cascode, 125 nA range, IOUT = 2.4 V         503   258   752   856    154    147
+==========================================  ====  ====  ====  =====  =====  =====
+
+At 85 C and VDDA = 3.0 V (ffhot and sshot) the segment's cascode leaves
+saturation at 2.4 V in the 1 uA range, while the source keeps 70 mV or more
+above it, so the current holds (the stretch compliance row reads 0.114 LSB
+at the slow corner's 85 C run).
+
 3. Findings
 ===========
 
@@ -165,7 +189,8 @@ No block stopped working and no row was missed at a crossing. The VDDL-present d
 figures are the fight ratio of 3.57 at the cross corner, against a sizing
 margin of 3, and the comparator's falling delay of 218 ns at sshot, which
 still leaves most of the 2 us period. The compliance stretch to 2.4 V is
-missed at the hot corners, as it is at the sign-off corners.
+met with the unit of both ranges, though the segment's cascode leaves
+saturation at 2.4 V in the hot crossings.
 
 The comparator's thinnest margin is at sfhot with a common mode of 0.5 V,
 where the input pair keeps only 9.7 mV above saturation. Slow NMOS raise the

@@ -42,8 +42,8 @@ In the low range 67 more unit stacks and copies of the trim branches seven
 times as large join the diode, which then acts as 80 units, so every unit
 carries IREF/80 (125 nA) and a trim step stays about 0.6% of full scale.
 The cascode bias generator keeps its 2 uA and triples its diode's width in
-that range, which holds each unit's source 0.07 to 0.13 V above saturation
-in both ranges. RANGE reaches the reference through welstep_mode, a
+that range, which holds each unit's source 0.07 to 0.135 V above saturation
+in the two ranges. RANGE reaches the reference through welstep_mode, a
 driver's latch and level shifter without the switch pair, on the same le
 edge as the code. TEST high forces the 1 uA range in the reference, whatever
 range is latched.
@@ -260,7 +260,7 @@ The transfer curve is the current of every code at IOUT = 1.0 V, built from
 code 0 and each group alone, which is exact with the output held. The plot
 shows the first mismatch sample at tt (`make doc/welstep_transfer.png`, from
 `signoff sim signoff/welstep.toml dnl --corner tt --samples 2`). Its worst
-DNL is 0.084 LSB at code 64 and its worst INL 0.138 LSB at code 103. The
+DNL is 0.071 LSB at code 192 and its worst INL 0.058 LSB at code 154. The
 steps at the segment boundaries are the segments' own errors, and the finer
 pattern is the binary groups'.
 
@@ -365,14 +365,14 @@ the following table.
 ===========================================  ============
 Figure                                       Value
 ===========================================  ============
-Current noise density at 1 kHz               83.4 pA/rtHz
-Current noise density at 100 kHz             26.1 pA/rtHz
-Integrated noise, 10 Hz to 1 MHz             20.3 nA rms
-Current gain from IREF to IOUT               25.5
+Current noise density at 1 kHz               66.4 pA/rtHz
+Current noise density at 100 kHz             26.3 pA/rtHz
+Integrated noise, 10 Hz to 1 MHz             16.0 nA rms
+Current gain from IREF to IOUT               25.6
 ===========================================  ============
 
 Most of the noise comes from welstep_ref, which the array copies with a gain
-of 25.5, and at 1 kHz the flicker noise of the reference diode dominates.
+of 25.6, and at 1 kHz the flicker noise of the reference diode dominates.
 The kit's rppd makes thermal noise in .noise: benches/noise/rppd_noise.spice
 gives 11.411 nV/rtHz for 7907 Ohm, against 11.410 from 4kTR.
 
@@ -418,11 +418,11 @@ CORNER`. The figures are listed in the following table, in mV.
 ===========================================  ======  ======  ======  ======
 Figure                                       tt      slow    fast    sshot
 ===========================================  ======  ======  ======  ======
-Source margin, 1 uA range, IOUT = 2.0 V      MARGIN
-Source margin, 1 uA range, IOUT = 2.4 V
-Source margin, 125 nA range, IOUT = 2.0 V
-Source margin, 125 nA range, IOUT = 2.4 V
-Cascode margin, 1 uA range, IOUT = 2.4 V
+Source margin, 1 uA range, IOUT = 2.0 V      76      69      83      80
+Source margin, 1 uA range, IOUT = 2.4 V      75      68      82      70
+Source margin, 125 nA range, IOUT = 2.0 V    125     115     134     135
+Source margin, 125 nA range, IOUT = 2.4 V    124     115     133     134
+Cascode margin, 1 uA range, IOUT = 2.4 V     310     80      544     -68
 ===========================================  ======  ======  ======  ======
 
 The sshot crossing is ss devices at 85 C and VDDA = 3.0 V, the compliance
@@ -654,34 +654,55 @@ cannot see the drop along its VDDA straps. At this size the drop is under
 9. Long sweeps
 ==============
 
-Records too long for CI use the model. `make yield` runs, at each corner, 17
-block simulations of 128 unit schematics on one welstep_ref (seed 0 without
-mismatch, seeds 1 to 16 with the kit's mismatch models), takes from them the
-unit sigma and the reference's share of the full-scale spread, and then
-sweeps every code and every trim code of the model over 1000 mismatch
-samples (model seeds 1000 to 1999). The trim search is the bisection of the
-trim bench. The results of `make yield` are listed in the following table.
+Records too long for CI use the model. `make yield` runs, at each corner and
+in each range, 17 block simulations of 128 unit schematics on one
+welstep_ref (seed 0 without mismatch, seeds 1 to 16 with the kit's mismatch
+models), takes from them the unit sigma and the reference's share of the
+full-scale spread, and then sweeps every code and every trim code of the
+model over 1000 mismatch samples (model seeds 1000 to 1999). The seeds with
+mismatch run at trim code 0 alone, because every trim code of a block run
+starts gmin stepping (design notes, note 39). The trim search is the
+bisection of the trim bench. The results of `make yield`, run on the final
+netlists in about 6 minutes for the three corners side by side, are listed
+in the following table.
 
 =======================================  ===============  ===============  ===============
-Figure                                   tt               slow             fast
+Figure, 1 uA range                       tt               slow             fast
 =======================================  ===============  ===============  ===============
-Unit sigma(I)/I, block runs              0.600%           0.664%           0.553%
-Reference share of the full-scale sigma  0.249%           0.270%           0.233%
-Worst DNL of 1000 samples (LSB)          0.185            0.205            0.170
-Median DNL (LSB)                         0.074            0.082            0.068
-Worst INL (LSB)                          0.184            0.204            0.170
+Unit sigma(I)/I, block runs              0.486%           0.543%           0.443%
+Reference share of the full-scale sigma  0.125%           0.137%           0.116%
+Worst DNL of 1000 samples (LSB)          0.150            0.167            0.137
+Median DNL (LSB)                         0.060            0.067            0.055
+Worst INL (LSB)                          0.149            0.167            0.136
 Samples over 0.6 LSB DNL or 1.0 LSB INL  0                0                0
 Samples over the 0.35 LSB stretch        0                0                0
-Full-scale error before trim             -0.87 to +0.77%  -1.39 to +0.38%  -0.49 to +1.05%
-Full-scale error after trim              -0.28 to +0.28%  -0.29 to +0.29%  -0.27 to +0.27%
+Full-scale error before trim             -0.22 to +0.60%  -0.61 to +0.29%  +0.07 to +0.83%
+Full-scale error after trim              -0.31 to +0.32%  -0.32 to +0.32%  -0.31 to +0.31%
 =======================================  ===============  ===============  ===============
 
-Every sample met both limits at every corner. After trim the error is within
-half a trim step, as the bisection allows. The block runs hold the detector
-since it was added, so each seed draws other mismatches than before. The
-reference share, estimated from 16 seeds, moved from 0.17 to 0.21% to 0.23
-to 0.27%, by about 30%, where a sigma estimated from 16 samples has a
-standard error of about 18%.
+=======================================  ===============  ===============  ===============
+Figure, 125 nA range                     tt               slow             fast
+=======================================  ===============  ===============  ===============
+Unit sigma(I)/I, block runs              1.135%           1.308%           1.009%
+Reference share of the full-scale sigma  0.169%           0.195%           0.150%
+Worst DNL of 1000 samples (LSB)          0.350            0.403            0.311
+Median DNL (LSB)                         0.140            0.161            0.124
+Worst INL (LSB)                          0.349            0.402            0.310
+Samples over 0.6 LSB DNL or 1.0 LSB INL  0                0                0
+Samples over 0.35 LSB DNL                0                4                0
+Full-scale error before trim             +0.05 to +1.25%  -0.15 to +1.24%  +0.19 to +1.26%
+Full-scale error after trim              -0.25 to +0.25%  -0.26 to +0.25%  -0.26 to +0.26%
+=======================================  ===============  ===============  ===============
+
+Every sample met both limits at every corner in both ranges. The low
+range's unit sigma at the slow corner, 1.308%, is the figure that the unit
+was sized for (1.5% at 125 nA and -40 C). The 0.35 LSB stretch is the 1 uA
+range's, and four low-range samples at slow exceed it. After trim the
+error is within half a trim step, as the bisection allows. The 1 uA range's
+trim step is now about 0.63% of full scale, against 0.55% with the
+signed-off unit, so its error after trim reaches 0.32%. The low range sits
+0.6% high before trim on average, because its 67 stacks and the trim copies
+make the diode a little under 80 units.
 
 10. Planted faults
 ==================

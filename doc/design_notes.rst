@@ -461,7 +461,7 @@ the slower way:
 
 The third is in the sources. It reads 4.48 to 4.55 us back to the 1 uA
 range and 1.79 to 2.22 us into the low range at tt, slow and fast, and it
-places the low range's source 0.12 to 0.13 V above saturation, over the
+places the low range's source 0.115 to 0.135 V above saturation, over the
 0.05 to 0.1 V aimed at, which leaves the cascode 0.15 V or more at 2.4 V.
 VBP's tail is set by the 20 kOhm filter and the larger unit gates, about
 18 pF, so the change has no more than 10% of margin.

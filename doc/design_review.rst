@@ -385,7 +385,7 @@ array's extraction, and the others are from the schematic.
      - low_dnl at every corner, make yield in the low range, a block
        Monte Carlo of the unit at 125 nA
      - fixed with a 3 um by 7 um source (21 um2, design notes, note 36);
-       the block runs of make yield give 1.326% at the slow corner, and
+       the block runs of make yield give 1.308% at the slow corner, and
        low_dnl reads 0.142 to 0.184 LSB over 4 samples at tt, slow and fast; make
        yield in the low range finds no sample over 0.6 LSB
    * - M2
@@ -397,7 +397,7 @@ array's extraction, and the others are from the schematic.
        datasheet
      - fixed; the generator keeps 2 uA and triples its diode's width in the
        low range (design notes, notes 37 and 38); the source sits 0.07 to
-       0.08 V above saturation in the 1 uA range and 0.12 to 0.13 V in the
+       0.08 V above saturation in the 1 uA range and 0.115 to 0.135 V in the
        low range, and low_compliance reads 0.001 to 0.004 LSB
    * - M3
      - RANGE flips at code 255 and VBP must move 0.23 to 0.3 V with 14 pF on
