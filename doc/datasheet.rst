@@ -467,7 +467,7 @@ of the same run, with the search's own quantizer, and holds the result
 within 2 codes at every corner with the comparator's offset untrimmed. The
 plot shows one search at tt with VTHR = 1.0 V and no mismatch
 (`make doc/welstep_trip.png`): the bench loads codes 48 and 208, the search
-returns 124 (01111100) on SDO, and the prediction is 125.
+returns 124 (01111100) on SDO, and the prediction is also 124.
 
 .. image:: welstep_trip.png
 
