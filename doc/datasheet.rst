@@ -384,22 +384,22 @@ IREF/80, 125 nA, and full scale is 31.875 uA. The low range's rows, from the
 same clean-clone run, are listed in the following table. Each LSB is the low
 range's own.
 
-=================================================  ===========  =========  =========  =========  =========
-Row                                                Limit        tt         slow       fast       Source
-=================================================  ===========  =========  =========  =========  =========
-Full scale, whole circuit, VDDL 1.08 V (uA)        30.92-32.83  32.09      32.05      32.11      extracted
-Full scale, analog core, DC (uA)                   30.92-32.83  32.09      32.05      32.11      extracted
-DNL, untrimmed, 4 samples                          0.6 LSB      0.159      0.184      0.142      extracted
-INL, endpoint fit, 4 samples                       1.0 LSB      0.235      0.271      0.209      extracted
-Code-255 change, 0.2 to 2.0 V, VDDA 3.0 V          1 LSB        0.0018     0.0014     0.0040     extracted
-Settling, 0 to 255, 5 kOhm and 20 pF (ns)          2000         590        603        579        extracted
-Settling, 127 to 128 (ns)                          2000         277        268        287        extracted
-Range change into the low range (ns)               5000         1995       1790       2222       extracted
-Range change back to the 1 uA range (ns)           5000         4483       4550       4508       extracted
-Model against transistors, every code              0.3 LSB      0.021      0.018      0.023      model, extracted
-Full-scale error before trim, 2 samples            reported     +0.64 to +0.74%                  extracted
-Full-scale error after trim, 2 samples             reported     -0.25 to +0.26%                  extracted
-=================================================  ===========  =========  =========  =========  =========
+===========================================  ===========  ===============  ======  ======  ================
+Row                                          Limit        tt               slow    fast    Source
+===========================================  ===========  ===============  ======  ======  ================
+Full scale, whole circuit, VDDL 1.08 V (uA)  30.92-32.83  32.09            32.05   32.11   extracted
+Full scale, analog core, DC (uA)             30.92-32.83  32.09            32.05   32.11   extracted
+DNL, untrimmed, 4 samples                    0.6 LSB      0.159            0.184   0.142   extracted
+INL, endpoint fit, 4 samples                 1.0 LSB      0.235            0.271   0.209   extracted
+Code-255 change, 0.2 to 2.0 V, VDDA 3.0 V    1 LSB        0.0018           0.0014  0.0040  extracted
+Settling, 0 to 255, 5 kOhm and 20 pF (ns)    2000         590              603     579     extracted
+Settling, 127 to 128 (ns)                    2000         277              268     287     extracted
+Range change into the low range (ns)         5000         1995             1790    2222    extracted
+Range change back to the 1 uA range (ns)     5000         4483             4550    4508    extracted
+Model against transistors, every code        0.3 LSB      0.021            0.018   0.023   model, extracted
+Full-scale error before trim, 2 samples      reported     +0.64 to +0.74%                  extracted
+Full-scale error after trim, 2 samples       reported     -0.25 to +0.26%                  extracted
+===========================================  ===========  ===============  ======  ======  ================
 
 The low-range settling deck also steps from code 0 to 1, which settles in 32
 to 34 ns (0.63 mV on the 5 kOhm load), and gives a glitch impulse of 548 pV s
@@ -711,26 +711,30 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy
 of the project, and the row named must then fail. The faults are listed in
 the following table.
 
-==================  ======================================================  ======================
-Patch               Slip                                                    Caught by
-==================  ======================================================  ======================
-unit_source_length  Unit source 6 um long in the schematic in place of 7    model, every corner
-range_polarity      Switch of the 67 low-range stacks on the wrong polarity low_fullscale_core
-cascode_bias_off    Cascode bias generator's sink gated by VSS              compliance
-comp_shared_bias    Comparator's second-stage load on the tail's bias line  comp_decision_fall
-detect_gate_supply  Detector's sense NMOS gated by VDDA in place of VDDL    power_up, every corner
-sar_keep_inverted   SAR keeps a bit while COMP is low                       logic_bench
-wrong_group_strap   One T1 unit's drain strapped to the T2 track            lvs of the array
-==================  ======================================================  ======================
+==================  =======================================================  ======================
+Patch               Slip                                                     Caught by
+==================  =======================================================  ======================
+unit_source_length  Unit source 6 um long in the schematic in place of 7     model, every corner
+range_polarity      Switch of the 67 low-range stacks on the wrong polarity  low_fullscale_core
+cascode_bias_off    Cascode bias generator's sink gated by VSS               compliance
+comp_shared_bias    Comparator's second-stage load on the tail's bias line   comp_decision_fall
+detect_gate_supply  Detector's sense NMOS gated by VDDA in place of VDDL     power_up, every corner
+sar_keep_inverted   SAR keeps a bit while COMP is low                        logic_bench
+wrong_group_strap   One T1 unit's drain strapped to the T2 track             lvs of the array
+==================  =======================================================  ======================
 
 By hand, the comparator fault gave a falling decision of 2991 to 3000 ns
 (the whole window, with the output chattering) at tt, slow and fast, and the
 SAR fault gave 66 failures of the logic testbench. The detector fault gave
-96.5 LSB on the power_up row at tt by hand, with 415 uA beyond the array
-while VDDL was absent. It reruns the 90 us power_up transient, about 80 s a
+96.5 LSB on the power_up row at tt by hand, with 265 uA beyond the array
+while VDDL was absent. It reruns the 90 us power_up transient, about 90 s a
 corner, rather than a short DC deck, because with VDDL at 0 the level
 shifters' latches have no drive, and an operating point would leave them
-where the solver happens to put them.
+where the solver happens to put them. The range fault gave 255.71 uA on
+low_fullscale_core at tt by hand, against 32.08 uA without it, and the
+cascode bias fault moved the collapsed output by 1.48 to 1.85 LSB of its
+own between 0.2 and 2.0 V at every corner. The subtler slips of the cascode
+bias generator are not caught (section 11).
 
 11. Not shown
 =============

@@ -467,7 +467,7 @@ VBP's tail is set by the 20 kOhm filter and the larger unit gates, about
 18 pF, so the change has no more than 10% of margin.
 
 39. Low-range DNL runs slowed by gmin stepping at the slow corner
-================================================================
+=================================================================
 
 At the slow corner every point of the DNL deck starts gmin stepping, with
 a singular matrix reported at the gate node of the detector's MI2. The
