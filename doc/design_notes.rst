@@ -576,3 +576,22 @@ run about half its speed alone (31 s against 53 to 71 s for the function
 bench at tt). KLU's pivot ratio, a larger gmin factor and a lower or higher
 DC iteration limit were each tried on one trim sweep, which took 59 to 80 s
 against 68 s, so none was kept.
+
+48. Low-range DNL ran at tt alone
+=================================
+
+The first clean-clone run gave low_dnl and low_inl at tt alone, because a
+row with mismatch samples and no list of corners runs at the typical corner
+only. Both rows now name tt, slow and fast, which adds eight DNL runs, one
+of which took 242 s at slow.
+
+49. Logic testbenches in the low range
+======================================
+
+The chip testbench first held the low range's ramps to the nominal 125 nA
+within 0.5%, and failed, because the low range at tt gives 125.81 nA a unit
+(+0.65%). It now holds them to the model's own unit current, which still
+catches a factor of 8 and a missing test-mode force. The logic testbench
+first checked drange one period early, because the search starts on the
+third clock edge after START through the synchroniser. Icarus rejected an
+unpacked struct in the testbench, which now uses arrays.

@@ -55,7 +55,8 @@ whose sensed voltage lies below VTHR.
 ## 2. Results
 
 The figures below come from the `signoff run` of signoff/welstep.toml and
-signoff/welstep_array.toml that `make check` ran on a clean clone. Every bench
+signoff/welstep_array.toml that `make check` ran on a clean clone of commit
+e5f6c52, the run of 37.0 minutes in section 3. Every bench
 that holds the array simulates the array's capacitance-only extraction, with
 the other analog blocks as schematic netlists and their estimated wire loads.
 signoff's own table labels these rows 'on the schematic', because the other
@@ -64,7 +65,8 @@ which leaves out the array. The whole-circuit benches run the synthesised
 logic in Icarus through d_cosim, except the TEST-drop bench, which runs it
 on transistors. The supply bench adds the VDDL current of welstep_ctrl alone
 on transistors. The dnl, trip and trim benches run fixed-seed mismatch samples
-(8, 2 and 4), and the worst sample is given.
+(8, 2 and 4, and 4 and 2 for the low range's dnl and trim), and the worst
+sample is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
