@@ -5,9 +5,12 @@ Welstep array group currents at 1.0 V from a kit-device bias
 * ============================================================================
 
 * --------------------------------------------------------------- supplies ---
-* The supply and the held drains rise from zero in a DC sweep of ramp. A
-* direct operating point of the resistive extraction often stops on singular
-* pivots, and gmin stepping from there can take minutes.
+* The supply and the held drains follow ramp, which the DC sweep sets at 1
+* alone. With the configuration's pivot ratio of 0.1 the direct operating
+* point of the resistive extraction converges after one gmin stepping, in
+* 20 to 30 s at each corner; a ramp from zero took 4 to 11 minutes at the
+* slow corner, and its currents differed by one factor of 1e-4, which no
+* DNL sees (design notes, note 50).
 vramp ramp  0  1
 bvdda vdda  0  v = {vdd} * v(ramp)
 
@@ -65,7 +68,7 @@ xdut  g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 vbp vbc vdda 0  welstep_array
 .control
   set wr_singlescale
   set wr_vecnames
-  dc vramp 0 1 0.05
+  dc vramp 1 1 0.1
   wrdata groups.txt v(hold) i(vg0) i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6)
 +   i(vg7) i(vg8) i(vg9) i(vg10) i(vg11)
   rusage time

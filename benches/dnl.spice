@@ -15,23 +15,26 @@ vddl  vddl  0  {vddl}
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
 * ----------------------------------------------------------------- inputs ---
-* Point 0 loads code 0 and point k + 1 turns group k on alone. Every code
-* is then a sum of group currents, because the output is held at 1.0 V and
-* the dump at VSS, so no group sees another's switch state. Each bit
+* Point 0 loads code 0, and point k + 1 turns groups 0 to k on, so each
+* point flips one driver and a group's current is the step from the point
+* before. Every code is then a sum of group currents, because the output
+* is held at 1.0 V and the dump at VSS, so no group sees another's switch
+* state. A sweep that turned each group on alone flipped two drivers at
+* every point and took 1.8 times as long (design notes, note 50). Each bit
 * reaches its pin through 1 kOhm, and the latches stay transparent.
 vgroup group 0  0
-bb0  b0  0  v = {vddl} * (u(v(group) - 0.5)  - u(v(group) - 1.5))
-bb1  b1  0  v = {vddl} * (u(v(group) - 1.5)  - u(v(group) - 2.5))
-bb2  b2  0  v = {vddl} * (u(v(group) - 2.5)  - u(v(group) - 3.5))
-bb3  b3  0  v = {vddl} * (u(v(group) - 3.5)  - u(v(group) - 4.5))
-bb4  b4  0  v = {vddl} * (u(v(group) - 4.5)  - u(v(group) - 5.5))
-bt1  t1  0  v = {vddl} * (u(v(group) - 5.5)  - u(v(group) - 6.5))
-bt2  t2  0  v = {vddl} * (u(v(group) - 6.5)  - u(v(group) - 7.5))
-bt3  t3  0  v = {vddl} * (u(v(group) - 7.5)  - u(v(group) - 8.5))
-bt4  t4  0  v = {vddl} * (u(v(group) - 8.5)  - u(v(group) - 9.5))
-bt5  t5  0  v = {vddl} * (u(v(group) - 9.5)  - u(v(group) - 10.5))
-bt6  t6  0  v = {vddl} * (u(v(group) - 10.5) - u(v(group) - 11.5))
-bt7  t7  0  v = {vddl} * (u(v(group) - 11.5) - u(v(group) - 12.5))
+bb0  b0  0  v = {vddl} * u(v(group) - 0.5)
+bb1  b1  0  v = {vddl} * u(v(group) - 1.5)
+bb2  b2  0  v = {vddl} * u(v(group) - 2.5)
+bb3  b3  0  v = {vddl} * u(v(group) - 3.5)
+bb4  b4  0  v = {vddl} * u(v(group) - 4.5)
+bt1  t1  0  v = {vddl} * u(v(group) - 5.5)
+bt2  t2  0  v = {vddl} * u(v(group) - 6.5)
+bt3  t3  0  v = {vddl} * u(v(group) - 7.5)
+bt4  t4  0  v = {vddl} * u(v(group) - 8.5)
+bt5  t5  0  v = {vddl} * u(v(group) - 9.5)
+bt6  t6  0  v = {vddl} * u(v(group) - 10.5)
+bt7  t7  0  v = {vddl} * u(v(group) - 11.5)
 rd0  b0  d0   1k
 rd1  b1  d1   1k
 rd2  b2  d2   1k

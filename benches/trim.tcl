@@ -11,8 +11,9 @@ set range [welstep::signoff_range]
 set target [expr {$range ? 31.875e-6 : 255e-6}]
 
 # ------------------------------------------------------------------- deck ---
-# All sixteen trim codes in one sweep at code 255 and 1.0 V; the bisection
-# then reads its probes from the sweep. RANGE comes from the row, and is
+# All sixteen trim codes in one sweep at code 255 and 1.0 V, in gray order
+# so that each point flips one trim bit; the bisection then reads its
+# probes from the sweep. RANGE comes from the row, and is
 # low where the row sets none.
 set deck [open [file join $folder trim.spice] w]
 puts $deck "Welstep full-scale current against trim code
@@ -25,7 +26,7 @@ vddl   vddl  0  {vddl}
 * Bench sink of 10 uA with 1 GOhm of output resistance, down to 0.2 V
 bbench iref  0  i = 10u * (1 - exp(-max(v(iref), 0) / 50m)) + v(iref) / 1g
 
-[welstep::trim_sources 0]
+[welstep::trim_sources 0 gray]
 
 vones  ones  0  {vddl}
 rle    ones  lenable  1k
@@ -64,6 +65,7 @@ set currents [welstep::column $table i(vout)]
 if {[llength $currents] != 16} {
     error "the trim sweep holds [llength $currents] points, not 16"
 }
+set currents [welstep::trim_by_code $currents gray]
 
 # ---------------------------------------------------------------- figures ---
 set untrimmed [lindex $currents 8]

@@ -595,3 +595,39 @@ catches a factor of 8 and a missing test-mode force. The logic testbench
 first checked drange one period early, because the search starts on the
 third clock edge after START through the synchroniser. Icarus rejected an
 unpacked struct in the testbench, which now uses arrays.
+
+50. Sweeps that flip fewer switches
+===================================
+
+In the clean-clone run of note 47 most points of the DNL sweep, and every
+point of the trim sweep, started dynamic gmin stepping. A point that needs
+it costs about 900 Newton iterations, against 20 to 50 for a point that
+converges from the one before, and each iteration evaluates about 1200
+PSP devices, 10 ms on one thread alone. The figures below are from runs
+of single decks on one thread, alone on the machine, at tt, sample 1.
+
+- Each point of the DNL sweep turned one group off and the next one on, so
+  two drivers' level shifters flipped at once. The sweep now turns the
+  groups on one after another (point k + 1 has groups 0 to k on), so each
+  point flips one driver, and a group's current is the step from the point
+  before. 58 s and 5867 iterations became 32 s and 3794, and the twelve
+  group currents agree within 0.006 nA.
+- The trim sweep counted in binary, with up to four bits flipping at
+  once. It now visits the codes in gray order, one bit a point: 125 s with
+  16 gmin steppings became 81 s with 9, and the sixteen currents agree
+  within 0.02 fA.
+- The array's own DC deck ramped its supply from zero in 21 points, which
+  took 229 s alone at slow (656 to 681 s in the clean-clone run). With the
+  configuration's pivot ratio of 0.1 a direct operating point at full
+  supply converges in 20 to 30 s at every corner. Its currents equal the
+  ramp's at tt and fast, and lie 1e-4 lower at slow, all by one factor,
+  which no DNL sees.
+
+Tried on the same DNL deck and not kept: a quasi-static transient through
+the 13 points (still running after 106 s of CPU), four smaller input steps
+to each flip (108 s), a DC iteration limit of 100, 300 or 1000 (58 to 81 s
+or worse), 5 or 10 fixed gmin steps, source stepping alone and ngspice's
+transient operating point alone (the last three failed). On the trip bench
+a clock from a smooth source without breakpoints saved 8% (229 s to
+211 s), because the time steps gather in the 25 ns after each clock edge,
+where the logic's boundary cells and the drivers switch; it was not kept.

@@ -9,17 +9,52 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 # ------------------------------------------------------------- trim sweep ---
 # TRIM[3:0] from the swept source vtrim, as the offset-binary code
 # u = t + 8, so that one DC sweep from 0 to 15 visits every trim code
-# from -8 to +7. Each bit reaches its pin through 1 kOhm.
-proc welstep::trim_sources {start} {
-    return "vtrim  code  0  $start
-btrim3 s3 0 v = {vddl} * (1 - (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3)))
-btrim2 s2 0 v = {vddl} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
-btrim1 s1 0 v = {vddl} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
-btrim0 s0 0 v = {vddl} * (floor(v(code)/1 + 1e-3) - 2*floor(v(code)/2 + 1e-3))
-rtrim3 s3 trim3 1k
-rtrim2 s2 trim2 1k
-rtrim1 s1 trim1 1k
-rtrim0 s0 trim0 1k"
+# from -8 to +7. Each bit reaches its pin through 1 kOhm. In gray order
+# sweep point n visits u = n xor (n >> 1), so each point flips one trim
+# bit; with every bit of the binary count flipping at once, each point of
+# the sweep started gmin stepping (design notes, note 50).
+proc welstep::trim_sources {start {order binary}} {
+    if {$order ni {binary gray}} {
+        error "trim order '$order' is neither binary nor gray"
+    }
+    set lines [list "vtrim  code  0  $start"]
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set value [welstep::sweep_bit $bit]
+        if {$order eq "gray"} {
+            set value "abs($value - ([welstep::sweep_bit [expr {$bit + 1}]]))"
+        }
+        if {$bit == 3} {
+            set value "1 - ($value)"
+        }
+        lappend lines "btrim$bit s$bit 0 v = {vddl} * ($value)"
+    }
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lappend lines "rtrim$bit s$bit trim$bit 1k"
+    }
+    return [join $lines \n]
+}
+
+# Bit BIT of the whole sweep value v(code), as a B-source expression
+proc welstep::sweep_bit {bit} {
+    set low [expr {1 << $bit}]
+    set high [expr {2 << $bit}]
+    return "floor(v(code)/$low + 1e-3) - 2*floor(v(code)/$high + 1e-3)"
+}
+
+# The offset-binary trim code that sweep point POINT visits in ORDER
+proc welstep::trim_visit {point order} {
+    expr {$order eq "gray" ? $point ^ ($point >> 1) : $point}
+}
+
+# Currents of a sweep in ORDER put back in the order of the offset-binary
+# trim code
+proc welstep::trim_by_code {currents order} {
+    set count [llength $currents]
+    set byCode [lrepeat $count {}]
+    for {set point 0} {$point < $count} {incr point} {
+        lset byCode [welstep::trim_visit $point $order] [lindex $currents $point]
+    }
+    return $byCode
 }
 
 # ------------------------------------------------------------------ range ---

@@ -124,10 +124,11 @@ proc welstep::linearity {currents} {
         inl [expr {abs($worst_inl)}] inl_signed $worst_inl inl_code $worst_inl_code]
 }
 
-# Builds the output current of every code from code 0 and the twelve groups
-# turned on alone: B0 to B4 (1 to 16 units), then segments T1 to T7.
-# Reads the dnl deck's groups.txt: code 0, then each group alone, at sweep
-# points 0 to 12. Returns the currents of every code.
+# Builds the output current of every code from code 0 and the twelve groups:
+# B0 to B4 (1 to 16 units), then segments T1 to T7. Reads the dnl deck's
+# groups.txt, whose sweep point 0 is code 0 and point k + 1 has groups 0 to
+# k on, so group k's step is the difference of points k + 1 and k. Returns
+# the currents of every code.
 proc welstep::group_codes {path} {
     set table [welstep::read_table $path]
     set points [welstep::column $table v-sweep]
@@ -140,7 +141,13 @@ proc welstep::group_codes {path} {
             error "sweep point $index is [lindex $points $index]"
         }
     }
-    welstep::superpose [lindex $currents 0] [lrange $currents 1 end]
+    welstep::require_numbers $currents "sweep current"
+    set zero [lindex $currents 0]
+    set groups {}
+    for {set index 1} {$index < 13} {incr index} {
+        lappend groups [expr {$zero + [lindex $currents $index] - [lindex $currents $index-1]}]
+    }
+    welstep::superpose $zero $groups
 }
 
 proc welstep::superpose {zero groups} {

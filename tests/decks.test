@@ -25,6 +25,61 @@ test trim-3 {the sign bit is inverted, so code 8 is trim 0} -body {
     string match {*btrim3 s3 0 v = {vddl} * (1 - *} [welstep::trim_sources 0]
 } -result 1
 
+# Offset-binary code that the sources give at sweep value POINT, from the
+# B-source expressions evaluated in Tcl
+proc visited {sources point} {
+    set code 0
+    foreach line [split $sources \n] {
+        if {[regexp {^btrim([0-3]) s[0-3] 0 v = \{vddl\} \* (.*)$} $line -> bit value]} {
+            set level [expr [string map [list v(code) $point] $value]]
+            if {$bit == 3} {
+                set level [expr {1 - $level}]
+            }
+            set code [expr {$code | (int(round($level)) << $bit)}]
+        }
+    }
+    return $code
+}
+
+proc flips {a b} {
+    set count 0
+    for {set bits [expr {$a ^ $b}]} {$bits} {set bits [expr {$bits >> 1}]} {
+        incr count [expr {$bits & 1}]
+    }
+    return $count
+}
+
+test trim-4 {the binary sweep visits the codes in order} -body {
+    set sources [welstep::trim_sources 0]
+    lmap point {0 1 7 8 15} {visited $sources $point}
+} -result {0 1 7 8 15}
+
+test trim-5 {the gray sweep visits every code once and flips one bit a point} -body {
+    set sources [welstep::trim_sources 0 gray]
+    set codes {}
+    set single 1
+    for {set point 0} {$point < 16} {incr point} {
+        lappend codes [visited $sources $point]
+        if {$point > 0 && [flips [lindex $codes end-1] [lindex $codes end]] != 1} {
+            set single 0
+        }
+    }
+    list [lsort -integer $codes] $single [lrange $codes 0 3] [lindex $codes 15] \
+        [lmap point {0 1 2 3 15} {welstep::trim_visit $point gray}]
+} -result {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 1 {0 1 3 2} 8 {0 1 3 2 8}}
+
+test trim-6 {a gray sweep is put back in the order of the code} -body {
+    set sweep {}
+    for {set point 0} {$point < 16} {incr point} {
+        lappend sweep [expr {[welstep::trim_visit $point gray] * 10}]
+    }
+    welstep::trim_by_code $sweep gray
+} -result {0 10 20 30 40 50 60 70 80 90 100 110 120 130 140 150}
+
+test trim-7 {an unknown order fails} -body {
+    welstep::trim_sources 0 random
+} -returnCodes error -result {trim order 'random' is neither binary nor gray}
+
 # ------------------------------------------------------------------ range ---
 proc range_of {value} {
     if {$value eq "unset"} {
