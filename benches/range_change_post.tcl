@@ -4,10 +4,7 @@
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
-set wave [welstep::read_table [file join $::env(SIGNOFF_DIR) range_change.txt]]
-set times [welstep::column $wave time]
-set output [welstep::column $wave v(iout)]
-set enable [welstep::column $wave v(lenable)]
+lassign [welstep::settling_wave [file join $::env(SIGNOFF_DIR) range_change.txt]] times output enable
 
 # One load edge, at 1 us
 set edges [welstep::load_edges $times $enable 0.75e-6 1]

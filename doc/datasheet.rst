@@ -188,8 +188,8 @@ through the chip's pad ring.
 
 The figures in this section come from `signoff run` of
 signoff/welstep.toml and signoff/welstep_array.toml in one clean-clone run
-of `.ci/run` (`make check`), which took 37.0 minutes on 8 cores and ended
-SIGNOFF PASS for both configurations. Every bench that holds the array
+of `.ci/run` (`make check`) on commit 093ba72, which took 29.1 minutes on
+8 cores and ended SIGNOFF PASS for both configurations. Every bench that holds the array
 simulates the array's capacitance-only extraction, with the other analog
 blocks as schematic netlists and their estimated wire loads, so a figure
 marked "extracted" below is the drawn array with schematic periphery. The
@@ -216,7 +216,7 @@ Full scale, whole circuit, VDDL 1.2 V        252.45-257.55  255.56              
 Full scale, VDDL 1.08 V, VDDA 3.0 and 3.6 V  247.35-262.65  255.55-255.58    254.68  256.21  extracted
 Supply beyond the array, test mode           100 uA         32.9                             extracted
 Trip code against prediction, 2 samples      2 codes        1                1       0       extracted
-Model against transistors, every code        0.3 LSB        0.028            0.026   0.030   model, extracted
+Model against transistors, every code        0.3 LSB        0.028            0.025   0.030   model, extracted
 Full-scale error before trim, 4 samples      reported       +0.07 to +0.41%                  extracted
 Full-scale error after trim, 4 samples       reported       -0.22 to +0.26%                  extracted
 Area of the drawn array                      reported       20753 um2                        layout
@@ -257,7 +257,8 @@ Chip testbench failures                        0          0                     
 --------------------------
 
 The transfer curve is the current of every code at IOUT = 1.0 V, built from
-code 0 and each group alone, which is exact with the output held. The plot
+code 0 and the step that each group adds as the groups turn on one after
+another, which is exact with the output held. The plot
 shows the first mismatch sample at tt (`make doc/welstep_transfer.png`, from
 `signoff sim signoff/welstep.toml dnl --corner tt --samples 2`). Its worst
 DNL is 0.071 LSB at code 192 and its worst INL 0.058 LSB at code 154. The
@@ -492,8 +493,8 @@ block simulations made in the same run: the unit's schematic on welstep_ref,
 a one-unit and a 32-unit driver at 1.0 and 2.0 V, the test path, and the
 comparator's decision bench. It then loads every code through welstep_ctrl
 in Icarus and compares the model's current at 1.0 V with the transistors',
-built from the extracted array and the drivers at code 0 and each group
-alone. Nothing is fitted to the array's own currents. With the parameter
+built from the extracted array and the drivers at code 0 and the step of
+each group. Nothing is fitted to the array's own currents. With the parameter
 range = 1 (row model_low) the block runs and the transistor points run in
 the low range, and the figure is in its LSB. A range change takes effect in
 the model after the driver delay, without the 4.5 us that VBP takes on
@@ -517,7 +518,7 @@ OFFSET_LOW                  -0.07       -0.09       -0.07       mV, VTHR = 0.5 V
 OFFSET_HIGH                 -0.03       -0.05       -0.01       mV, VTHR = 1.5 V
 COMP_RISE_DELAY             85          88          83          ns, 2 mV overdrive
 COMP_FALL_DELAY             322         303         338         ns, 2 mV overdrive
-Model error                 0.0275      0.0257      0.0296      LSB, worst code
+Model error                 0.0275      0.0254      0.0296      LSB, worst code
 LOW_RANGE_UNIT_CURRENT      0.12582     0.12569     0.12591     uA, at 1.0 V, trim 0
 LOW_RANGE_TRIM_GAIN         -5.148e-03  -5.136e-03  -5.158e-03  relative change of the diode
 LOW_RANGE_UNIT_CONDUCTANCE  -1.48e-05   -1.11e-05   -5.39e-05   relative, per volt
@@ -525,7 +526,7 @@ LOW_RANGE_HEADROOM          0.167       0.144       0.189       V below VDDA
 LOW_RANGE_DROP_UNIT_LOW     0.190       0.242       0.131       V, one unit, IOUT at 1.0 V
 LOW_RANGE_DROP_GROUP_LOW    0.306       0.341       0.263       V, 32 units, IOUT at 1.0 V
 Driver delay, 125 nA range  8.36        34.54       18.85       ns, le to IOUT
-Model error, 125 nA range   0.0208      0.0184      0.0233      LSB of 125 nA, worst code
+Model error, 125 nA range   0.0208      0.0184      0.0234      LSB of 125 nA, worst code
 ==========================  ==========  ==========  ==========  ==============================
 
 The model's hysteresis is 0, because the decision bench's DC sweeps both ways

@@ -631,3 +631,11 @@ transient operating point alone (the last three failed). On the trip bench
 a clock from a smooth source without breakpoints saved 8% (229 s to
 211 s), because the time steps gather in the 25 ns after each clock edge,
 where the logic's boundary cells and the drivers switch; it was not kept.
+
+With these three changes and the project's rows ordered so that their
+longest runs start first, the clean-clone run of commit 093ba72 took 29.1
+minutes on 8 cores (1743 s), both configurations SIGNOFF PASS: the whole
+circuit's rows took 1446 s against 1923 s, its DNL runs 16 to 169 s
+against 49 to 242 s, and the array's DC runs 55 to 179 s against 58 to
+681 s. Its figures equal those of note 47's run to the third digit, except
+the model error at slow, 0.0254 LSB against 0.0257.

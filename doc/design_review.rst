@@ -123,8 +123,9 @@ array's extraction, and the others are from the schematic.
      - The model's unit current comes from the unit's schematic on the
        real reference block, in the model bench at each corner
      - model row at every corner
-     - met, 0.021 to 0.026 LSB at the worst code (255) at tt, slow and
-       fast
+     - met, 0.025 to 0.030 LSB at the worst code (255) at tt, slow and
+       fast in the 1 uA range, and 0.018 to 0.023 LSB in the 125 nA range
+       (clean-clone run of commit 093ba72)
    * - P1
      - The tester's ATB wiring (100 pF) stays on SENSE during the search. At
        the slow corner 15% of each step remains after 2 us, and a search at
@@ -431,5 +432,8 @@ array's extraction, and the others are from the schematic.
        array's maximal DRC step took 598 s at the lowest priority, and the
        clean-clone run took 19.1 minutes on 8 cores (107 CPU minutes), both
        configurations SIGNOFF PASS; README section 3 lists every bench. With
-       the low range's rows the clean-clone run took 37.0 minutes, over the
-       30 minutes aimed at, and the cuts of the later work are still to come
+       the low range's rows the clean-clone run first took 37.0 minutes;
+       with the DNL sweep flipping one driver a point, the trim sweep in
+       gray order and the array's DC deck at one operating point it took
+       29.1 minutes, both configurations SIGNOFF PASS (design notes, note
+       50). The sink mode's runs are still to come

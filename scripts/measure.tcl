@@ -376,6 +376,33 @@ proc welstep::tail_drift {times values step_time end_time} {
     expr {[lindex $sums 0] / [lindex $counts 0] - [lindex $sums 1] / [lindex $counts 1]}
 }
 
+# The time, v(iout) and v(lenable) columns of a settling bench's waveform
+proc welstep::settling_wave {path} {
+    set wave [welstep::read_table $path]
+    list [welstep::column $wave time] [welstep::column $wave v(iout)] \
+        [welstep::column $wave v(lenable)]
+}
+
+# Settling of a train of code steps, each timed from its load edge to the
+# next edge, the last to the end of the waveform. The tolerance is half an
+# LSB of the first step's final value, taken as full scale over 255.
+# Returns the tolerance and, for each step, its settling result with its
+# edge and end added.
+proc welstep::step_train {times values edges} {
+    if {[llength $edges] < 1} {
+        error "a step train needs at least one load edge"
+    }
+    set ends [list {*}[lrange $edges 1 end] [lindex $times end]]
+    set first [welstep::settling_time $times $values [lindex $edges 0] [lindex $ends 0] 1.0]
+    set tolerance [expr {0.5 * [dict get $first final] / 255.0}]
+    set steps {}
+    foreach edge $edges end $ends {
+        set result [welstep::settling_time $times $values $edge $end $tolerance]
+        lappend steps [dict merge $result [dict create edge $edge end $end]]
+    }
+    dict create tolerance $tolerance steps $steps
+}
+
 # ------------------------------------------------------------------- trim ---
 # Bisection over the two's complement trim codes -8 to 7, whose current
 # rises with the code. It finds the largest code at or below the target,

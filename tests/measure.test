@@ -327,6 +327,50 @@ test settling-5 {a window that ends before its step fails} -body {
     welstep::settling_time $times $values 2e-6 1e-6 1e-3
 } -returnCodes error -match glob -result {*before its step*}
 
+# Two exponential steps of 100 ns, to 1.0 V at 1 us and to 0.5 V at 3 us
+proc two_steps {} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 5000} {incr index} {
+        set moment [expr {$index * 1e-9}]
+        lappend times $moment
+        if {$moment < 1e-6} {
+            lappend values 0.0
+        } elseif {$moment < 3e-6} {
+            lappend values [expr {1.0 - exp(-($moment - 1e-6) / 100e-9)}]
+        } else {
+            lappend values [expr {0.5 + 0.5 * exp(-($moment - 3e-6) / 100e-9)}]
+        }
+    }
+    list $times $values
+}
+
+test train-1 {each step of a train is timed to half an LSB of the first} -body {
+    lassign [two_steps] times values
+    set train [welstep::step_train $times $values {1e-6 3e-6}]
+    lassign [dict get $train steps] up down
+    # Half an LSB of 1.0 V is 1.96 mV: 100 ns times ln(1 / 1.96e-3) and
+    # ln(0.5 / 1.96e-3) are 623.3 and 554.0 ns
+    list [format %.3f [expr {[dict get $train tolerance] * 1e3}]] \
+        [expr {abs([dict get $up time] - 623.3e-9) < 1.5e-9}] \
+        [expr {abs([dict get $down time] - 554.0e-9) < 1.5e-9}] \
+        [dict get $up end] [dict get $down edge] [format %.2e [dict get $down end]]
+} -result {1.961 1 1 3e-6 3e-6 5.00e-06}
+
+test train-2 {a train without an edge fails} -body {
+    lassign [two_steps] times values
+    welstep::step_train $times $values {}
+} -returnCodes error -result {a step train needs at least one load edge}
+
+test wave-1 {the settling columns are read in order} -body {
+    lassign [welstep::settling_wave [file join $cases settling_wave.txt]] times output enable
+    list $times $output $enable
+} -result {{0 1e-09 2e-09} {0.1 0.2 0.3} {0 1.2 0}}
+
+test wave-2 {a waveform without v(lenable) fails} -body {
+    welstep::settling_wave [file join $cases groups_ok.txt]
+} -returnCodes error -match glob -result {*time*}
+
 # ----------------------------------------------------------------- glitch ---
 # An ideal 5 mV step of 100 ns time constant with a pulse of the given height
 # from 1.010 to 1.015 us, so 5 ns long

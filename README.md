@@ -56,7 +56,7 @@ whose sensed voltage lies below VTHR.
 
 The figures below come from the `signoff run` of signoff/welstep.toml and
 signoff/welstep_array.toml that `make check` ran on a clean clone of commit
-e5f6c52, the run of 37.0 minutes in section 3. Every bench
+093ba72, the run of 29.1 minutes in section 3. Every bench
 that holds the array simulates the array's capacitance-only extraction, with
 the other analog blocks as schematic netlists and their estimated wire loads.
 signoff's own table labels these rows 'on the schematic', because the other
@@ -81,7 +81,7 @@ sample is given.
 | Full-scale current, whole circuit, VDDL = 1.08 V, VDDA = 3.0 and 3.6 V | 247.35 to 262.65 uA | 255.55 to 255.58 | 254.68 | 256.21 |
 | Supply current beyond the array, test mode | 100 uA | 32.9 | | |
 | Trip code against prediction, VTHR = 0.5 and 1.5 V, 2 samples | 2 codes | 1 | 1 | 0 |
-| Model against transistors, every code, IOUT = 1.0 V | 0.3 LSB | 0.028 | 0.026 | 0.030 |
+| Model against transistors, every code, IOUT = 1.0 V | 0.3 LSB | 0.028 | 0.025 | 0.030 |
 | Full-scale error before trim, 4 samples | reported | +0.07 to +0.41% | | |
 | Full-scale error after trim, 4 samples | reported | -0.22 to +0.26% | | |
 | Area of the drawn array | reported | 20753 um2 | | |
@@ -165,45 +165,45 @@ Each bench's CPU time is ngspice's analysis time, one thread a run, from the
 same clean-clone run, in which the two configurations ran side by side and
 shared the eight cores. The machine was loaded throughout, and a run alone
 takes about half its time below (the function bench at tt gave 31 s alone
-against 53 to 71 s in the run). The times are listed in the following table.
+against 51 to 79 s in the run). The times are listed in the following table.
 
 | Bench | Circuit | Runs | tt (s) | slow (s) | fast (s) |
 |---|---|---|---|---|---|
-| dnl | analog core, 13 operating points, both ranges | 36 | 49 to 155 | 102 to 242 | 48 to 107 |
-| compliance | analog core, DC sweep of IOUT, both ranges | 15 | 12 to 32 | 11 to 22 | 12 to 23 |
-| settling | analog core, 24 us transient | 3 | 170 | 189 | 186 |
-| low_settling | analog core, 125 nA range, 7.45 us transient | 3 | 96 | 97 | 103 |
-| range_change | analog core, one flip of RANGE, 13 us | 6 | 48 to 51 | 50 to 77 | 81 to 90 |
-| trim | analog core, 16 trim codes, both ranges (wall time of the command) | 6 | 113 to 237 | | |
-| function | whole circuit, co-simulated logic, 13 us, both ranges | 13 | 53 to 67 | 67 to 97 | 67 to 99 |
-| supply | whole circuit, co-simulated logic, beside welstep_ctrl alone on transistors (wall time) | 1 | 126 | | |
-| test_drop | whole circuit, logic on transistors, 7.95 us | 1 | 497 | | |
-| trip | whole circuit, co-simulated logic, 59.5 us | 12 | 275 to 327 | 289 to 373 | 307 to 371 |
-| reset | whole circuit, co-simulated logic, 12 us | 3 | 64 | 62 | 70 |
-| codes, codes_segments | whole circuit, co-simulated logic, the code walk in halves | 2 | 142 and 167 | | |
-| power_up | whole circuit, co-simulated logic, supply ramps, 90 us | 3 | 94 | 91 | 91 |
-| vddl_only | whole circuit, co-simulated logic, VDDA at 0, 20 us | 1 | 19 | | |
-| comp_decision | reference and comparator, transients | 3 | 41 | 43 | 42 |
-| comp_hysteresis | reference and comparator, slow ramps | 3 | 65 | 59 | 68 |
-| model | seven decks at once, then Icarus, both ranges (wall time of the command) | 6 | 100 to 111 | 85 to 103 | 79 to 96 |
+| dnl | analog core, 13 operating points, both ranges | 36 | 16 to 91 | 41 to 169 | 39 to 82 |
+| compliance | analog core, DC sweep of IOUT, both ranges | 15 | 10 to 23 | 12 to 19 | 13 to 22 |
+| settling | analog core, 24 us transient | 3 | 165 | 167 | 163 |
+| low_settling | analog core, 125 nA range, 7.45 us transient | 3 | 83 | 78 | 78 |
+| range_change | analog core, one flip of RANGE, 13 us | 6 | 52 to 75 | 77 to 104 | 86 to 92 |
+| trim | analog core, 16 trim codes in gray order, both ranges (wall time of the command) | 6 | 77 to 119 | | |
+| function | whole circuit, co-simulated logic, 13 us, both ranges | 13 | 51 to 79 | 46 to 78 | 63 to 91 |
+| supply | whole circuit, co-simulated logic, beside welstep_ctrl alone on transistors (wall time) | 1 | 94 | | |
+| test_drop | whole circuit, logic on transistors, 7.95 us | 1 | 515 | | |
+| trip | whole circuit, co-simulated logic, 59.5 us | 12 | 242 to 302 | 252 to 326 | 276 to 313 |
+| reset | whole circuit, co-simulated logic, 12 us | 3 | 76 | 65 | 72 |
+| codes, codes_segments | whole circuit, co-simulated logic, the code walk in halves | 2 | 162 and 191 | | |
+| power_up | whole circuit, co-simulated logic, supply ramps, 90 us | 3 | 88 | 89 | 77 |
+| vddl_only | whole circuit, co-simulated logic, VDDA at 0, 20 us | 1 | 18 | | |
+| comp_decision | reference and comparator, transients | 3 | 39 | 45 | 40 |
+| comp_hysteresis | reference and comparator, slow ramps | 3 | 50 | 59 | 59 |
+| model | seven decks at once, then Icarus, both ranges (wall time of the command) | 6 | 89 to 96 | 90 to 92 | 79 to 88 |
 | logic | Icarus, RTL and gates (wall time) | 1 | 22 | | |
-| flow | stock OpenROAD flow, one thread (wall time) | 1 | 93 | | |
-| array_dc | drawn array alone, resistive extraction, lowest priority | 6 | 332 to 485 | 656 to 681 | 58 |
+| flow | stock OpenROAD flow, one thread (wall time) | 1 | 99 | | |
+| array_dc | drawn array alone, resistive extraction, one operating point, lowest priority | 6 | 109 to 179 | 104 to 119 | 55 to 57 |
 
 The array's configuration runs on four cores at the lowest priority, beside
-the whole circuit's, and its drc, pex and lvs took 1055, 1180 and 69 s of
-wall time there, and its two array_dc rows 2082 s, because the whole
-circuit's runs starve them. The six planted faults of signoff/welstep.toml
-took 288 s after its rows, and the array's took 12 s. The longest
-simulation is the TEST-drop bench at 497 s, and the longest trip run took
-373 s. The whole `.ci/run` took 37.0 minutes of wall time on 8 cores
-(2221 s), and both signoff/welstep.toml and signoff/welstep_array.toml
-ended SIGNOFF PASS. That is over the 30 minutes that CI aims at. The low
-range doubled the runs of the whole circuit's configuration (125 against
-79), the larger unit and the low range's stacks made every run slower, and
-at the slow corner every point of the DNL and trim sweeps starts gmin
-stepping (design notes, note 39). The same configurations on 2 cores run
-one after the other (Makefile, target signoff); that run was not made.
+the whole circuit's, and its drc, pex and lvs took 803, 1085 and 44 s of
+wall time there, and its two array_dc rows 1496 s, because the whole
+circuit's runs starve them. The whole circuit's rows took 1446 s, and its
+six planted faults 288 s after them; the array's fault took 12 s. The
+longest simulation is the TEST-drop bench at 515 s, and the longest trip run
+took 326 s. The whole `.ci/run` took 29.1 minutes of wall time on 8 cores
+(1743 s), and both signoff/welstep.toml and signoff/welstep_array.toml
+ended SIGNOFF PASS, within the 30 minutes that CI aims at. The run before
+took 37.0 minutes; since then the DNL sweep flips one driver a point, the
+trim sweep visits its codes in gray order, the array's DC deck solves one
+operating point at full supply, and the project's rows start with their
+longest runs (design notes, note 50). The same configurations on 2 cores
+run one after the other (Makefile, target signoff); that run was not made.
 
 ## 4. Files
 
