@@ -202,8 +202,11 @@ ended SIGNOFF PASS, within the 30 minutes that CI aims at. The run before
 took 37.0 minutes; since then the DNL sweep flips one driver a point, the
 trim sweep visits its codes in gray order, the array's DC deck solves one
 operating point at full supply, and the project's rows start with their
-longest runs (design notes, note 50). The same configurations on 2 cores
-run one after the other (Makefile, target signoff); that run was not made.
+longest runs (design notes, note 50). A second clean-clone run, of commit
+8567a34, which changed only the settling posts' code and the docs, took
+27.3 minutes (1635 s), both configurations SIGNOFF PASS with the same
+figures. The same configurations on 2 cores run one after the other
+(Makefile, target signoff); that run was not made.
 
 ## 4. Files
 
