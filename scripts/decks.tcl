@@ -11,8 +11,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 # u = t + 8, so that one DC sweep from 0 to 15 visits every trim code
 # from -8 to +7. Each bit reaches its pin through 1 kOhm. In gray order
 # sweep point n visits u = n xor (n >> 1), so each point flips one trim
-# bit; with every bit of the binary count flipping at once, each point of
-# the sweep started gmin stepping (design notes, note 50).
+# bit; in the binary count, which flips up to four bits at one point, every
+# point of the sweep started gmin stepping (design notes, note 50).
 proc welstep::trim_sources {start {order binary}} {
     if {$order ni {binary gray}} {
         error "trim order '$order' is neither binary nor gray"

@@ -432,6 +432,7 @@ C {lab_pin.sym} 1420 350 0 0 {name=l_MDS2_d lab=vbc}
 C {lab_pin.sym} 1420 290 0 0 {name=l_MDS2_s lab=dwide_on}
 C {lab_pin.sym} 1420 320 0 0 {name=l_MDS2_b lab=vdda}
 T {Nodes of the low-range parts held at VDDA while they are out, so none floats in the 1 uA range or in test mode} 0 1550 0 0 0.2 0.2 {}
+T {0.5 um by 0.5 um: each only holds its node against junction leakage, and both of a pair are off whenever the low range is in (RANGEH high, TESTHB high)} 0 1690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MHdlow1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 0 {name=l_MHdlow1_g lab=rangeh}
 C {lab_pin.sym} 20 1630 0 0 {name=l_MHdlow1_d lab=dlow}
