@@ -601,10 +601,11 @@ unpacked struct in the testbench, which now uses arrays.
 
 In the clean-clone run of note 47 most points of the DNL sweep, and every
 point of the trim sweep, started dynamic gmin stepping. A point that needs
-it costs about 900 Newton iterations, against 20 to 50 for a point that
+it costs about 900 Newton iterations, against 20 to 55 for a point that
 converges from the one before, and each iteration evaluates about 1200
 PSP devices, 10 ms on one thread alone. The figures below are from runs
-of single decks on one thread, alone on the machine, at tt, sample 1.
+of single decks on one thread, at most four at a time on the 8-core
+machine, at tt, sample 1 (the array's deck at each corner).
 
 - Each point of the DNL sweep turned one group off and the next one on, so
   two drivers' level shifters flipped at once. The sweep now turns the
@@ -615,7 +616,7 @@ of single decks on one thread, alone on the machine, at tt, sample 1.
 - The trim sweep counted in binary, with up to four bits flipping at
   once. It now visits the codes in gray order, one bit a point: 125 s with
   16 gmin steppings became 81 s with 9, and the sixteen currents agree
-  within 0.02 fA.
+  within 0.02 pA.
 - The array's own DC deck ramped its supply from zero in 21 points, which
   took 229 s alone at slow (656 to 681 s in the clean-clone run). With the
   configuration's pivot ratio of 0.1 a direct operating point at full
@@ -625,8 +626,8 @@ of single decks on one thread, alone on the machine, at tt, sample 1.
 
 Tried on the same DNL deck and not kept: a quasi-static transient through
 the 13 points (still running after 106 s of CPU), four smaller input steps
-to each flip (108 s), a DC iteration limit of 100, 300 or 1000 (58 to 81 s
-or worse), 5 or 10 fixed gmin steps, source stepping alone and ngspice's
+to each flip (108 s), a DC iteration limit of 100, 300 or 1000 (57 s, 81 s,
+and still running after 100 s), 5 or 10 fixed gmin steps, source stepping alone and ngspice's
 transient operating point alone (the last three failed). On the trip bench
 a clock from a smooth source without breakpoints saved 8% (229 s to
 211 s), because the time steps gather in the 25 ns after each clock edge,

@@ -116,8 +116,9 @@ schematic drivers. The logic rows come from Icarus on the RTL and the gates,
 and the flow rows from the routed welstep_ctrl. Every row moved from the
 runs before the low range, because the unit is larger (3 um by 7 um, for
 the low range) and the array was redrawn for it. Against the 37.0-minute
-run of commit e5f6c52, whose sweeps were slower, only the model's error at
-slow moved, from 0.0257 to 0.0254 LSB. The settling after 127 to 128 grew from
+run of commit e5f6c52, whose sweeps were slower, the one row that moved at
+the precision printed here is the model's error at slow, from 0.0257 to
+0.0254 LSB. The settling after 127 to 128 grew from
 2.3 to about 110 ns because the glitch grew with the redrawn array's group
 nodes (datasheet, section 4.3), and the power-down current grew with the
 gate charge on VBP. The project's other rows, the planted faults and the
