@@ -207,8 +207,9 @@ trim sweep visits its codes in gray order, the array's DC deck solves one
 operating point at full supply, and the project's rows start with their
 longest runs (design notes, note 50). A second clean-clone run, of commit
 8567a34, which changed only the settling posts' code and the docs, took
-27.3 minutes (1635 s), both configurations SIGNOFF PASS with the same
-figures. The same configurations on 2 cores run one after the other
+27.3 minutes (1635 s), and a third, of commit b541feb, which changed only
+comments, a schematic note and the docs, 25.2 minutes (1509 s); both
+ended SIGNOFF PASS for both configurations, with the same figures. The same configurations on 2 cores run one after the other
 (Makefile, target signoff); that run was not made.
 
 ## 4. Files
