@@ -5,6 +5,7 @@ Welstep whole circuit, codes loaded at the port in normal mode
 * ============================================================================
 
 .include $ROOT/spice/welstep.spice
+.include $ROOT/benches/welstep_cosim.spice
 
 * ------------------------------------------------------------------ logic ---
 * The card stays in the deck, so that signoff links the compiled logic
@@ -62,7 +63,7 @@ vout  iout  0  1.0
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep_cosim
 
 * --------------------------------------------------------------- power-up ---
 * The RANGE latch starts in the 1 uA range, where the detector leaves it at

@@ -5,6 +5,7 @@ Welstep power-up with VDDL absent, reset, first load and power-down
 * ============================================================================
 
 .include $ROOT/spice/welstep.spice
+.include $ROOT/benches/welstep_cosim.spice
 
 * ------------------------------------------------------------------ logic ---
 * The card stays in the deck, so that signoff links the compiled logic
@@ -71,7 +72,7 @@ vout  iout  0  pwl(0 0  10u 1.0)
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep_cosim
 
 .control
   save i(vout) i(vdda) i(vddl) v(vdda) v(vddl) v(xdut.xcore.sense) v(xdut.le)

@@ -5,6 +5,7 @@ Welstep supply current in test mode with the clock running
 * ============================================================================
 
 .include $ROOT/spice/welstep.spice
+.include $ROOT/benches/welstep_cosim.spice
 
 * ------------------------------------------------------------------ logic ---
 * benches/supply.tcl links the compiled logic into the run folder, because
@@ -59,7 +60,7 @@ ratb   atb    0      10meg
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep_cosim
 
 * --------------------------------------------------------------- power-up ---
 * The RANGE latch starts in the 1 uA range, where the detector leaves it at

@@ -7,11 +7,12 @@ Welstep output held after TEST falls inside a search
 .include $ROOT/spice/welstep.spice
 
 * -------------------------------------------------------------- simulator ---
-* This bench keeps the logic on transistors, because the race between le
-* and the d lines at a TEST edge needs real gate delays. With the default
-* charge tolerance the kit's flip-flops pass data straight through on one
-* clock edge, with no error message, so the charge tolerance is tightened.
-* trtol=3 keeps the time step from collapsing at a clock edge.
+* This bench places welstep itself, with welstep_ctrl on the kit's cells,
+* because the race between le and the d lines at a TEST edge needs real
+* gate delays. With the default charge tolerance the kit's flip-flops pass
+* data straight through on one clock edge, with no error message, so the
+* charge tolerance is tightened. trtol=3 keeps the time step from
+* collapsing at a clock edge.
 .option chgtol=1e-16 trtol=3
 
 * --------------------------------------------------------------- supplies ---
@@ -71,7 +72,7 @@ cdone  done   0      1p
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
 +     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0
-+     welstep_transistor_logic
++     welstep
 
 * --------------------------------------------------------------- power-up ---
 * The RANGE latch starts in the 1 uA range, where the detector leaves it at

@@ -57,16 +57,16 @@ x1  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
 .control
   op
   let high = v(vddl) / 2
-  let registers_set = (v(x1.xctrl.busy) > high) + (v(x1.xctrl.loaded) > high)
-+   + (v(x1.xctrl.finished) > high) + (v(x1.xctrl.pulse_en) > high)
-+   + (v(x1.xctrl.start_meta) > high) + (v(x1.xctrl.start_sync) > high)
-+   + (v(x1.xctrl.start_last) > high)
-+   + (v(x1.xctrl.step_3) > high) + (v(x1.xctrl.step_2) > high)
-+   + (v(x1.xctrl.step_1) > high) + (v(x1.xctrl.step_0) > high)
-+   + (v(x1.xctrl.sar_7) > high) + (v(x1.xctrl.sar_6) > high)
-+   + (v(x1.xctrl.sar_5) > high) + (v(x1.xctrl.sar_4) > high)
-+   + (v(x1.xctrl.sar_3) > high) + (v(x1.xctrl.sar_2) > high)
-+   + (v(x1.xctrl.sar_1) > high) + (v(x1.xctrl.sar_0) > high)
+  let registers_set = (v(x1.xctrl.busy) gt high) + (v(x1.xctrl.loaded) gt high)
++   + (v(x1.xctrl.finished) gt high) + (v(x1.xctrl.pulse_en) gt high)
++   + (v(x1.xctrl.start_meta) gt high) + (v(x1.xctrl.start_sync) gt high)
++   + (v(x1.xctrl.start_last) gt high)
++   + (v(x1.xctrl.step_3) gt high) + (v(x1.xctrl.step_2) gt high)
++   + (v(x1.xctrl.step_1) gt high) + (v(x1.xctrl.step_0) gt high)
++   + (v(x1.xctrl.sar_7) gt high) + (v(x1.xctrl.sar_6) gt high)
++   + (v(x1.xctrl.sar_5) gt high) + (v(x1.xctrl.sar_4) gt high)
++   + (v(x1.xctrl.sar_3) gt high) + (v(x1.xctrl.sar_2) gt high)
++   + (v(x1.xctrl.sar_1) gt high) + (v(x1.xctrl.sar_0) gt high)
   let iout_na = i(vout) * 1e9
   print registers_set iout_na
   rusage time

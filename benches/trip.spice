@@ -5,6 +5,7 @@ Welstep test mode, trip-code search against VTHR
 * ============================================================================
 
 .include $ROOT/spice/welstep.spice
+.include $ROOT/benches/welstep_cosim.spice
 
 * ------------------------------------------------------------------ logic ---
 * The card stays in the deck, so that signoff links the compiled logic
@@ -71,7 +72,7 @@ ciout  iout   0      20p
 
 * -------------------------------------------------------------------- dut ---
 xdut  iout iref vthr atb code7 code6 code5 code4 code3 code2 code1 code0
-+     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep
++     range load trim3 trim2 trim1 trim0 test start clk rst_n sdo done vdda vddl 0  welstep_cosim
 
 * --------------------------------------------------------------- power-up ---
 * The RANGE latch starts in the 1 uA range, where the detector leaves it at

@@ -70,10 +70,19 @@ welstep_driver    xschem/welstep_driver.sch    Latch, level shifter, make-before
 welstep_testpath  xschem/welstep_testpath.sch  T-switches, 8 kOhm rppd sense resistor
 welstep_comp      xschem/welstep_comp.sch      Two-stage PMOS-input comparator, output on VDDL
 welstep_ctrl      rtl/welstep_ctrl.sv          Decoder, load timing, search, shift-out
-welstep           spice/welstep.spice          Top level with estimated wire loads
+welstep           spice/welstep.spice          Top level, welstep_ctrl on kit cells, wire loads
 ================  ===========================  ===================================================
 
-The integrator places xschem/welstep.sym and includes spice/welstep.spice.
+The integrator places xschem/welstep.sym, which places subckt welstep, and
+includes these netlists: spice/welstep.spice, spice/welstep_array.spice,
+the leaf netlists that `make` writes from xschem
+(build/xschem/welstep_unit.spice, welstep_detect.spice, welstep_mode.spice,
+welstep_ref.spice, welstep_driver.spice, welstep_testpath.spice and
+welstep_comp.spice), the synthesised welstep_ctrl that `make` writes
+(build/ctrl/welstep_ctrl.spice), and the kit's standard-cell netlist
+(libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice). Each leaf netlist
+that uses welstep_shift carries the same copy of it, so ngspice warns that
+the later copies are ignored.
 For the chip's simulations, model/welstep.sv is the model view of the whole
 IP with the same pins, and model/welstep_model.sv stands in for the analog
 core beside welstep_ctrl (section 6).
@@ -193,10 +202,12 @@ of `.ci/run` (`make check`) on commit 093ba72, which took 29.1 minutes on
 simulates the array's capacitance-only extraction, with the other analog
 blocks as schematic netlists and their estimated wire loads, so a figure
 marked "extracted" below is the drawn array with schematic periphery. The
-whole-circuit benches run the synthesised logic in Icarus through d_cosim,
-with kit cells on transistors where it meets the analog core. The TEST-drop
-bench runs the logic on transistors, and the supply figure adds the VDDL
-current of welstep_ctrl alone on transistors. The dnl, trip and trim benches
+whole-circuit benches place welstep_cosim (benches/welstep_cosim.spice), a
+bench view of welstep that runs the synthesised logic in Icarus through
+d_cosim, with kit cells on transistors where it meets the analog core. The
+TEST-drop and top-level benches place welstep itself, with welstep_ctrl on
+transistors, and the supply figure adds the VDDL current of welstep_ctrl
+alone on transistors. The dnl, trip and trim benches
 run 8, 2 and 4 fixed-seed mismatch samples in the 1 uA range (4, none and 2
 in the 125 nA range), and the worst sample is given.
 
@@ -564,7 +575,7 @@ takes RANGE.
 
 welstep_ctrl is simulated in Icarus, on its RTL and on its synthesised gate
 netlist, with the real-number model of section 6 in place of the analog
-core, and the gate netlist also runs in every whole-circuit bench through
+core, and the gate netlist also runs in the whole-circuit benches through
 d_cosim. RANGE passes to drange like the code, except that a search and
 the hold after reset or a TEST drop give the 1 uA range. The flip-flops' clears are formed in always_comb blocks, which run
 once at time 0 after every other process has started, so a RST_N held low

@@ -640,3 +640,32 @@ circuit's rows took 1446 s against 1923 s, its DNL runs 16 to 169 s
 against 49 to 242 s, and the array's DC runs 55 to 179 s against 58 to
 681 s. Its figures equal those of note 47's run to the third digit, except
 the model error at slow, 0.0254 LSB against 0.0257.
+
+51. The delivered top level held the co-simulated logic
+=======================================================
+
+Subckt welstep, which xschem/welstep.sym places, held welstep_logic, a
+d_cosim instance of the model welstep_gates between an adc_bridge and a
+dac_bridge, with a few kit cells at its edges. No delivered file defines
+welstep_gates, so a deck that includes spice/welstep.spice as an integrator
+does stopped at tt before any analysis ("unable to find definition of
+model welstep_gates"). The synthesised welstep_ctrl on kit cells sat only in
+welstep_transistor_logic, with the same pins. The co-simulation top level
+that the benches use had been made the deliverable, and every bench that
+placed it defined welstep_gates in its own deck, so none saw the fault.
+
+The row top_level_ctrl was added first. Its deck includes
+spice/welstep.spice with only the leaf netlists, the welstep_ctrl netlist
+and the kit's cells beside it, places welstep in the symbol's pin order
+with RST_N low, and counts welstep_ctrl's registers off their reset level,
+read by name through the instance x1.xctrl. On the old top level it stopped
+at tt with the message above.
+
+Subckt welstep now holds welstep_ctrl on kit cells, and the co-simulation
+top level is the bench view welstep_cosim in benches/welstep_cosim.spice,
+which the whole-circuit benches include after spice/welstep.spice. The
+TEST-drop bench places welstep in place of welstep_transistor_logic, the
+same netlist under its new name. With the fix the row reads 0 at tt in
+`signoff sim` (42 s), and a deck outside signoff that includes exactly the
+files that datasheet section 1 lists solved its operating point with 0
+registers off reset.

@@ -9,7 +9,8 @@ netlists, benches and waveforms, which added V1 to V7, and the plan revised
 from them was read once more, which added W1 to W5. The signed-off
 design, with its drawn array, was read as netlists, benches, layout script
 and extraction, which added S1 to S9, and the plan for the modes that follow
-was read against it, which added M1 to M5. Each row gives the
+was read against it, which added M1 to M5. The delivered top level,
+placed as an integrator places it, added I1. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Status says whether that test or run exists and what it
 showed. Figures from the clean-clone run and the array row simulate the
@@ -437,3 +438,11 @@ array's extraction, and the others are from the schematic.
        gray order and the array's DC deck at one operating point it took
        29.1 minutes, both configurations SIGNOFF PASS (design notes, note
        50). The sink mode's runs are still to come
+   * - I1
+     - The top level that welstep.sym places held the co-simulated logic
+       and did not load
+     - moderate
+     - Subckt welstep holds welstep_ctrl on kit cells, and the benches'
+       co-simulated view is welstep_cosim
+     - top_level_ctrl at every corner
+     - fixed (design notes, note 51)

@@ -6,6 +6,7 @@ BUILD ?= build
 
 PLOT_DATA   := $(BUILD)/plots
 PLOT_INPUTS := $(NETLISTS) $(BUILD)/layout/welstep_array.gds spice/welstep.spice \
+               benches/welstep_cosim.spice \
                spice/welstep_array.spice $(CONFIG) signoff/welstep.limits.toml \
                scripts/plots.tcl scripts/measure.tcl
 PLOTS       := doc/welstep_transfer.png doc/welstep_compliance.png \

@@ -140,7 +140,8 @@ test yosys-4 {a behavioural line left in the netlist fails} -body {
 } -returnCodes error -match glob -result {*Assertion failed*}
 
 # ---------------------------------------------------------- built netlist ---
-# spice/welstep.spice places welstep_ctrl and the wrapper with this order
+# spice/welstep.spice places welstep_ctrl, and benches/welstep_cosim.spice the
+# wrapper, with this order
 set fixed_ports {clk rst_n test start load code7 code6 code5 code4 code3 code2 code1
                  code0 range comp d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drange le sdo
                  done atb_en}

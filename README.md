@@ -62,11 +62,12 @@ the other analog blocks as schematic netlists and their estimated wire loads.
 signoff's own table labels these rows 'on the schematic', because the other
 blocks are schematic, and its note lists every block taken from a netlist,
 which leaves out the array. The whole-circuit benches run the synthesised
-logic in Icarus through d_cosim, except the TEST-drop bench, which runs it
-on transistors. The supply bench adds the VDDL current of welstep_ctrl alone
-on transistors. The dnl, trip and trim benches run fixed-seed mismatch samples
-(8, 2 and 4, and 4 and 2 for the low range's dnl and trim), and the worst
-sample is given.
+logic in Icarus through d_cosim, in a bench view of the top level
+(welstep_cosim). The TEST-drop and top-level benches place welstep itself,
+with welstep_ctrl on transistors. The supply bench adds the VDDL current of
+welstep_ctrl alone on transistors. The dnl, trip and trim benches run
+fixed-seed mismatch samples (8, 2 and 4, and 4 and 2 for the low range's
+dnl and trim), and the worst sample is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -217,12 +218,12 @@ ended SIGNOFF PASS for both configurations, with the same figures. The same conf
 | Folder | Contents |
 |---|---|
 | xschem | Leaf cells (welstep_unit, welstep_detect, welstep_ref, welstep_shift, welstep_mode, welstep_driver, welstep_testpath, welstep_comp) and the symbol of the top level, welstep.sym, which the integrator places with spice/welstep.spice |
-| spice | welstep_array (written by scripts/array_netlist.tcl), the analog core, the co-simulated logic with its boundary cells, and the top level welstep with its estimated wire loads |
+| spice | welstep_array (written by scripts/array_netlist.tcl), the analog core, and the top level welstep, with welstep_ctrl on kit cells and estimated wire loads |
 | layout | welstep_array.tcl, the Magic script that draws the array |
 | rtl | welstep_ctrl (decoder, load timing, search and shift-out) and welstep_logic, its wrapper for d_cosim |
 | model | welstep_model, the real-number model of the analog core, and welstep, the model view with the IP's pins |
 | flow | The stock flow's settings, constraints and hooks for welstep_ctrl |
-| benches | Sign-off decks, their Tcl posts, the trim, model and logic commands, and block benches in benches/blocks |
+| benches | Sign-off decks, their Tcl posts, the trim, model and logic commands, welstep_cosim (the bench view of the top level with the logic co-simulated in Icarus), and block benches in benches/blocks |
 | sweeps | The yield sweep of the model and its testbench |
 | scripts | Measurement procedures, model fits, synthesis, the functional cell models, the SPICE netlist of the synthesised logic from Yosys, the flow script and its report readers, and the plot and layout-picture generators |
 | tests | tcltest cases with their inputs in tests/cases, the logic testbenches in tests/ctrl, and the planted faults in tests/faults |
