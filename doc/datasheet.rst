@@ -243,7 +243,9 @@ on the array alone, on its extraction with wire resistance, biased from kit
 devices in its bench. The comparator rows bias welstep_comp from welstep_ref,
 both schematic. The TEST-drop rows take their code scale from the search's
 first trial (code 128) in the same run, the power rows are described in
-section 4.5 and the low range's in section 4.7.
+section 4.5 and the low range's in section 4.7. The last row places welstep
+as section 1 tells the integrator to, with RST_N low at one operating point,
+and comes from the clean-clone run of commit b65b141.
 
 =============================================  =========  ======  ======  ======  ============
 Row                                            Limit      tt      slow    fast    Source
@@ -262,6 +264,7 @@ VDDA beyond the array, VDDL at 0 (uA)          20 uA      14.6    13.7    15.3  
 VDDA after IREF and VDDL are taken away (uA)   1 uA       0.68    0.52    0.86    extracted
 VDDL with VDDA held at 0 (uA)                  1 uA       0.003                   extracted
 Chip testbench failures                        0          0                       model view
+welstep_ctrl registers off reset, welstep       0          0       0       0       extracted
 =============================================  =========  ======  ======  ======  ============
 
 4.1 Transfer and linearity
@@ -732,6 +735,7 @@ cascode_bias_off    Cascode bias generator's sink gated by VSS               com
 comp_shared_bias    Comparator's second-stage load on the tail's bias line   comp_decision_fall
 detect_gate_supply  Detector's sense NMOS gated by VDDA in place of VDDL     power_up, every corner
 sar_keep_inverted   SAR keeps a bit while COMP is low                        logic_bench
+top_level_cosim     welstep places the bench view's co-simulated logic       top_level_ctrl
 wrong_group_strap   One T1 unit's drain strapped to the T2 track             lvs of the array
 ==================  =======================================================  ======================
 
@@ -746,7 +750,9 @@ where the solver happens to put them. The range fault gave 255.71 uA on
 low_fullscale_core at tt by hand, against 32.08 uA without it, and the
 cascode bias fault moved the collapsed output by 1.48 to 1.85 LSB of its
 own between 0.2 and 2.0 V at every corner. The subtler slips of the cascode
-bias generator are not caught (section 11).
+bias generator are not caught (section 11). The top-level fault stopped the
+top-level deck at tt by hand with "unknown subckt", because no delivered
+file defines welstep_logic.
 
 11. Not shown
 =============

@@ -669,3 +669,7 @@ same netlist under its new name. With the fix the row reads 0 at tt in
 `signoff sim` (42 s), and a deck outside signoff that includes exactly the
 files that datasheet section 1 lists solved its operating point with 0
 registers off reset.
+
+The planted fault top_level_cosim puts welstep_logic back in subckt welstep,
+where no delivered file defines it, and the row's deck then stops at tt
+with "unknown subckt" (`signoff sim` on a patched copy).
