@@ -244,8 +244,8 @@ devices in its bench. The comparator rows bias welstep_comp from welstep_ref,
 both schematic. The TEST-drop rows take their code scale from the search's
 first trial (code 128) in the same run, the power rows are described in
 section 4.5 and the low range's in section 4.7. The last row places welstep
-as section 1 tells the integrator to, with RST_N low at one operating point,
-and comes from the clean-clone run of commit b65b141.
+as section 1 tells the integrator to, and holds RST_N low through a CLK
+edge and a LOAD pulse with START and CODE high.
 
 =============================================  =========  ======  ======  ======  ============
 Row                                            Limit      tt      slow    fast    Source
@@ -726,18 +726,18 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy
 of the project, and the row named must then fail. The faults are listed in
 the following table.
 
-==================  =======================================================  ======================
-Patch               Slip                                                     Caught by
-==================  =======================================================  ======================
-unit_source_length  Unit source 6 um long in the schematic in place of 7     model, every corner
-range_polarity      Switch of the 67 low-range stacks on the wrong polarity  low_fullscale_core
-cascode_bias_off    Cascode bias generator's sink gated by VSS               compliance
-comp_shared_bias    Comparator's second-stage load on the tail's bias line   comp_decision_fall
-detect_gate_supply  Detector's sense NMOS gated by VDDA in place of VDDL     power_up, every corner
-sar_keep_inverted   SAR keeps a bit while COMP is low                        logic_bench
-top_level_cosim     welstep places the bench view's co-simulated logic       top_level_ctrl
-wrong_group_strap   One T1 unit's drain strapped to the T2 track             lvs of the array
-==================  =======================================================  ======================
+====================  =======================================================  ======================
+Patch                 Slip                                                     Caught by
+====================  =======================================================  ======================
+unit_source_length    Unit source 6 um long in the schematic in place of 7     model, every corner
+range_polarity        Switch of the 67 low-range stacks on the wrong polarity  low_fullscale_core
+cascode_bias_off      Cascode bias generator's sink gated by VSS               compliance
+comp_shared_bias      Comparator's second-stage load on the tail's bias line   comp_decision_fall
+detect_gate_supply    Detector's sense NMOS gated by VDDA in place of VDDL     power_up, every corner
+sar_keep_inverted     SAR keeps a bit while COMP is low                        logic_bench
+top_level_reset_tied  Reset input of welstep_ctrl tied to VDDL in welstep       top_level_ctrl
+wrong_group_strap     One T1 unit's drain strapped to the T2 track             lvs of the array
+====================  =======================================================  ======================
 
 By hand, the comparator fault gave a falling decision of 2991 to 3000 ns
 (the whole window, with the output chattering) at tt, slow and fast, and the
@@ -750,9 +750,9 @@ where the solver happens to put them. The range fault gave 255.71 uA on
 low_fullscale_core at tt by hand, against 32.08 uA without it, and the
 cascode bias fault moved the collapsed output by 1.48 to 1.85 LSB of its
 own between 0.2 and 2.0 V at every corner. The subtler slips of the cascode
-bias generator are not caught (section 11). The top-level fault stopped the
-top-level deck at tt by hand with "unknown subckt", because no delivered
-file defines welstep_logic.
+bias generator are not caught (section 11). The top-level fault left 2
+registers set and 257 uA on IOUT at tt by hand, against none and 0.01 nA
+without it.
 
 11. Not shown
 =============

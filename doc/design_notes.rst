@@ -670,6 +670,15 @@ same netlist under its new name. With the fix the row reads 0 at tt in
 files that datasheet section 1 lists solved its operating point with 0
 registers off reset.
 
-The planted fault top_level_cosim puts welstep_logic back in subckt welstep,
-where no delivered file defines it, and the row's deck then stops at tt
-with "unknown subckt" (`signoff sim` on a patched copy).
+A planted fault that put welstep_logic back in subckt welstep was not
+counted as caught in the clean-clone run of commit b3706c3: the deck
+stopped with "unknown subckt", and signoff's faults check takes a run that
+gives no value as an error, not as a failed row. An operating point alone
+does not decide the state of a flip-flop whose clear is released, so it
+was not relied on to show a reset that fails to reach the logic. The
+deck now runs 80 ns with RST_N low, START and every code bit high, a CLK
+edge at 20 ns and a LOAD pulse from 40 to 60 ns, and the planted fault
+top_level_reset_tied ties welstep_ctrl's reset input to VDDL inside
+subckt welstep. On a patched copy the row read 2 registers set at tt, with
+257 uA on IOUT, and 0 without it (50 s of analysis at tt, against 11 s
+for the operating point alone).
