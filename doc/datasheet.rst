@@ -245,7 +245,9 @@ both schematic. The TEST-drop rows take their code scale from the search's
 first trial (code 128) in the same run, the power rows are described in
 section 4.5 and the low range's in section 4.7. The last row places welstep
 as section 1 tells the integrator to, and holds RST_N low through a CLK
-edge and a LOAD pulse with START and CODE high.
+edge and a LOAD pulse with START and CODE high. It comes from the
+clean-clone run of commit d575c92, which gave the other rows the same
+figures.
 
 =============================================  =========  ======  ======  ======  ============
 Row                                            Limit      tt      slow    fast    Source

@@ -681,4 +681,5 @@ edge at 20 ns and a LOAD pulse from 40 to 60 ns, and the planted fault
 top_level_reset_tied ties welstep_ctrl's reset input to VDDL inside
 subckt welstep. On a patched copy the row read 2 registers set at tt, with
 257 uA on IOUT, and 0 without it (50 s of analysis at tt, against 11 s
-for the operating point alone).
+for the operating point alone). In the clean-clone run of commit d575c92
+the row read 0 at tt, slow and fast, and the fault 2 at each.

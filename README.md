@@ -187,7 +187,7 @@ against 51 to 79 s in the run). The times are listed in the following table.
 | codes, codes_segments | whole circuit, co-simulated logic, the code walk in halves | 2 | 162 and 191 | | |
 | power_up | whole circuit, co-simulated logic, supply ramps, 90 us | 3 | 88 | 89 | 77 |
 | vddl_only | whole circuit, co-simulated logic, VDDA at 0, 20 us | 1 | 18 | | |
-| top_level | welstep as delivered, welstep_ctrl on transistors, one operating point (run of commit b65b141) | 3 | 11 | 16 | 14 |
+| top_level | welstep as delivered, welstep_ctrl on transistors, 80 ns with RST_N low (run of commit d575c92) | 3 | 83 | 90 | 90 |
 | comp_decision | reference and comparator, transients | 3 | 39 | 45 | 40 |
 | comp_hysteresis | reference and comparator, slow ramps | 3 | 50 | 59 | 59 |
 | model | seven decks at once, then Icarus, both ranges (wall time of the command) | 6 | 89 to 96 | 90 to 92 | 79 to 88 |
@@ -213,16 +213,18 @@ longest runs (design notes, note 50). A second clean-clone run, of commit
 comments, a schematic note and the docs, 25.2 minutes (1509 s); both
 ended SIGNOFF PASS for both configurations, with the same figures.
 
-The clean-clone run of commit b65b141, which added the top_level row and
-moved the co-simulated logic into the bench view welstep_cosim, took 42.4
-minutes (2545 s), the whole circuit's rows 1982 s and its six faults
-402 s, and ended SIGNOFF PASS for both configurations. Every row gave the
-same figure as before, and the new row 0 at tt, slow and fast. The machine
-was slower that day: the DNL deck of tt, sample 1, alone on one thread took
-62 to 69 s of analysis time in three runs, against 32 s in design note 50,
-and each trip run took 351 to 470 s. That run is over the 30 minutes that
-CI aims at, and signoff/pending lists it. The same configurations on 2 cores
-run one after the other (Makefile, target signoff); that run was not made.
+The clean-clone run of commit d575c92, which added the top_level row and
+its planted fault and moved the co-simulated logic into the bench view
+welstep_cosim, took 47.0 minutes (2819 s). The whole circuit's rows took
+2251 s and its seven faults 553 s, and both configurations ended SIGNOFF
+PASS. Every other row gave the figures printed in section 2, and
+top_level_ctrl read 0 at tt, slow and fast. The machine was slower that
+day: the DNL deck of tt, sample 1, alone on one thread took 62 to 69 s of
+analysis time in three runs, against 32 s in design note 50, and the trip
+runs took 395 to 485 s and the TEST-drop run 719 s. The run is over the
+30 minutes that CI aims at, and signoff/pending lists it. The same
+configurations on 2 cores run one after the other (Makefile, target
+signoff); that run was not made.
 
 ## 4. Files
 
