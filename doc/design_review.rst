@@ -442,7 +442,7 @@ array's extraction, and the others are from the schematic.
      - The top level that welstep.sym places held the co-simulated logic
        and did not load
      - moderate
-     - Subckt welstep holds welstep_ctrl on kit cells, and the benches'
-       co-simulated view is welstep_cosim
+     - Subckt welstep holds welstep_ctrl on kit cells, and benches place
+       welstep_cosim
      - top_level_ctrl at every corner
      - fixed (design notes, note 51)
