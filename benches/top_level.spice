@@ -1,7 +1,7 @@
 Welstep placed as the integrator places it
 
 * ============================================================================
-* top_level.spice   The shipped top level at one operating point
+* top_level.spice   The shipped top level held in reset
 * ============================================================================
 
 * Only the shipped view and the netlists that it names: the leaf cells, the
