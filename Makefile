@@ -14,7 +14,7 @@ ARRAY    := signoff/welstep_array.toml
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists sim blocks noise check test signoff pending clean
+.PHONY: all netlists sim blocks noise timing check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists ctrl
@@ -56,6 +56,13 @@ blocks: netlists
 noise: netlists
 	tclsh scripts/run_block.tcl benches/noise/rppd_noise.spice tt
 	tclsh scripts/run_block.tcl benches/noise/core_noise.spice tt
+
+# Hold of CODE and RANGE after LOAD falls, on the whole circuit with
+# welstep_ctrl on the kit's cells, at the sign-off corners, outside sign-off
+timing: all
+	for corner in tt slow fast; do \
+	    tclsh scripts/run_block.tcl benches/timing/load_hold.spice $$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------ tests ---
 test: all $(BUILD)/ctrl/welstep_ctrl_tb.vvp

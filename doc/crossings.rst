@@ -22,6 +22,7 @@ sshot    ss   3.0       1.08      85 C         wcs        Compliance at IOUT = 2
 ttrwcs   tt   3.3       1.2       25 C         wcs        Sense resistor high, tt devices
 ttrbcs   tt   3.3       1.2       25 C         bcs        Sense resistor low, tt devices
 ffrwcs   ff   3.0       1.08      -40 C        wcs        Sense resistor high, fast devices
+ffwcs    ff   3.6       1.32      85 C         wcs        Range change through VBP's filter
 ssrbcs   ss   3.0       1.08      -40 C        bcs        Sense resistor low, slow devices
 sfhot    sf   3.0       1.08      85 C         typ        Comparator pair headroom (S6)
 sfcold   sf   3.6       1.08      -40 C        typ        Skewed devices, cold
@@ -149,6 +150,23 @@ VDDA current with VDDL up (nA)        < 1000  254     236     273     358     18
 VDDA current with VDDL at 0 (nA)              0.004   0.004   0.034   0.004   0.027   0.005
 ====================================  ======  ======  ======  ======  ======  ======  ======
 
+The range change back to the 1 uA range was run at ffwcs, the fast corner
+with worst-case resistors and capacitors, where VBP's 20 kOhm filter is at
+its slowest. On the schematic, ``tclsh scripts/run_block.tcl
+benches/range_change.spice ffwcs 0 new_range=0`` ran the sign-off deck and
+its post, and the same command at fast gave the comparison. With the
+extracted array, signoff's own deck of ``signoff sim signoff/welstep.toml
+range_change --corner fast --at new_range=0`` was run again with the
+resistor, capacitor and HBT sections at wcs. The figures are listed in the
+following table, in ns, against the 5000 ns row.
+
+====================================  ======  ======
+Figure                                fast    ffwcs
+====================================  ======  ======
+Change back, extracted array          4508    5288
+Change back, schematic                5218    6098
+====================================  ======  ======
+
 The power-up deck benches/power_up.spice was run once with VDDL rising over
 1 ms in place of 10 us, at the slow corner (ss, -40 C, VDDA 3.0 V, VDDL
 1.08 V), by ``signoff sim signoff/welstep.toml power_up --corner slow --at
@@ -185,7 +203,10 @@ at the slow corner's 85 C run).
 3. Findings
 ===========
 
-No block stopped working and no row was missed at a crossing. The VDDL-present detector releases 0.28 V or more below the lowest VDDL, at the cross corner, and draws 0.36 uA at most. The weakest
+No block stopped working. One row was missed at a crossing: the range change
+back to the 1 uA range takes 5288 ns at ffwcs with the extracted array
+against its 5000 ns row, and it stands in signoff/pending as
+range_change_crossing. The VDDL-present detector releases 0.28 V or more below the lowest VDDL, at the cross corner, and draws 0.36 uA at most. The weakest
 figures are the fight ratio of 3.57 at the cross corner, against a sizing
 margin of 3, and the comparator's falling delay of 218 ns at sshot, which
 still leaves most of the 2 us period. The compliance stretch to 2.4 V is

@@ -103,7 +103,7 @@ VDDL       1.08 to 1.32 V      yes  Logic, driver inputs, comparator output stag
 VSS        0 V                 yes  Ground and dump of unselected current
 IREF       about VDDA - 1.2 V  no   Reference input, 10 uA sunk to VSS
 IOUT       0.2 to 2.0 V        yes  Current output, 1 uA or 125 nA per code
-CODE[7:0]  VDDL                no   Code, taken while LOAD is high
+CODE[7:0]  VDDL                no   Code, taken while LOAD is high (section 3.3)
 RANGE      VDDL                no   125 nA per code while high, taken with CODE
 LOAD       VDDL                no   Load strobe
 TRIM[3:0]  VDDL                no   Full-scale trim, two's complement
@@ -145,8 +145,8 @@ VTHR                    0.5 to 1.5 V
 ---------------------------------
 
 VDDA and VDDL may come up and go down in any order. While VDDL is below
-0.48 to 0.80 V (the detector's thresholds over the corners, with 90 to
-130 mV of hysteresis), welstep_detect holds the test path open, the trim at
+0.48 to 0.80 V (the detector's thresholds over the corners and crossings),
+welstep_detect holds the test path open, the trim at
 code 0, the 1 uA range, every group on the dump and every output switch off, so IOUT
 carries no current and VDDA draws the array's 255 uA into VSS and 13 to
 15 uA beyond it. RST_N must be held low while VDDL comes up. Reset then
@@ -154,8 +154,17 @@ holds le high with code 0 and the 1 uA range, as in normal operation, so
 IOUT stays at zero until the first load. VDDL may go down at any time while VDDA stays up, and
 the same safe state follows.
 
+The detector's hysteresis depends on how fast VDDL moves, because its own
+delay adds to it on a fast ramp. On a VDDL ramp of 1.32 V in 100 us it
+releases the override 91 to 126 mV above the level where it asserts it
+again, and a slower ramp gives less: 57 to 87 mV on a ramp of 20 ms and 57
+to 85 mV on one of 200 ms. These are runs of the schematic at tt, slow and
+fast by ``tclsh scripts/run_block.tcl benches/blocks/detect.spice CORNER 0
+ramp=RAMP``, outside sign-off.
+
 Taking IREF's sink away is the IP's power-down. Every unit source then turns
-off, and 30 us after IREF and VDDL are gone VDDA draws 0.17 to 0.29 uA. With
+off, and 30 us after IREF and VDDL are gone VDDA draws 0.52 to 0.86 uA
+(section 4.5). With
 VDDA at 0 and VDDL up, VDDL draws nanoamperes.
 
 IOUT must stay within the limits of section 3.2 while VDDA ramps. Above
@@ -191,6 +200,45 @@ Temperature, operating                      -40 C            85 C
 
 The IP has no ESD protection, so these limits hold during handling only
 through the chip's pad ring.
+
+3.3 Load timing
+---------------
+
+The driver latches are transparent while LOAD is high and close as it
+falls. CODE reaches them through welstep_ctrl's decoder and RANGE through
+its range gate, while LOAD reaches them through the gate that forms le, so
+a change of CODE or RANGE as LOAD falls can be caught half-way. CODE and
+RANGE must be stable from LOAD's rise until LOAD has fallen, and for the
+hold time in the following table after it.
+
+===========================================  =======  ===================================
+Parameter                                    Minimum  Note
+===========================================  =======  ===================================
+CODE and RANGE held after LOAD falls         2 ns     Midpoints of the edges
+===========================================  =======  ===================================
+
+The 2 ns is 2.5 times the longest hold that the run below needed. The run is
+benches/timing/load_hold.spice (`make timing`), on the whole circuit as
+delivered, with welstep_ctrl on the kit's cells and the logic's estimated
+wire loads, on the schematic, at tt, slow and fast, outside sign-off. It
+loads code 170 with RANGE high eight times, each with CODE set 25 ns and
+LOAD high 20 ns before LOAD falls, and changes every CODE bit, to code 85,
+and RANGE, to low, a set delay after LOAD falls, between the midpoints of
+1 ns edges. It then reads the latched code and range on the latches' own
+nodes. The codes that the latches held are listed in the following table,
+with the range where it was not the 125 nA range loaded.
+
+========================  =========  =========  =========
+Change after LOAD falls   tt         slow       fast
+========================  =========  =========  =========
+0 ns                      117, 1 uA  117, 1 uA  85, 1 uA
+0.2 ns                    181, 1 uA  181, 1 uA  181, 1 uA
+0.4 ns                    191        181, 1 uA  170
+0.6 ns                    170        191        170
+0.8 to 2 ns               170        170        170
+========================  =========  =========  =========
+
+Each run took 13 to 17 CPU minutes.
 
 4. Electrical characteristics
 =============================
@@ -363,10 +411,9 @@ Full scale after the first load (uA)                   255.56  254.68  256.21
 The peak is the displacement current of the T-switch gates, about 35 fC in
 50 ns near 0.78 V of VDDA, where their level shifter resolves. On a 20 pF
 load it is 1.8 mV. The power-down current is read 30 to 40 us after IREF and
-VDDL fall, while the gate charge of the reference and the units still leaks
-away. With the larger unit and the low range's stacks on VBP that charge
-has grown, and the figure rose from 0.17 to 0.29 uA to 0.52 to 0.86 uA
-against its 1 uA limit. One
+VDDL fall, while the gate charge of the reference, the units and the low
+range's stacks on VBP still leaks away, and it stays under its 1 uA limit.
+One
 1 ms VDDL ramp at the slow corner gave the same figures (doc/crossings.rst).
 
 4.6 Output noise
@@ -423,9 +470,16 @@ to 34 ns (0.63 mV on the 5 kOhm load), and gives a glitch impulse of 548 pV s
 at tt (502 to 594 over the corners) for 127 to 128, which in this range is
 about eight times larger against an LSB. A range change moves VBP for every
 unit, and the change back to the 1 uA range, which takes VBP 0.32 V down
-through the 20 kOhm filter and about 18 pF of gates, sets the 4.5 us, with
-9% of margin to its limit. The cascode bias generator keeps 2 uA in both
-ranges, so VBC follows within the change (design notes, note 38).
+through the 20 kOhm filter and about 18 pF of gates, sets the 4.5 us. At the
+sign-off corners it keeps 9% of margin to its limit. It misses its 5 us row
+at ff devices, 85 C, VDDA 3.6 V and VDDL 1.32 V with worst-case resistors
+and capacitors, a crossing that differs from the fast corner only in the
+kit's resistor and capacitor corners: 5.29 us with the extracted array and
+6.10 us on the schematic (doc/crossings.rst). The row is judged on the
+extracted array; on the schematic the change back takes 5.22 to 5.26 us at
+the fast corner itself. The case stands in signoff/pending. The cascode
+bias generator keeps 2 uA in both ranges, so VBC follows within the change
+(design notes, note 38).
 
 The source's margin above saturation, VSD less its saturation voltage, was
 read on a unit of T1 at code 255 by benches/blocks/unit_margin.spice, on the
@@ -618,7 +672,8 @@ OpenSTA finds no clock-gating check at the gate that forms le from CLK and
 pulse_en. Their function is exercised by the testbenches and the
 co-simulated benches, whose cell models have no delay, so their timing is
 not checked. The TEST-drop bench, with the logic on transistors, runs them
-with real delays once, at tt.
+with real delays once, at tt, and the load timing run of section 3.3 runs
+the LOAD path with real delays at tt, slow and fast.
 
 8. Layout
 =========

@@ -683,3 +683,29 @@ subckt welstep. On a patched copy the row read 2 registers set at tt, with
 257 uA on IOUT, and 0 without it (50 s of analysis at tt, against 11 s
 for the operating point alone). In the clean-clone run of commit d575c92
 the row read 0 at tt, slow and fast, and the fault 2 at each.
+
+52. CODE changed as LOAD falls was caught half-way
+==================================================
+
+The datasheet gave no hold time of CODE and RANGE after LOAD falls. On the
+whole circuit with welstep_ctrl on the kit's cells, a change of every CODE
+bit from 170 to 85 and of RANGE to low, centred on LOAD's falling edge,
+left code 117 latched at tt and slow and code 85 at fast, each with the
+1 uA range, because the change reached some latches before le closed them. A
+change 0.8 ns or more after LOAD fell left code 170 and the 125 nA range
+at every corner (benches/timing/load_hold.spice, `make timing`). The fix
+is the hold time of 2 ns in datasheet section 3.3; the logic is unchanged.
+The deck's operating point at the slow corner was still gmin stepping after
+14 minutes until it took signoff's shunt and solver options.
+
+53. Range change back slower than its row at a crossing
+=======================================================
+
+The change back to the 1 uA range at code 255 takes 4508 ns at the fast
+corner with the extracted array, and 5288 ns at the crossing of ff
+devices, 85 C, 3.6 V and 1.32 V with worst-case resistors and capacitors,
+against its 5000 ns row. VBP settles through its 20 kOhm filter into about
+18 pF of unit gates (note 38), and the worst-case passives lengthen that
+time constant. On the schematic the same change takes 5218 ns at fast and
+6098 ns at the crossing. No fix has been tried yet, and the case stands in
+signoff/pending as range_change_crossing.

@@ -10,7 +10,8 @@ from them was read once more, which added W1 to W5. The signed-off
 design, with its drawn array, was read as netlists, benches, layout script
 and extraction, which added S1 to S9, and the plan for the modes that follow
 was read against it, which added M1 to M5. The delivered top level,
-placed as an integrator places it, added I1. Each row gives the
+placed as an integrator places it, added I1, and the datasheet read
+against it added I2. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Status says whether that test or run exists and what it
 showed. Figures from the clean-clone run and the array row simulate the
@@ -446,3 +447,9 @@ array's extraction, and the others are from the schematic.
        welstep_cosim
      - top_level_ctrl at every corner
      - fixed (design notes, note 51)
+   * - I2
+     - No CODE hold after LOAD; range change back missed at ffwcs
+     - moderate
+     - Hold of 2 ns stated; miss listed
+     - make timing; range_change at ffwcs
+     - held from 0.8 ns; 5288 ns pending

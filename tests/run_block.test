@@ -64,6 +64,33 @@ test block-9 {the cold fs crossing runs at the highest VDDA} -body {
     lrange [split [welstep::block_deck $body fscold 0 /project] \n] 1 7
 } -result {{.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_fs} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_fs} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ} {.lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ} {.option num_threads=1 seed=1} {.temp -40} {.param vdd=3.6 vddl=1.08}}
 
+test block-11 {a deck that places the shipped top level gets welstep_ctrl on the kit's cells} -body {
+    set top "Title line\n.include \$ROOT/spice/welstep.spice\nx1 iout iref\n+ vdda vddl 0\n+ welstep\n.end"
+    lrange [lsearch -all -inline [split [welstep::block_deck $top tt 0 /project] \n] {.include*}] 8 end
+} -result {{.include /project/build/ctrl/welstep_ctrl.spice} {.include /kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice} {.include /project/spice/welstep.spice}}
+
+test block-12 {a comment that names welstep places nothing} -body {
+    set core "Title line\n.include \$ROOT/spice/welstep.spice\n* the core of welstep\nxdut a b welstep_core\n.end"
+    lsearch -all -inline [split [welstep::block_deck $core tt 0 /project] \n] {*welstep_ctrl*}
+} -result {}
+
+test block-13 {a setting replaces the deck's own parameter line} -body {
+    set deck "Title line\n.param new_range = 1\n.param edge = 2n\n.end"
+    lrange [split [welstep::block_deck $deck ffwcs 0 /project {new_range 0}] \n] 5 end
+} -result {{.option num_threads=1 seed=1} {.temp 85} {.param vdd=3.6 vddl=1.32} {.param new_range = 0} {.param edge = 2n} .end}
+
+test block-14 {a setting that the deck does not define fails} -body {
+    welstep::block_deck $body tt 0 /project {new_range 0}
+} -returnCodes error -result {the deck has no line `.param NAME = VALUE` for new_range}
+
+test block-15 {settings are read as NAME=VALUE} -body {
+    welstep::block_settings {new_range=0 edge=2n}
+} -result {new_range 0 edge 2n}
+
+test block-16 {a setting without a value fails} -body {
+    welstep::block_settings {new_range}
+} -returnCodes error -result {'new_range' is not NAME=VALUE}
+
 # A corner that the kit lacks would only show as an ngspice error in a run
 test block-10 {every corner names sections that the kit's libraries hold} -body {
     if {$kit_models eq ""} {

@@ -15,8 +15,12 @@ against a weak pull-up of three long PMOS in series whose gates sit at VSS.
 With VDDL present the pull-up carries 0.16 to 0.36 uA, the block's only
 static current. Two VDDA inverters then give present, high while VDDL is
 up, and safe, its complement. While VDDL is absent, MH, a fourth long PMOS
-gated by present, adds to the pull-up, so VDDL must rise 90 to 130 mV
-further to release the override than it must fall to assert it again.
+gated by present, adds to the pull-up, so VDDL must rise further to
+release the override than it must fall to assert it again. On the block
+bench's VDDL ramp of 1.32 V in 100 us that difference is 91 to 126 mV at
+the sign-off corners, of which part is the block's own delay. A slower ramp
+gives less: 57 to 87 mV on a ramp of 20 ms and 57 to 85 mV on one of 200 ms
+(section 4).
 
 The pull-up carries nanoamperes while VDDA is below about 1.5 V, too little
 to lift probe with a 10 us ramp. A 100 fF MIM capacitor from probe to VDDA
@@ -74,6 +78,28 @@ benches/blocks/detect.spice ramps VDDL to 1.32 V in 100 us and back, with
 safe and present loaded as in the core. Its figures at the sign-off corners
 and at the crossings are in doc/crossings.rst: the override releases at
 VDDL = 0.60 to 0.80 V and asserts again at 0.48 to 0.70 V, and the block
-draws 157 to 358 nA with VDDL up and under 0.04 nA with VDDL at 0. The
+draws 157 to 358 nA with VDDL up and under 0.04 nA with VDDL at 0.
+
+The ramp is the deck's parameter ramp. Slower ramps were run on the
+schematic at the sign-off corners by ``tclsh scripts/run_block.tcl
+benches/blocks/detect.spice CORNER 0 ramp=RAMP``. Their figures are listed
+in the following table, in V and mV.
+
+=============================  ======  ======  ======
+Figure                         tt      slow    fast
+=============================  ======  ======  ======
+Release, 100 us ramp (V)       0.709   0.777   0.631
+Assert, 100 us ramp (V)        0.599   0.686   0.506
+Hysteresis, 100 us ramp (mV)   110     91      126
+Release, 20 ms ramp (V)        0.695   0.764   0.616
+Assert, 20 ms ramp (V)         0.622   0.707   0.530
+Hysteresis, 20 ms ramp (mV)    73      57      87
+Hysteresis, 2 ms ramp (mV)     77      62      91
+Hysteresis, 200 ms ramp (mV)   72      57      85
+=============================  ======  ======  ======
+
+Both thresholds stay inside 0.48 to 0.80 V on every ramp. From 20 to 200 ms
+the hysteresis moves by 2 mV at most, so those ramps show the block's
+hysteresis with little of its delay in it. The
 whole circuit's behaviour is held by the rows power_up, power_up_supply and
 power_down at every corner (datasheet section 4.5).

@@ -156,6 +156,7 @@ unmet row and every part not built yet.
 | `make yield` | Runs the block Monte Carlo and the model's DNL, INL and trim sweep over 1000 mismatch samples in both ranges at tt, slow and fast, about 7 minutes a corner (`SWEEP_CORNERS=tt` for one) |
 | `make plots` | Writes the datasheet's plots from `signoff sim` runs at tt, about 15 minutes on 2 cores. It needs gnuplot (Debian's gnuplot-nox) and stops at once when gnuplot is missing |
 | `make noise` | Checks that the kit's rppd makes noise in .noise, then runs the analog core's output current noise at tt, outside sign-off, about 18 CPU seconds |
+| `make timing` | Runs the hold of CODE and RANGE after LOAD falls on the whole circuit, welstep_ctrl on the kit's cells, at tt, slow and fast, outside sign-off, 13 to 17 CPU minutes a corner |
 | `make layout-picture` | Writes doc/welstep_array.png from the drawn array |
 | `make check` | Runs the tcltest cases and the logic testbenches, prints signoff/pending, and runs `signoff run` on signoff/welstep.toml and signoff/welstep_array.toml |
 
